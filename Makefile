@@ -1,0 +1,64 @@
+# piecewise_band_sizer build
+
+PYTHON ?= python3
+VENV = .venv
+SPEC = specs/embedded_amp.yaml
+TOOL = $(VENV)/bin/piecewise-band-sizer
+STAMP = $(VENV)/.installed
+
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+# Targets run one after another in the order they are listed
+.NOTPARALLEL:
+
+.PHONY: all views size netlist layout signoff unit test parasitics clean
+
+all: views signoff
+
+# Python environment
+$(STAMP): pyproject.toml
+	@echo "== installing piecewise_band_sizer into $(VENV)"
+	test -x $(VENV)/bin/python || $(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
+	touch $@
+
+# Views
+views: size netlist layout
+
+size: $(STAMP)
+	@echo "== sizing from $(SPEC)"
+	$(TOOL) size $(SPEC)
+
+netlist: $(STAMP)
+	@echo "== writing cells and testbenches"
+	$(TOOL) netlist $(SPEC)
+
+layout: $(STAMP)
+	@echo "== laying out build/gds/embedded_amp.gds"
+	$(TOOL) layout $(SPEC)
+
+parasitics: $(STAMP)
+	@echo "== refreshing parasitics from a fresh extraction"
+	$(TOOL) parasitics $(SPEC)
+
+# Sign-off
+signoff:
+	@echo "== signoff run signoff/embedded_amp.toml"
+	mkdir -p build
+	signoff run signoff/embedded_amp.toml 2>&1 | tee build/signoff.txt
+
+# Tests
+unit: $(STAMP)
+	@echo "== unit tests"
+	$(VENV)/bin/python -m pytest -q tests
+
+test: unit netlist layout signoff
+
+clean:
+	@echo "== removing build output"
+	rm -rf build spec .pytest_cache src/*.egg-info
+	find . -path ./$(VENV) -prune -o -name __pycache__ -type d -exec rm -rf {} +

@@ -1,0 +1,3 @@
+"""Embedded split-band amplifier sizer for IHP SG13G2."""
+
+__version__ = "0.1.0"

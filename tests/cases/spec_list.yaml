@@ -1,0 +1,3 @@
+# A list where a mapping is expected
+- block: embedded_amp
+- kit: ihp-sg13g2

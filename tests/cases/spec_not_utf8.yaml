@@ -1,0 +1,2 @@
+block: embedded_amp
+kit: ÿþ

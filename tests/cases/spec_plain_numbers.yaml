@@ -1,0 +1,27 @@
+# Exponents without a decimal point and integers where floats are expected
+block: embedded_amp
+kit: ihp-sg13g2
+gain_dc_db: 8
+source_resistance_ohm: 50
+load_capacitance_f: 1e-13
+supply:
+  nominal_v: 3.3
+  min_v: 3.135
+  max_v: 3.465
+  current_max_a: 8e-3
+temperature_c:
+  min: -40
+  max: 125
+output_swing_vpp: 0.4
+input_dc_level: vref_in
+gain_transistor:
+  nx_min: 8
+  current_a: 3e-3
+  vce_min_v: 0.8
+  vce_max_v: 1.2
+vce_limit_v: 1.5
+crossover:
+  tau_min_s: 1e-8
+  tau_max_s: 5e-8
+trim:
+  bits: 3

@@ -1,0 +1,565 @@
+"""Testbench measurement tests"""
+
+import cmath
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from piecewise_band_sizer import measure
+from piecewise_band_sizer.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "src" / "piecewise_band_sizer" / "measure.py"
+
+
+# Helpers
+
+def write_table(path: Path, names, rows) -> Path:
+    lines = [" ".join(names)]
+    lines += [" ".join(f"{value:.12e}" if isinstance(value, float) else str(value) for value in row)
+              for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def step_wave(edges, tau=5e-9, end=20.2e-6):
+    """Input and output of a step response 1 - a exp(-t/tau) for each (time, input step, output step, a)."""
+    times = {0.0, end}
+    for edge_time, _, _, _ in edges:
+        times.add(edge_time)
+        times.add(edge_time + 1e-12)
+        times.update(edge_time + 1e-12 * 10 ** (k / 20) for k in range(0, 141))
+    time = sorted(t for t in times if t <= end)
+
+    signal, output = [], []
+    for t in time:
+        level, value = 0.0, 0.0
+        for edge_time, input_step, output_step, share in edges:
+            if t <= edge_time:
+                continue
+            ramp = min(1.0, (t - edge_time) / 1e-12)
+            level += input_step * ramp
+            value += output_step * (1.0 - share * math.exp(-(t - edge_time) / tau)) * ramp
+        signal.append(level)
+        output.append(value)
+    return time, signal, output
+
+
+def run_deck(deck_name: str, folder: Path) -> None:
+    shutil.copy(CASES / deck_name, folder / deck_name)
+    print(f"running ngspice on {deck_name}")
+    result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def run_script(bench: str, folder: Path) -> dict[str, float]:
+    result = subprocess.run([sys.executable, str(SCRIPT), bench, str(folder)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    print(f"{bench}: {figures}")
+    return figures
+
+
+# Data files
+
+def test_read_table_reads_columns(tmp_path):
+    path = write_table(tmp_path / "a.dat", ["time", "v(out)"], [[0.0, 1.0], [1e-9, 2.0]])
+    table = measure.read_table(path)
+    assert table == {"time": [0.0, 1e-9], "v(out)": [1.0, 2.0]}
+
+
+def test_read_table_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.read_table(tmp_path / "absent.dat")
+
+
+def test_read_table_empty_file_fails(tmp_path):
+    (tmp_path / "a.dat").write_text("\n \n")
+    with pytest.raises(MeasureError, match="empty"):
+        measure.read_table(tmp_path / "a.dat")
+
+
+def test_read_table_header_only_fails(tmp_path):
+    (tmp_path / "a.dat").write_text("time v(out)\n")
+    with pytest.raises(MeasureError, match="no data"):
+        measure.read_table(tmp_path / "a.dat")
+
+
+def test_read_table_without_header_fails(tmp_path):
+    (tmp_path / "a.dat").write_text("0 1\n1e-9 2\n")
+    with pytest.raises(MeasureError, match="header"):
+        measure.read_table(tmp_path / "a.dat")
+
+
+def test_read_table_garbled_number_fails(tmp_path):
+    (tmp_path / "a.dat").write_text("time v(out)\n0 1\n1e-9 2.0.1\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.read_table(tmp_path / "a.dat")
+
+
+@pytest.mark.parametrize("field", ["nan", "-nan", "inf", "-inf"])
+def test_read_table_non_finite_fails(tmp_path, field):
+    (tmp_path / "a.dat").write_text(f"time v(out)\n0 1\n1e-9 {field}\n")
+    with pytest.raises(MeasureError, match="v\\(out\\) is"):
+        measure.read_table(tmp_path / "a.dat")
+
+
+def test_read_table_short_row_fails(tmp_path):
+    (tmp_path / "a.dat").write_text("time v(out) v(sig)\n0 1 0\n1e-9 2\n")
+    with pytest.raises(MeasureError, match="2 fields"):
+        measure.read_table(tmp_path / "a.dat")
+
+
+def test_read_table_complex_columns_fail(tmp_path):
+    (tmp_path / "a.dat").write_text("frequency v(out) v(out)\n10 1 0\n")
+    with pytest.raises(MeasureError, match="twice"):
+        measure.read_table(tmp_path / "a.dat")
+
+
+def test_missing_vector_fails():
+    with pytest.raises(MeasureError, match="no vector v\\(out\\)"):
+        measure.column({"time": [0.0]}, "v(out)")
+
+
+# Monotonic scale and interpolation
+
+def test_increasing_scale_passes():
+    measure.check_increasing([0.0, 1.0, 2.0], "time")
+
+
+@pytest.mark.parametrize("values", [[0.0, 1.0, 1.0, 2.0], [0.0, 2.0, 1.0]])
+def test_non_increasing_scale_fails(values):
+    with pytest.raises(MeasureError, match="not increasing"):
+        measure.check_increasing(values, "time")
+
+
+def test_interpolate_between_points():
+    assert measure.interpolate([0.0, 2.0], [1.0, 3.0], 0.5) == pytest.approx(1.5)
+
+
+def test_interpolate_just_past_the_data_fails():
+    with pytest.raises(MeasureError, match="outside"):
+        measure.interpolate([0.0, 2.0], [1.0, 3.0], 2.0 * (1 + 1e-6))
+
+
+# Largest value
+
+def test_largest_picks_first_device_when_larger():
+    assert measure.largest({"qa": 1.4, "qb": 1.2}) == ("qa", 1.4)
+
+
+def test_largest_picks_second_device_when_larger():
+    assert measure.largest({"qa": 1.2, "qb": 1.4}) == ("qb", 1.4)
+
+
+def test_largest_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        measure.largest({})
+
+
+def test_largest_with_nan_fails():
+    with pytest.raises(MeasureError):
+        measure.largest({"qa": 1.2, "qb": math.nan})
+
+
+# Frequency response
+
+def log_sweep(start, stop, per_decade=200):
+    count = round(math.log10(stop / start) * per_decade)
+    return [start * 10 ** (k / per_decade) for k in range(count + 1)]
+
+
+def test_gain_db_of_zero_fails():
+    with pytest.raises(MeasureError, match="zero"):
+        measure.gain_db([1.0, 0.0], [0.0, 0.0])
+
+
+def test_gain_db_uses_magnitude():
+    assert measure.gain_db([0.0], [-2.0]) == [pytest.approx(20 * math.log10(2.0))]
+
+
+def test_density_of_200_a_decade_passes():
+    measure.check_density(log_sweep(10, 1e9, 200))
+
+
+def test_density_of_199_a_decade_fails():
+    with pytest.raises(MeasureError, match="fewer than 200"):
+        measure.check_density(log_sweep(10, 1e9, 199))
+
+
+def test_density_with_falling_frequency_fails():
+    with pytest.raises(MeasureError, match="not increasing"):
+        measure.check_density([10.0, 20.0, 15.0])
+
+
+def test_gain_dc_at_10_hz():
+    frequency = log_sweep(10, 1e3)
+    gain = [5.0 - 0.001 * k for k in range(len(frequency))]
+    assert measure.gain_dc(frequency, gain) == 5.0
+
+
+def test_gain_dc_from_a_sweep_starting_past_10_hz_fails():
+    frequency = log_sweep(10.01, 1e3)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.gain_dc(frequency, [0.0] * len(frequency))
+
+
+@pytest.mark.parametrize("peak_first", [True, False])
+def test_gain_deviation_in_both_orders(peak_first):
+    frequency = log_sweep(10, 1e10)
+    gain = [8.0] * len(frequency)
+    peak, dip = frequency.index(min(frequency, key=lambda f: abs(f - 1e4))), \
+        frequency.index(min(frequency, key=lambda f: abs(f - 1e8)))
+    if not peak_first:
+        peak, dip = dip, peak
+    gain[peak] = 8.7
+    gain[dip] = 7.6
+    assert measure.gain_deviation(frequency, gain) == pytest.approx(1.1)
+
+
+def test_gain_deviation_ignores_points_past_1_ghz():
+    frequency = log_sweep(10, 1e10)
+    gain = [8.0 if f <= 1e9 else 2.0 for f in frequency]
+    assert measure.gain_deviation(frequency, gain) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_gain_deviation_band_not_covered_fails():
+    frequency = log_sweep(10, 0.99e9)
+    with pytest.raises(MeasureError, match="band end"):
+        measure.gain_deviation(frequency, [0.0] * len(frequency))
+
+
+def test_bandwidth_interpolates_in_log_frequency():
+    frequency = [10.0, 1e9, 1e10]
+    assert measure.bandwidth(frequency, [0.0, -2.0, -4.0], 0.0) == pytest.approx(10 ** 9.5, rel=1e-9)
+
+
+def test_bandwidth_takes_the_first_crossing():
+    frequency = [10.0, 1e8, 1e9, 1e10, 1e11]
+    gain = [0.0, -3.5, 1.0, -3.5, -10.0]
+    assert measure.bandwidth(frequency, gain, 0.0) < 1e8
+
+
+def test_bandwidth_just_short_of_3_db_fails():
+    frequency = log_sweep(10, 1e11)
+    gain = [-2.99 * (f / 1e11) for f in frequency]
+    with pytest.raises(MeasureError, match="does not fall 3 dB"):
+        measure.bandwidth(frequency, gain, 0.0)
+
+
+def test_bandwidth_just_past_3_db_is_found():
+    frequency = log_sweep(10, 1e11)
+    gain = [-3.01 * (f / 1e11) for f in frequency]
+    assert measure.bandwidth(frequency, gain, 0.0) == pytest.approx(1e11 * 3.0 / 3.01, rel=2e-3)
+
+
+# Edges
+
+def test_constant_input_has_no_edge():
+    with pytest.raises(MeasureError, match="never changes"):
+        measure.find_edges([0.0, 1.0, 2.0], [0.1, 0.1, 0.1])
+
+
+def test_edges_start_where_the_input_leaves_its_level():
+    time = [0.0, 1e-9, 1.0005e-9, 1.001e-9, 5e-9, 5.001e-9, 6e-9]
+    signal = [-0.08, -0.08, 0.0, 0.08, 0.08, -0.08, -0.08]
+    edges = measure.find_edges(time, signal)
+    assert edges == [measure.Edge(1e-9, True), measure.Edge(5e-9, False)]
+
+
+def test_falling_edge_first_fails():
+    time = [0.0, 1e-9, 1.001e-9, 5e-9, 5.001e-9]
+    signal = [0.08, 0.08, -0.08, -0.08, 0.08]
+    with pytest.raises(MeasureError, match="rising then a falling"):
+        measure.rising_then_falling(time, signal, "input")
+
+
+def test_single_edge_fails():
+    with pytest.raises(MeasureError, match="rising then a falling"):
+        measure.rising_then_falling([0.0, 1e-9, 1.001e-9], [-1.0, -1.0, 1.0], "input")
+
+
+# Rise time
+
+def exponential_step(tau, sign=1.0, edge=1e-9, end=2.5e-9, points=4000):
+    time = [end * k / points for k in range(points + 1)]
+    output = [1.0 + sign * 0.02 * (1 - math.exp(-(t - edge) / tau)) if t > edge else 1.0 for t in time]
+    return time, output
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_rise_time_of_an_exponential(sign):
+    time, output = exponential_step(20e-12, sign)
+    assert measure.rise_time(time, output, 1e-9) == pytest.approx(math.log(9) * 20e-12, rel=0.01)
+
+
+def test_rise_time_settle_point_not_covered_fails():
+    time, output = exponential_step(20e-12, end=1.999e-9)
+    with pytest.raises(MeasureError, match="settled point"):
+        measure.rise_time(time, output, 1e-9)
+
+
+def test_rise_time_without_movement_fails():
+    time = [0.0, 1e-9, 3e-9]
+    with pytest.raises(MeasureError, match="too little"):
+        measure.rise_time(time, [1.0, 1.0, 1.0], 1e-9)
+
+
+# Tail
+
+def test_tail_of_an_undershoot_is_negative():
+    time, _, output = step_wave([(1e-9, 0.16, 0.4, 0.1)])
+    expected = -10.0 * math.exp(-1e-9 / 5e-9)
+    assert measure.tail_pct(time, output, 1e-9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_tail_of_a_falling_overshoot_is_positive():
+    time, _, output = step_wave([(1e-9, -0.16, -0.4, -0.1)])
+    expected = 10.0 * math.exp(-1e-9 / 5e-9)
+    assert measure.tail_pct(time, output, 1e-9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_tail_window_not_covered_fails():
+    time, _, output = step_wave([(1e-9, 0.16, 0.4, 0.1)], end=1e-9 + 9.99e-6)
+    with pytest.raises(MeasureError, match="window end"):
+        measure.tail_pct(time, output, 1e-9)
+
+
+def test_tail_of_a_flat_output_fails():
+    time = [0.0, 1e-9, 11e-6]
+    with pytest.raises(MeasureError, match="too little"):
+        measure.tail_pct(time, [0.5, 0.5, 0.5], 1e-9)
+
+
+def glitch(at):
+    time = [0.0, 1e-9, 1e-9 + at - 1e-12, 1e-9 + at, 1e-9 + at + 1e-12, 1e-9 + 1e-8, 12e-6]
+    output = [0.0, 0.0, 1.0, 1.5, 1.0, 1.0, 1.0]
+    return time, output
+
+
+def test_tail_ignores_a_departure_just_before_1_ns():
+    time, output = glitch(0.99e-9)
+    assert measure.tail_pct(time, output, 1e-9) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_tail_sees_a_departure_just_after_1_ns():
+    time, output = glitch(1.01e-9)
+    assert measure.tail_pct(time, output, 1e-9) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("rising, falling", [(3.0, -1.0), (-1.0, 3.0), (-3.0, 1.0), (1.0, -3.0)])
+def test_worse_edge_in_both_orders(rising, falling):
+    assert measure.worse_edge(rising, falling) == 3.0
+
+
+# Bench files
+
+def write_tail_files(folder, share_rise, share_fall, small_share=0.05):
+    for name, amplitude, shares in (("full", 0.4, (share_rise, share_fall)), ("small", 0.02, (small_share,) * 2)):
+        edges = [(1e-9, 0.16, amplitude, shares[0]), (10.1e-6, -0.16, -amplitude, shares[1])]
+        time, signal, output = step_wave(edges)
+        signal = [s - 0.08 for s in signal]
+        write_table(folder / f"tail_{name}.dat", ["time", "v(sig)", "v(out)"], zip(time, signal, output))
+
+
+def test_tail_bench_rising_edge_worse(tmp_path):
+    write_tail_files(tmp_path, 0.04, 0.02)
+    figures = measure.measure_tail(tmp_path)
+    scale = math.exp(-0.2)
+    assert figures["tail_pct"] == pytest.approx(4 * scale, rel=1e-3)
+    assert figures["tail_rise_pct"] == pytest.approx(4 * scale, rel=1e-3)
+    assert figures["tail_fall_pct"] == pytest.approx(2 * scale, rel=1e-3)
+    assert figures["tail_small_pct"] == pytest.approx(5 * scale, rel=1e-3)
+
+
+def test_tail_bench_falling_edge_worse(tmp_path):
+    write_tail_files(tmp_path, 0.02, -0.04)
+    figures = measure.measure_tail(tmp_path)
+    scale = math.exp(-0.2)
+    assert figures["tail_pct"] == pytest.approx(4 * scale, rel=1e-3)
+    assert figures["tail_rise_pct"] == pytest.approx(2 * scale, rel=1e-3)
+    assert figures["tail_fall_pct"] == pytest.approx(4 * scale, rel=1e-3)
+
+
+def test_tail_bench_missing_small_step_fails(tmp_path):
+    write_tail_files(tmp_path, 0.04, 0.02)
+    (tmp_path / "tail_small.dat").unlink()
+    with pytest.raises(MeasureError, match="tail_small.dat: no such file"):
+        measure.measure_tail(tmp_path)
+
+
+def write_step_files(folder, static, during, static_current=5e-3, peak_current=6e-3, small_end=2.5e-9):
+    devices = sorted(static)
+    write_table(folder / "step_op.dat", ["vcc", "isupply"] + [f"vce_{d}" for d in devices],
+                [[3.3, static_current] + [static[d] for d in devices]])
+
+    time = [0.0, 1e-9, 1.001e-9, 1e-7, 2.01e-7, 2.01001e-7, 3e-7, 4.01e-7]
+    signal = [-0.08, -0.08, 0.08, 0.08, 0.08, -0.08, -0.08, -0.08]
+    current = [static_current, static_current, peak_current, static_current, static_current,
+               static_current, static_current, static_current]
+    columns = [[static[d]] * len(time) for d in devices]
+    for index, device in enumerate(devices):
+        columns[index][3] = during[device]
+    rows = [[t, s, 1.0, i] + [c[k] for c in columns] for k, (t, s, i) in enumerate(zip(time, signal, current))]
+    write_table(folder / "step_full.dat", ["time", "v(sig)", "v(out)", "isupply"] + [f"vce_{d}" for d in devices],
+                rows)
+
+    small_time, small_output = exponential_step(20e-12, end=small_end)
+    small_signal = [-0.004 if t <= 1e-9 else 0.004 for t in small_time]
+    write_table(folder / "step_small.dat", ["time", "v(sig)", "v(out)"],
+                zip(small_time, small_signal, small_output))
+
+
+def test_step_bench_first_device_worse(tmp_path):
+    write_step_files(tmp_path, {"qa": 1.1, "qb": 1.0}, {"qa": 1.45, "qb": 1.3})
+    figures = measure.measure_step(tmp_path)
+    assert figures["vce_max_v"] == pytest.approx(1.45)
+    assert figures["vce_qa_v"] == pytest.approx(1.45)
+    assert figures["vce_qb_v"] == pytest.approx(1.3)
+    assert figures["isupply_ma"] == pytest.approx(6.0)
+    assert figures["rise_ps"] == pytest.approx(math.log(9) * 20, rel=0.01)
+
+
+def test_step_bench_second_device_worse(tmp_path):
+    write_step_files(tmp_path, {"qa": 1.1, "qb": 1.0}, {"qa": 1.3, "qb": 1.45})
+    assert measure.measure_step(tmp_path)["vce_max_v"] == pytest.approx(1.45)
+
+
+def test_step_bench_static_point_worse(tmp_path):
+    write_step_files(tmp_path, {"qa": 1.49, "qb": 1.0}, {"qa": 1.3, "qb": 1.45},
+                     static_current=7e-3, peak_current=6e-3)
+    figures = measure.measure_step(tmp_path)
+    assert figures["vce_max_v"] == pytest.approx(1.49)
+    assert figures["isupply_ma"] == pytest.approx(7.0)
+
+
+def test_step_bench_device_lists_differ_fails(tmp_path):
+    write_step_files(tmp_path, {"qa": 1.1, "qb": 1.0}, {"qa": 1.3, "qb": 1.45})
+    write_table(tmp_path / "step_op.dat", ["vcc", "isupply", "vce_qa"], [[3.3, 5e-3, 1.1]])
+    with pytest.raises(MeasureError, match="different devices"):
+        measure.measure_step(tmp_path)
+
+
+def test_step_bench_without_devices_fails(tmp_path):
+    write_step_files(tmp_path, {"qa": 1.1}, {"qa": 1.3})
+    write_table(tmp_path / "step_op.dat", ["vcc", "isupply"], [[3.3, 5e-3]])
+    with pytest.raises(MeasureError, match="no vce_"):
+        measure.measure_step(tmp_path)
+
+
+def test_step_bench_short_small_step_fails(tmp_path):
+    write_step_files(tmp_path, {"qa": 1.1}, {"qa": 1.3}, small_end=1.9e-9)
+    with pytest.raises(MeasureError, match="settled point"):
+        measure.measure_step(tmp_path)
+
+
+# Command line
+
+def test_command_without_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["ac"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_command_reads_signoff_dir(tmp_path, monkeypatch, capsys):
+    write_tail_files(tmp_path, 0.04, 0.02)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["tail"]) == 0
+    assert "tail_pct = " in capsys.readouterr().out
+
+
+def test_command_with_unknown_bench_fails(tmp_path):
+    assert measure.main(["noise", str(tmp_path)]) == 2
+
+
+def test_script_with_missing_files_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT), "ac", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "ac.dat: no such file" in result.stderr
+    assert result.stdout == ""
+
+
+def test_script_with_garbled_file_fails(tmp_path):
+    (tmp_path / "ac.dat").write_text("frequency gain_re gain_im\n10 1 0\n12 x 0\n")
+    result = subprocess.run([sys.executable, str(SCRIPT), "ac", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "not a number" in result.stderr
+
+
+# Known answers from ngspice
+
+def test_known_rc_low_pass(tmp_path):
+    run_deck("known_ac_lowpass.sp", tmp_path)
+    figures = run_script("ac", tmp_path)
+
+    # 50 ohm into 150 ohm and 1 pF
+    pole = 1 / (2 * math.pi * (50 * 150 / 200) * 1e-12)
+    assert figures["gain_dc_db"] == pytest.approx(20 * math.log10(150 / 200), rel=0.01)
+    assert figures["bw_ghz"] == pytest.approx(pole * math.sqrt(10 ** 0.3 - 1) / 1e9, rel=0.01)
+    assert figures["gain_dev_db"] == pytest.approx(10 * math.log10(1 + (1e9 / pole) ** 2), rel=0.02)
+
+
+def shelf_gain_db(frequency):
+    s = 2j * math.pi * frequency
+    upper = 1 / (1 / 1e3 + s * 10e-12)
+    lower = 1 / (1 / 1e3 + s * 15e-12)
+    return 20 * math.log10(abs(lower / (1 + upper + lower)))
+
+
+def test_known_shelving_network(tmp_path):
+    run_deck("known_ac_shelf.sp", tmp_path)
+    figures = run_script("ac", tmp_path)
+
+    # closed form: divider ratio at dc against capacitor ratio at high frequency
+    dc = 20 * math.log10(1e3 / 2001)
+    high = 20 * math.log10(10 / 25)
+    assert figures["gain_dc_db"] == pytest.approx(dc, rel=0.01)
+    assert figures["gain_dev_db"] == pytest.approx(dc - high, rel=0.02)
+
+    # full transfer function, swept and bisected
+    grid = [10 * 10 ** (k / 2000) for k in range(16001)]
+    gains = [shelf_gain_db(f) for f in grid]
+    assert figures["gain_dev_db"] == pytest.approx(max(gains) - min(gains), rel=0.005)
+    low, high = 1e9, 1e12
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if shelf_gain_db(middle) > dc - 3 else (low, middle)
+    assert figures["bw_ghz"] == pytest.approx(low / 1e9, rel=0.01)
+
+
+def test_known_rc_step(tmp_path):
+    run_deck("known_step_rc.sp", tmp_path)
+    figures = run_script("step", tmp_path)
+
+    # 1k and 20f, supply into 1k to the input (low at -0.08 V) and a 20k divider
+    assert figures["rise_ps"] == pytest.approx(math.log(9) * 1e3 * 20e-15 * 1e12, rel=0.01)
+    assert figures["isupply_ma"] == pytest.approx((3.3 + 0.08) / 1e3 * 1e3 + 3.3 / 20e3 * 1e3, rel=0.005)
+    assert figures["vce_max_v"] == pytest.approx(3.3 + 0.08, rel=0.005)
+    assert figures["vce_qa_v"] == pytest.approx(1.65, rel=0.005)
+
+
+@pytest.mark.parametrize("deck, share", [("known_tail_under.sp", 0.1), ("known_tail_over.sp", -0.1)])
+def test_known_tail(tmp_path, deck, share):
+    run_deck(deck, tmp_path)
+    figures = run_script("tail", tmp_path)
+
+    # 1k || 1k with 10 pF in all: tau 5 ns
+    expected = 100 * abs(share) * math.exp(-1e-9 / 5e-9)
+    for name in ("tail_pct", "tail_rise_pct", "tail_fall_pct", "tail_small_pct"):
+        assert figures[name] == pytest.approx(expected, rel=0.02)
+
+    # Undershoot is negative and overshoot positive, on both edges
+    for name in ("full", "small"):
+        table = measure.read_table(tmp_path / f"tail_{name}.dat")
+        time, signal, output = table["time"], table["v(sig)"], table["v(out)"]
+        for edge in measure.rising_then_falling(time, signal, name):
+            signed = measure.tail_pct(time, output, edge.time)
+            assert signed == pytest.approx(-100 * share * math.exp(-0.2), rel=0.02)

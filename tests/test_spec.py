@@ -1,0 +1,222 @@
+"""Specification loader tests."""
+
+import copy
+import dataclasses
+from pathlib import Path
+
+import pytest
+import yaml
+
+from piecewise_band_sizer.spec import (
+    Crossover,
+    GainTransistor,
+    Spec,
+    SpecError,
+    Supply,
+    TemperatureRange,
+    Trim,
+    load_spec,
+)
+
+ROOT = Path(__file__).resolve().parents[1]
+REAL_SPEC = ROOT / "specs" / "embedded_amp.yaml"
+CASES = Path(__file__).resolve().parent / "cases"
+
+DELETE = object()
+
+
+def write_variant(tmp_path: Path, changes: dict) -> Path:
+    data = copy.deepcopy(yaml.safe_load(REAL_SPEC.read_text()))
+
+    # Apply each change by its dotted path
+    for dotted, value in changes.items():
+        *parents, leaf = dotted.split(".")
+        node = data
+        for name in parents:
+            node = node[name]
+        if value is DELETE:
+            del node[leaf]
+        else:
+            node[leaf] = value
+
+    path = tmp_path / "spec.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return path
+
+
+def refused_field(path: Path) -> str:
+    with pytest.raises(SpecError) as caught:
+        load_spec(path)
+    print(f"refused: {caught.value}")
+    assert caught.value.field in str(caught.value)
+    return caught.value.field
+
+
+# Real file
+def test_real_spec_values():
+    spec = load_spec(REAL_SPEC)
+    assert spec == Spec(
+        block="embedded_amp",
+        kit="ihp-sg13g2",
+        gain_dc_db=8.0,
+        source_resistance_ohm=50.0,
+        load_capacitance_f=100.0e-15,
+        supply=Supply(nominal_v=3.3, min_v=3.135, max_v=3.465, current_max_a=8.0e-3),
+        temperature_c=TemperatureRange(min=-40.0, max=125.0),
+        output_swing_vpp=0.4,
+        input_dc_level="vref_in",
+        gain_transistor=GainTransistor(nx_min=8, current_a=3.0e-3, vce_min_v=0.8, vce_max_v=1.2),
+        vce_limit_v=1.5,
+        crossover=Crossover(tau_min_s=10.0e-9, tau_max_s=50.0e-9),
+        trim=Trim(bits=3),
+    )
+    assert isinstance(spec.gain_transistor.nx_min, int)
+    assert isinstance(spec.supply.min_v, float)
+
+
+def test_spec_is_frozen():
+    spec = load_spec(REAL_SPEC)
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        spec.supply.min_v = 3.0
+
+
+def test_plain_numbers_load_as_numbers():
+    spec = load_spec(CASES / "spec_plain_numbers.yaml")
+    assert spec == load_spec(REAL_SPEC)
+    assert isinstance(spec.gain_dc_db, float)
+    assert spec.crossover.tau_min_s == 1e-8
+
+
+# Missing, garbled and unknown
+@pytest.mark.parametrize(
+    "field",
+    ["block", "kit", "supply", "supply.min_v", "gain_transistor.vce_max_v", "crossover", "trim.bits"],
+)
+def test_missing_field(tmp_path, field):
+    assert refused_field(write_variant(tmp_path, {field: DELETE})) == field
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(SpecError, match="cannot read"):
+        load_spec(tmp_path / "absent.yaml")
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("spec_not_yaml.yaml", "not valid YAML"),
+        ("spec_list.yaml", "must hold a mapping, got list"),
+        ("spec_empty.yaml", "must hold a mapping, got NoneType"),
+        ("spec_scalar.yaml", "must hold a mapping, got str"),
+        ("spec_duplicate_key.yaml", "duplicate key 'min_v'"),
+        ("spec_not_utf8.yaml", "not UTF-8"),
+    ],
+)
+def test_garbled_file(case, message):
+    with pytest.raises(SpecError, match=message) as caught:
+        load_spec(CASES / case)
+    assert case in str(caught.value)
+
+
+@pytest.mark.parametrize("field", ["notes", "supply.typ_v", "gain_transistor.nx_max"])
+def test_unknown_key(tmp_path, field):
+    assert refused_field(write_variant(tmp_path, {field: 1.0})) == field
+
+
+# Wrong types
+@pytest.mark.parametrize(
+    "field, value",
+    [
+        ("supply.min_v", "3.135"),
+        ("gain_dc_db", True),
+        ("vce_limit_v", None),
+        ("gain_transistor.nx_min", 8.5),
+        ("gain_transistor.nx_min", 8.0),
+        ("gain_transistor.nx_min", True),
+        ("trim.bits", "3"),
+        ("kit", 5),
+        ("input_dc_level", 1.2),
+        ("supply", 3.3),
+        ("temperature_c", [-40.0, 125.0]),
+    ],
+)
+def test_wrong_type(tmp_path, field, value):
+    assert refused_field(write_variant(tmp_path, {field: value})) == field
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), float("-inf")])
+def test_not_finite(tmp_path, value):
+    assert refused_field(write_variant(tmp_path, {"gain_dc_db": value})) == "gain_dc_db"
+
+
+# Range rules, each just inside and just past its boundary
+RANGE_CASES = [
+    ("gain_dc_db", {"gain_dc_db": 1e-3}, {"gain_dc_db": 0.0}),
+    ("source_resistance_ohm", {"source_resistance_ohm": 1e-3}, {"source_resistance_ohm": 0.0}),
+    ("load_capacitance_f", {"load_capacitance_f": 0.0}, {"load_capacitance_f": -1e-18}),
+    (
+        "supply.min_v",
+        {"supply.min_v": 1e-3},
+        {"supply.min_v": 0.0},
+    ),
+    (
+        "supply.min_v",
+        {"supply.min_v": 3.465, "supply.nominal_v": 3.465},
+        {"supply.min_v": 3.466, "supply.nominal_v": 3.465},
+    ),
+    ("supply.nominal_v", {"supply.nominal_v": 3.465}, {"supply.nominal_v": 3.466}),
+    ("supply.nominal_v", {"supply.nominal_v": 3.135}, {"supply.nominal_v": 3.134}),
+    ("supply.current_max_a", {"supply.current_max_a": 1e-6}, {"supply.current_max_a": 0.0}),
+    ("temperature_c.min", {"temperature_c.min": 125.0}, {"temperature_c.min": 125.001}),
+    ("temperature_c.min", {"temperature_c.min": -273.15}, {"temperature_c.min": -273.16}),
+    ("output_swing_vpp", {"output_swing_vpp": 1e-3}, {"output_swing_vpp": 0.0}),
+    (
+        "vce_limit_v",
+        {
+            "vce_limit_v": 1e-3,
+            "gain_transistor.vce_min_v": 1e-3,
+            "gain_transistor.vce_max_v": 1e-3,
+        },
+        {"vce_limit_v": 0.0},
+    ),
+    ("gain_transistor.nx_min", {"gain_transistor.nx_min": 1}, {"gain_transistor.nx_min": 0}),
+    ("gain_transistor.current_a", {"gain_transistor.current_a": 1e-6}, {"gain_transistor.current_a": 0.0}),
+    ("gain_transistor.vce_min_v", {"gain_transistor.vce_min_v": 1e-3}, {"gain_transistor.vce_min_v": 0.0}),
+    ("gain_transistor.vce_min_v", {"gain_transistor.vce_min_v": 1.2}, {"gain_transistor.vce_min_v": 1.201}),
+    ("gain_transistor.vce_max_v", {"gain_transistor.vce_max_v": 1.5}, {"gain_transistor.vce_max_v": 1.501}),
+    ("crossover.tau_min_s", {"crossover.tau_min_s": 1e-12}, {"crossover.tau_min_s": 0.0}),
+    ("crossover.tau_min_s", {"crossover.tau_min_s": 49.9e-9}, {"crossover.tau_min_s": 50.0e-9}),
+    ("trim.bits", {"trim.bits": 1}, {"trim.bits": 0}),
+]
+
+
+@pytest.mark.parametrize(
+    "field, inside, past", RANGE_CASES, ids=[f"{case[0]}-{index}" for index, case in enumerate(RANGE_CASES)]
+)
+def test_range_boundary(tmp_path, field, inside, past):
+    load_spec(write_variant(tmp_path, inside))
+    assert refused_field(write_variant(tmp_path, past)) == field
+
+
+@pytest.mark.parametrize(
+    "field, value",
+    [
+        ("source_resistance_ohm", -50.0),
+        ("output_swing_vpp", -0.4),
+        ("gain_transistor.vce_min_v", -0.1),
+        ("crossover.tau_min_s", 60.0e-9),
+        ("supply.min_v", 3.6),
+        ("temperature_c.min", 150.0),
+        ("block", ""),
+    ],
+)
+def test_out_of_range(tmp_path, field, value):
+    assert refused_field(write_variant(tmp_path, {field: value})) == field
+
+
+@pytest.mark.parametrize(
+    "field, value",
+    [("kit", "nokit"), ("input_dc_level", "vin_dc"), ("input_dc_level", "VREF_IN")],
+)
+def test_fixed_names(tmp_path, field, value):
+    assert refused_field(write_variant(tmp_path, {field: value})) == field

@@ -1,0 +1,58 @@
+# piecewise_band_sizer
+
+`embedded_amp` is a split-band amplifier on the IHP SG13G2 open PDK, built after "A DC-to-2.3-GHz
+Amplifier Using an 'Embedding' Scheme". Its gain cell embeds the high-frequency pair R_C1 and R_E1 in
+the low-frequency pair R_C2 and R_E2, which C_C and C_E bypass, so that the gain stays flat from dc
+through the crossover. The block contains its own input reference (`vref_in`), input and output
+emitter followers and a 3-bit rppd trim of R_E1. This tool sizes the amplifier from
+`specs/embedded_amp.yaml` over the kit's corners and temperature, writes its netlists and layout, and
+the result is extracted and signed off.
+
+## Getting started
+
+On a fresh machine you need only two commands. Both install the Python package and its dependencies
+into `.venv` on the first run.
+
+```
+make        # size, write every view, lay out and run sign-off
+make test   # unit tests, rebuild of netlists and layout, then sign-off
+```
+
+The flow needs these tools on `PATH` or in place:
+
+| Tool | Used for |
+|---|---|
+| ngspice | Operating points, corner runs and testbenches |
+| KLayout | PCells and DRC |
+| Magic | Extraction with the kit's tech file |
+| netgen | LVS |
+| IHP SG13G2 PDK | Models and tech files, found at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`) |
+| patch | Planted faults |
+| `signoff` | The sign-off command (`signoff help`) |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/embedded_amp.toml` counts as signed off.
+Figures that are not met yet are listed one a row in `signoff/pending`, which CI prints after every run.
+
+## Source tree
+
+| Path | Contents |
+|---|---|
+| `specs/` | YAML specifications, one a block |
+| `src/piecewise_band_sizer/spec.py` | Loads a specification into typed values and refuses a bad field by name |
+| `kit.py` | SG13G2 paths, corner library sections and device names |
+| `equations.py` | The paper's relations, one function a quantity |
+| `invariants.py` | Gain equality, flat crossover and Butterworth checks |
+| `solver.py` | Component values and bias from a specification and device parameters |
+| `ngspice.py` | One ngspice run in its own folder |
+| `netlist.py`, `templates/` | Jinja2 cells and testbenches |
+| `measure.py` | Figures read from ngspice output |
+| `layout/` | PCells, placement and routing, guard ring check |
+| `cli.py` | The `piecewise-band-sizer` command |
+| `sizing/`, `cells/`, `benches/` | Generated views, committed |
+| `signoff/` | Sign-off configuration, locked limits and `pending` |
+| `tests/` | pytest, with own inputs in `tests/cases/` and outside files in `tests/fixtures/` |
+| `doc/` | Datasheets and the design notes |
+
+Other targets are `make size`, `make netlist`, `make layout`, `make views`, `make signoff`, `make unit`,
+`make parasitics` (refreshes `specs/embedded_amp_parasitics.yaml` from a fresh extraction) and
+`make clean`.
