@@ -128,9 +128,9 @@ def devices(sizing: dict) -> list[dict]:
 
     # C_C and C_E: arrays of equal units
     for index in range(_count(cap, "cc_units", "capacitors")):
-        c(f"CC{index}", "unit", "ncc", "vcc", "mim")
+        c(f"CC{index}", "unit_cc", "ncc", "vcc", "mim")
     for index in range(_count(cap, "ce_units", "capacitors")):
-        c(f"CE{index}", "unit", "nce", "vss", "mim")
+        c(f"CE{index}", "unit_ce", "nce", "vss", "mim")
 
     # output follower with its diode drop
     q("Q3", "q3", "c3", "c2", "out", "output")
@@ -184,8 +184,13 @@ def write_all(sizing_path: Path, spec, root: Path) -> list[Path]:
     json_path.write_text(json.dumps({"cell": CELL, "ports": PORTS, "devices": device_list}, indent=1) + "\n")
     written.append(json_path)
 
+    written += benches.render_benches(bench_context(spec, sizing, device_list), root / "benches")
+    return written
+
+
+def bench_context(spec, sizing: dict, device_list: list[dict]) -> dict:
     trim = _field(sizing, "trim", "sizing")
-    context = {
+    return {
         "cell": CELL,
         "ports": PORTS,
         "source_resistance_ohm": spec.source_resistance_ohm,
@@ -196,5 +201,3 @@ def write_all(sizing_path: Path, spec, root: Path) -> list[Path]:
         "trim_code": _field(trim, "code", "trim"),
         "npn": npn_probes(device_list),
     }
-    written += benches.render_benches(context, root / "benches")
-    return written

@@ -64,7 +64,7 @@ def run(deck: str, folder: Path, wanted: list[str], kit_root: Path | None = None
     text = deck.replace(".control", f".options seed={SEED} itl6={steps_limit}\n.control", 1)
     (folder / "deck.sp").write_text(text)
 
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment,
                             stdin=subprocess.DEVNULL)
     log = result.stdout + result.stderr
     (folder / "deck.log").write_text(log)

@@ -1,0 +1,582 @@
+"""Embedded amplifier sizing"""
+from __future__ import annotations
+
+import copy
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+from scipy.optimize import brentq, minimize_scalar
+
+from . import equations as eq
+from . import invariants
+from .kit import Kit
+from .ngspice import run as ngspice_run
+
+GRID_UM = 0.005
+NOMINAL_TEMP_C = 27.0
+
+# fixed choices of the topology
+FOLLOWER_NX = 1
+REPLICA_NX = 1
+OUTPUT_NX = 4
+OUTPUT_CURRENT_A = 1.0e-3
+FOLLOWER_VCE_V = 1.0
+WIDE_UM = 10.0
+BIAS_UM = 1.0
+TRIM_UM = 0.5
+OUTPUT_BIAS_UM = 2.0
+CMIM_MAX_AREA_UM2 = 5625.0
+CMIM_UNIT_SIDE_UM = 73.0
+BYPASS_SIDE_UM = 26.0
+MIRROR = {"w_um": 100.0, "l_um": 0.6, "ng": 20}
+SWITCH = {"w_um": 8.0, "l_um": 0.45, "ng": 4}
+
+# share of the 2 % step tail given to the fast path's compression on the worse edge
+COMPRESSION_BUDGET = 0.009
+# crossover set 10 % above the specification's lowest, because the MIM area grows with it
+TAU_MARGIN = 1.10
+# spread of the part of R_E1 that rppd does not scale: V_T/I_C over temperature, the ohmic
+# emitter resistance with the HBT corner, and the resistor corner against both
+OHMIC_SPREAD = 0.27
+RESISTOR_SPREAD = 0.10
+PASSES = 8
+CENTRING_BOUNDS = (0.94, 1.06)
+CENTRING_XATOL = 5e-4
+CENTRING_RUNS = 16
+
+
+class SolverError(ValueError):
+    pass
+
+
+@dataclass
+class Devices:
+    """Operating-point parameters that ngspice reports at the typical corner."""
+    values: dict = field(default_factory=dict)
+
+    def __getitem__(self, key: str) -> float:
+        if key not in self.values:
+            raise SolverError(f"device parameter {key} was not measured")
+        return self.values[key]
+
+
+# Device characterisation
+
+SHOWMOD = re.compile(r"^\s*(re|rbx|rbi)\s+([-+0-9.eE]+)\s*$")
+
+
+def characterise(kit: Kit, folder: Path, supply_v: float, i_gain: float, nx_gain: int, i_follower: float,
+                 i_reference: float, v_in: float, v_nce: float) -> Devices:
+    """One operating-point run of every device at its bias in the amplifier."""
+    lines = [f"characterisation of the embedded amplifier's devices at {NOMINAL_TEMP_C:g} C"]
+    lines += kit.lib_lines()
+    circuits = {
+        "q2": (nx_gain, i_gain, 1.0),
+        "q1": (FOLLOWER_NX, i_follower, FOLLOWER_VCE_V),
+        "qr": (REPLICA_NX, i_reference, None),
+        "q3": (OUTPUT_NX, OUTPUT_CURRENT_A, 1.0),
+        "qd": (OUTPUT_NX, OUTPUT_CURRENT_A, None),
+    }
+    for name, (nx, current, vce) in circuits.items():
+        if vce is None:
+            # diode-connected
+            lines.append(f"x{name} b{name} b{name} e{name} 0 npn13G2 Nx={nx}")
+            lines.append(f"i{name} 0 b{name} dc {current:.6g}")
+            lines.append(f"v{name} e{name} 0 0")
+        else:
+            lines.append(f"x{name} c{name} 0 e{name} 0 npn13G2 Nx={nx}")
+            lines.append(f"vc{name} c{name} 0 {vce:.6g}")
+            lines.append(f"i{name} e{name} 0 dc {current:.6g}")
+
+    # mirror: diode side fed from a current sink, output side held at the input level
+    mirror = f"w={MIRROR['w_um']}u l={MIRROR['l_um']}u ng={MIRROR['ng']}"
+    lines.append(f"vdd vdd 0 {supply_v:.6g}")
+    lines.append(f"xmp1 g g vdd vdd sg13_hv_pmos {mirror}")
+    lines.append(f"ir g 0 dc {i_reference:.6g}")
+    lines.append(f"xmp2 dm g vdd vdd sg13_hv_pmos {mirror}")
+    lines.append(f"vdm dm 0 {v_in:.6g}")
+
+    # trim switch on, 10 mV across it
+    switch = f"w={SWITCH['w_um']}u l={SWITCH['l_um']}u ng={SWITCH['ng']}"
+    lines.append(f"vgs gs 0 {supply_v:.6g}")
+    lines.append(f"vss ss 0 {v_nce:.6g}")
+    lines.append(f"vds ds 0 {v_nce + 0.01:.6g}")
+    lines.append(f"xmt ds gs ss 0 sg13_hv_nmos {switch}")
+
+    control = ["set num_threads=1", "op"]
+    for name in circuits:
+        q = f"@q.x{name}.qnpn13g2"
+        for quantity in ("gm", "gx", "vbe", "cbe", "cbc", "beta", "ic"):
+            control.append(f"let {name}_{quantity} = {q}[{quantity}]")
+            control.append(f"print {name}_{quantity}")
+    control += ["let vsg = v(vdd) - v(g)", "print vsg",
+                "let mirror_ratio = i(vdm) / " + f"{i_reference:.6g}", "print mirror_ratio",
+                "let ron = 0.01 / i(vds) * -1", "print ron"]
+    for name in circuits:
+        control.append(f"showmod q.x{name}.qnpn13g2 : re rbx rbi")
+    deck = "\n".join(lines + [".control"] + control + [".endc", ".end", ""])
+
+    wanted = [f"{name}_{q}" for name in circuits for q in ("gm", "gx", "vbe", "cbe", "cbc", "beta", "ic")]
+    wanted += ["vsg", "mirror_ratio", "ron"]
+    result = ngspice_run(deck, folder, wanted, kit.root)
+    values = dict(result.figures)
+
+    # ohmic resistances from the model cards, in the order the devices were listed
+    found = [(m.group(1), float(m.group(2))) for m in map(SHOWMOD.match, result.log.splitlines()) if m]
+    expected = len(circuits) * 3
+    if len(found) != expected:
+        raise SolverError(f"showmod printed {len(found)} of {expected} model resistances in {folder}")
+    for index, name in enumerate(circuits):
+        for key, value in found[3 * index:3 * index + 3]:
+            values[f"{name}_{key}"] = value
+    for key, value in values.items():
+        if not math.isfinite(value):
+            raise SolverError(f"device parameter {key} is {value}")
+    return Devices(values)
+
+
+# Rounding to the layout grid
+
+def snap(value_um: float) -> float:
+    return round(round(value_um / GRID_UM) * GRID_UM, 4)
+
+
+def rppd(ohm: float, width_um: float) -> dict:
+    length = snap(eq.rppd_length(ohm, width_um * 1e-6) * 1e6)
+    return {"w_um": width_um, "l_um": length,
+            "ohm": round(eq.rppd_resistance(width_um * 1e-6, length * 1e-6), 4)}
+
+
+def drawn(entry: dict) -> float:
+    return eq.rppd_resistance(entry["w_um"] * 1e-6, entry["l_um"] * 1e-6)
+
+
+# Sizing
+
+def choose_ratio(target_gain: float, follower_loss: float) -> tuple[int, int]:
+    """Smallest unit counts whose ratio, with the followers' loss, lands nearest the gain."""
+    best = None
+    for emitter_units in range(1, 5):
+        for collector_units in range(emitter_units, 6 * emitter_units + 1):
+            if math.gcd(collector_units, emitter_units) != 1:
+                continue
+            miss = abs(eq.db(collector_units / emitter_units * follower_loss) - eq.db(target_gain))
+            if best is None or miss < best[0] - 1e-9:
+                best = (miss, collector_units, emitter_units)
+    return best[1], best[2]
+
+
+def trim_network(main: float, lsb_branch: float, code: int, bits: int) -> float:
+    conductance = 1.0 / main
+    for bit in range(bits):
+        if code >> bit & 1:
+            conductance += 2 ** bit / lsb_branch
+    return 1.0 / conductance
+
+
+def size(spec, devices: Devices, parasitics: dict, follower_current: float) -> dict:
+    """One pass from the specification and measured device parameters to component values."""
+    vcc = spec.supply.nominal_v
+    i2 = devices["q2_ic"]
+    nx2 = spec.gain_transistor.nx_min
+    vce2 = 0.5 * (spec.gain_transistor.vce_min_v + spec.gain_transistor.vce_max_v)
+    bits = spec.trim.bits
+    code = 2 ** (bits - 1)
+
+    # device terms
+    re_dyn2 = 1.0 / devices["q2_gm"]
+    re_ohm2 = devices["q2_re"]
+    rb2 = 1.0 / devices["q2_gx"]
+    beta2 = devices["q2_beta"]
+    ie2 = i2 * (1.0 + 1.0 / beta2)
+    i1 = devices["q1_ic"]
+    drive = 1.0 / devices["q1_gm"] + devices["q1_re"] + \
+        (spec.source_resistance_ohm + 1.0 / devices["q1_gx"]) / (devices["q1_beta"] + 1.0)
+    rs = drive + rb2
+    reflected = rs / (beta2 + 1.0)
+
+    # follower losses and the unit ratio of R_C2 to R_E2
+    out_load = vcc / 4 / OUTPUT_CURRENT_A
+    loss = eq.follower_gain(1.0 / devices["q3_gm"] + devices["q3_re"], out_load) * 0.97
+    collector_units, emitter_units = choose_ratio(10 ** (spec.gain_dc_db / 20), loss)
+    ratio = collector_units / emitter_units
+
+    # whole R_E1 from the compression budget on the worse edge
+    step_v = spec.output_swing_vpp / (ratio * loss)
+
+    def compression(whole: float) -> float:
+        return max(map(abs, eq.compression_error(whole, i2, step_v, 1.6 * whole))) - COMPRESSION_BUDGET
+
+    whole_re1 = brentq(compression, 20.0, 2000.0, xtol=1e-6)
+
+    # R_E2 from the gain transistor's headroom
+    fixed = re_dyn2 + re_ohm2 + reflected
+    # vcc - vce2 = i2 * ratio * (whole_re1 + re2) + ie2 * (whole_re1 - fixed + re2)
+    re2 = ((vcc - vce2) - i2 * ratio * whole_re1 - ie2 * (whole_re1 - fixed)) / (i2 * ratio + ie2)
+    if re2 <= 0:
+        raise SolverError(f"no headroom: {vcc:g} V cannot carry R_E1 = {whole_re1:.1f} ohm at "
+                          f"{i2 * 1e3:.2f} mA with VCE {vce2:g} V")
+    unit = rppd(re2 / emitter_units, WIDE_UM)
+    re2 = drawn(unit) * emitter_units
+    rc2 = drawn(unit) * collector_units
+
+    # trim of R_E1: binary branches across the main resistor, nominal code in the middle
+    spread = (abs(re_dyn2 * (spec.temperature_c.max - spec.temperature_c.min) / (NOMINAL_TEMP_C + 273.15))
+              / 2 + OHMIC_SPREAD * re_ohm2 + RESISTOR_SPREAD * fixed)
+    step_ohm = spread / (2 ** (bits - 1) - 0.5)
+    network = whole_re1 - fixed
+
+    def network_error(main: float) -> float:
+        return trim_network(main, main ** 2 / step_ohm, code, bits) - network
+
+    main = brentq(network_error, network, 4 * network, xtol=1e-9)
+    lsb = main ** 2 / step_ohm
+    resistors = {"re1": rppd(main, WIDE_UM)}
+    ron = devices["ron"]
+    for bit in range(bits):
+        branch = lsb / 2 ** bit - ron
+        if branch <= 0:
+            raise SolverError(f"trim branch {bit} needs {lsb / 2 ** bit:.0f} ohm, below the switch's {ron:.0f} ohm")
+        resistors[f"rt{bit}"] = rppd(branch, TRIM_UM)
+    branches = [drawn(resistors[f"rt{bit}"]) + ron for bit in range(bits)]
+
+    def network_at(trim_code: int) -> float:
+        conductance = 1.0 / drawn(resistors["re1"])
+        for bit in range(bits):
+            if trim_code >> bit & 1:
+                conductance += 1.0 / branches[bit]
+        return 1.0 / conductance
+
+    whole_re1 = network_at(code) + fixed
+
+    # R_C1 last, so that its rounding is the only error of the gain equality
+    resistors["rc1"] = rppd(ratio * whole_re1, WIDE_UM)
+    rc1 = drawn(resistors["rc1"])
+
+    # bias voltages
+    v_e2 = ie2 * (network_at(code) + re2)
+    v_e1 = devices["q2_vbe"] + v_e2 + i2 / beta2 * rb2
+    v_in = v_e1 + devices["q1_vbe"]
+    v_c2 = vcc - (i2 + OUTPUT_CURRENT_A / devices["q3_beta"]) * (rc1 + rc2)
+    v_out = v_c2 - devices["q3_vbe"]
+
+    # input follower: its current makes the drive resistance equal to R_E1 (checked by the caller)
+    resistors["rb1"] = rppd(v_e1 / (i1 * (1 + 1 / devices["q1_beta"]) - i2 / beta2), BIAS_UM)
+    resistors["rd1"] = rppd((vcc - v_e1 - FOLLOWER_VCE_V) / i1, BIAS_UM)
+
+    # input reference: replica stack at an eighth of the density of the gain transistor
+    i_reference = devices["qr_ic"]
+    resistors["rrep"] = rppd((v_in - 2 * devices["qr_vbe"]) / i_reference, BIAS_UM)
+    resistors["rref"] = rppd((vcc - devices["vsg"]) / (i_reference / devices["mirror_ratio"]), TRIM_UM)
+    resistors["rb3"] = rppd(v_out / OUTPUT_CURRENT_A, OUTPUT_BIAS_UM)
+    resistors["unit"] = unit
+    resistors["rc2_units"] = collector_units
+    resistors["re2_units"] = emitter_units
+
+    # crossover: C_E units square, C_C units sized so that both time constants agree
+    tau = TAU_MARGIN * spec.crossover.tau_min_s
+    cd, ca = parasitics["c_d_f"], parasitics["c_a_f"]
+    ce_total = tau / re2 - ca
+    area = min(CMIM_UNIT_SIDE_UM ** 2, CMIM_MAX_AREA_UM2)
+    groups = math.ceil(ce_total / (collector_units * eq.cmim_capacitance(math.sqrt(area) * 1e-6,
+                                                                        math.sqrt(area) * 1e-6)))
+    ce_units, cc_units = groups * collector_units, groups * emitter_units
+    ce_unit_f = ce_total / ce_units
+    side = snap(brentq(lambda s: eq.cmim_capacitance(s * 1e-6, s * 1e-6) - ce_unit_f, 1.0, 200.0))
+    ce = eq.cmim_capacitance(side * 1e-6, side * 1e-6) * ce_units
+    tau = (ce + ca) * re2
+    cc_unit_f = (tau / rc2 - cd) / cc_units
+    cc_length = snap(brentq(lambda s: eq.cmim_capacitance(side * 1e-6, s * 1e-6) - cc_unit_f, 1.0, 200.0))
+    cc = eq.cmim_capacitance(side * 1e-6, cc_length * 1e-6) * cc_units
+    for name, (w, l) in {"CE": (side, side), "CC": (side, cc_length)}.items():
+        if w * l > CMIM_MAX_AREA_UM2:
+            raise SolverError(f"{name} unit of {w:g} x {l:g} um exceeds the MIM area limit")
+
+    return {
+        "npn": {"q1": {"nx": FOLLOWER_NX}, "q2": {"nx": nx2}, "q3": {"nx": OUTPUT_NX},
+                "d3": {"nx": OUTPUT_NX}, "q1r": {"nx": REPLICA_NX}, "q2r": {"nx": REPLICA_NX}},
+        "resistors": resistors,
+        "capacitors": {"unit_ce": {"w_um": side, "l_um": side}, "unit_cc": {"w_um": side, "l_um": cc_length},
+                       "cc_units": cc_units, "ce_units": ce_units,
+                       "cd1": {"w_um": BYPASS_SIDE_UM, "l_um": BYPASS_SIDE_UM},
+                       "cd3": {"w_um": BYPASS_SIDE_UM, "l_um": BYPASS_SIDE_UM}},
+        "mos": {"mirror": dict(MIRROR), "switch": dict(SWITCH)},
+        "trim": {"code": code, "bits": bits, "step_ohm": round(step_ohm, 4),
+                 "whole_re1_ohm": [round(network_at(c) + fixed, 4) for c in range(2 ** bits)]},
+        "bias": {"i_gain_a": i2, "i_follower_a": i1, "i_reference_a": i_reference,
+                 "i_output_a": OUTPUT_CURRENT_A, "v_in_v": round(v_in, 5), "v_e2_v": round(v_e2, 5),
+                 "v_c2_v": round(v_c2, 5), "v_out_v": round(v_out, 5),
+                 "vce_gain_v": round(v_c2 - v_e2, 5), "vce_follower_v": FOLLOWER_VCE_V},
+        "figures": {
+            "gain_dc": round(ratio * loss, 5),
+            "whole_re1_ohm": round(whole_re1, 4), "rs_ohm": round(rs, 4),
+            "fixed_re1_ohm": round(fixed, 4), "rc1_ohm": round(rc1, 4),
+            "rc2_ohm": round(rc2, 4), "re2_ohm": round(re2, 4),
+            "cc_f": cc, "ce_f": ce, "cd_f": cd, "ca_f": ca,
+            "tau_c_s": (cc + cd) * rc2, "tau_e_s": (ce + ca) * re2,
+            "step_v": round(step_v, 5),
+        },
+    }
+
+
+def follower_current_for(devices: Devices, whole_re1: float, source_ohm: float) -> float:
+    """Follower current whose drive resistance, with the gain transistor's r_b, equals R_E1."""
+    rest = whole_re1 - 1.0 / devices["q2_gx"] - devices["q1_re"] - \
+        (source_ohm + 1.0 / devices["q1_gx"]) / (devices["q1_beta"] + 1.0)
+    if rest <= 0:
+        raise SolverError(f"R_E1 = {whole_re1:.1f} ohm is below the follower's fixed resistances")
+    # the follower's V_T/I_C scales as 1/gm at the last measured current
+    return devices["q1_ic"] * (1.0 / devices["q1_gm"]) / rest
+
+
+def check(spec, sizing: dict) -> None:
+    figures = sizing["figures"]
+    invariants.gain_equality(figures.get("rc1_relation_ohm", figures["rc1_ohm"]), figures["whole_re1_ohm"],
+                             figures["rc2_ohm"], figures["re2_ohm"])
+    invariants.flat_crossover(figures["cc_f"], figures["cd_f"], figures["rc2_ohm"], figures["ce_f"],
+                              figures["ca_f"], figures["re2_ohm"])
+    invariants.butterworth(figures["whole_re1_ohm"], figures["rs_ohm"])
+
+    tau = figures["tau_c_s"]
+    if not spec.crossover.tau_min_s <= tau <= spec.crossover.tau_max_s:
+        raise SolverError(f"tau_C = {tau * 1e9:.3g} ns lies outside {spec.crossover.tau_min_s * 1e9:g} to "
+                          f"{spec.crossover.tau_max_s * 1e9:g} ns")
+    bias = sizing["bias"]
+    vce = bias["vce_gain_v"]
+    if not spec.gain_transistor.vce_min_v - 1e-3 <= vce <= spec.gain_transistor.vce_max_v + 1e-3:
+        raise SolverError(f"gain transistor VCE {vce:.3f} V lies outside {spec.gain_transistor.vce_min_v:g} to "
+                          f"{spec.gain_transistor.vce_max_v:g} V")
+    swing = spec.output_swing_vpp / 2
+    if vce - swing * (1 + 1 / sizing["resistors"]["rc2_units"]) < 0.3 or vce + swing > spec.vce_limit_v:
+        raise SolverError(f"the bias cannot carry {spec.output_swing_vpp:g} Vpp: the gain transistor's VCE "
+                          f"of {vce:.3f} V would swing past 0.3 V or {spec.vce_limit_v:g} V")
+    if sizing["npn"]["q2"]["nx"] < spec.gain_transistor.nx_min:
+        raise SolverError(f"gain transistor Nx {sizing['npn']['q2']['nx']} is below {spec.gain_transistor.nx_min}")
+
+
+def solve(spec, kit: Kit, parasitics: dict, folder: Path, progress=print) -> dict:
+    """Characterise, size and repeat until the follower current settles."""
+    i2 = spec.gain_transistor.current_a
+    nx2 = spec.gain_transistor.nx_min
+    follower = i2 / nx2 * REPLICA_NX
+    v_in, v_nce = 2.3, 0.27
+    sizing = None
+    for attempt in range(PASSES):
+        devices = characterise(kit, Path(folder) / f"pass{attempt}", spec.supply.nominal_v, i2, nx2, follower,
+                               i2 / nx2 * REPLICA_NX, v_in, v_nce)
+        sizing = size(spec, devices, parasitics, follower)
+        whole = sizing["figures"]["whole_re1_ohm"]
+        wanted = follower_current_for(devices, whole, spec.source_resistance_ohm)
+        progress(f"size: pass {attempt}: R_E1 {whole:.3f} ohm, R_s {sizing['figures']['rs_ohm']:.3f} ohm, "
+                 f"follower {follower * 1e3:.4f} mA -> {wanted * 1e3:.4f} mA")
+        settled = abs(wanted - follower) / follower < 1e-4
+        follower = wanted
+        v_in = sizing["bias"]["v_in_v"]
+        v_nce = sizing["bias"]["v_e2_v"] - sizing["bias"]["i_gain_a"] * drawn(sizing["resistors"]["re1"])
+        if settled:
+            break
+    else:
+        raise SolverError(f"follower current did not settle in {PASSES} passes")
+
+    # centre the measured step tail by moving R_C1 from the relation
+    relation = sizing["figures"]["rc1_ohm"]
+    runs = []
+
+    def worse_tail(scale: float) -> float:
+        trial = with_rc1(sizing, relation * scale)
+        tail = step_tail(spec, kit, trial, Path(folder) / f"centre{len(runs)}")
+        runs.append((scale, tail))
+        progress(f"size: centring {len(runs)}: R_C1 {relation * scale:.2f} ohm, worse edge tail {tail:.4f} %")
+        return tail
+
+    best = minimize_scalar(worse_tail, bounds=CENTRING_BOUNDS, method="bounded",
+                           options={"xatol": CENTRING_XATOL, "maxiter": CENTRING_RUNS})
+    scale = min(runs, key=lambda run: run[1])[0]
+    if not best.success:
+        raise SolverError(f"the step tail centring did not converge: {best.message}")
+    sizing = with_rc1(sizing, relation * scale)
+    sizing["figures"]["rc1_relation_ohm"] = relation
+    sizing["figures"]["centred_tail_pct"] = round(min(run[1] for run in runs), 4)
+    check(spec, sizing)
+    return sizing
+
+
+def with_rc1(sizing: dict, ohm: float) -> dict:
+    trial = copy.deepcopy(sizing)
+    trial["resistors"]["rc1"] = rppd(ohm, WIDE_UM)
+    rc1 = drawn(trial["resistors"]["rc1"])
+    trial["figures"]["rc1_ohm"] = round(rc1, 4)
+    rc = rc1 + trial["figures"]["rc2_ohm"]
+    bias = trial["bias"]
+    bias["v_c2_v"] = round(sizing["bias"]["v_c2_v"] - (rc1 - sizing["figures"]["rc1_ohm"]) * bias["i_gain_a"], 5)
+    bias["vce_gain_v"] = round(bias["v_c2_v"] - bias["v_e2_v"], 5)
+    bias["v_out_v"] = round(sizing["bias"]["v_out_v"] + bias["v_c2_v"] - sizing["bias"]["v_c2_v"], 5)
+    trial["resistors"]["rb3"] = rppd(bias["v_out_v"] / OUTPUT_CURRENT_A, OUTPUT_BIAS_UM)
+    trial["figures"]["gain_dc"] = round(sizing["figures"]["gain_dc"] * rc / (sizing["figures"]["rc1_ohm"]
+                                                                          + trial["figures"]["rc2_ohm"]), 5)
+    return trial
+
+
+def step_tail(spec, kit: Kit, sizing: dict, folder: Path) -> float:
+    """Worse-edge full-swing tail of the schematic at the typical corner, from the sign-off bench."""
+    from . import benches, measure, netlist
+    device_list = netlist.devices(sizing)
+    folder = Path(folder)
+    context = netlist.bench_context(spec, sizing, device_list)
+    deck = benches.render_benches(context, folder / "decks")[2].read_text()
+    title, rest = deck.split("\n", 1)
+    text = "\n".join([title] + kit.lib_lines() + [netlist.render_cell(device_list, "the solver's working values"),
+                                                  rest.replace("{vdd}", f"{spec.supply.nominal_v:g}")])
+    ngspice_run(text, folder, [], kit.root)
+    try:
+        return measure.measure_tail(folder)["tail_pct"]
+    except measure.MeasureError as error:
+        raise SolverError(f"step tail in {folder}: {error}") from None
+
+
+def follower_current_for(devices: Devices, whole_re1: float, source_ohm: float) -> float:
+    """Follower current whose drive resistance, with the gain transistor's r_b, equals R_E1."""
+    rest = whole_re1 - 1.0 / devices["q2_gx"] - devices["q1_re"] - \
+        (source_ohm + 1.0 / devices["q1_gx"]) / (devices["q1_beta"] + 1.0)
+    if rest <= 0:
+        raise SolverError(f"R_E1 = {whole_re1:.1f} ohm is below the follower's fixed resistances")
+    # the follower's V_T/I_C scales as 1/gm at the last measured current
+    return devices["q1_ic"] * (1.0 / devices["q1_gm"]) / rest
+
+
+def check(spec, sizing: dict) -> None:
+    figures = sizing["figures"]
+    invariants.gain_equality(figures.get("rc1_relation_ohm", figures["rc1_ohm"]), figures["whole_re1_ohm"],
+                             figures["rc2_ohm"], figures["re2_ohm"])
+    invariants.flat_crossover(figures["cc_f"], figures["cd_f"], figures["rc2_ohm"], figures["ce_f"],
+                              figures["ca_f"], figures["re2_ohm"])
+    invariants.butterworth(figures["whole_re1_ohm"], figures["rs_ohm"])
+
+    tau = figures["tau_c_s"]
+    if not spec.crossover.tau_min_s <= tau <= spec.crossover.tau_max_s:
+        raise SolverError(f"tau_C = {tau * 1e9:.3g} ns lies outside {spec.crossover.tau_min_s * 1e9:g} to "
+                          f"{spec.crossover.tau_max_s * 1e9:g} ns")
+    bias = sizing["bias"]
+    vce = bias["vce_gain_v"]
+    if not spec.gain_transistor.vce_min_v - 1e-3 <= vce <= spec.gain_transistor.vce_max_v + 1e-3:
+        raise SolverError(f"gain transistor VCE {vce:.3f} V lies outside {spec.gain_transistor.vce_min_v:g} to "
+                          f"{spec.gain_transistor.vce_max_v:g} V")
+    swing = spec.output_swing_vpp / 2
+    if vce - swing * (1 + 1 / sizing["resistors"]["rc2_units"]) < 0.3 or vce + swing > spec.vce_limit_v:
+        raise SolverError(f"the bias cannot carry {spec.output_swing_vpp:g} Vpp: the gain transistor's VCE "
+                          f"of {vce:.3f} V would swing past 0.3 V or {spec.vce_limit_v:g} V")
+    if sizing["npn"]["q2"]["nx"] < spec.gain_transistor.nx_min:
+        raise SolverError(f"gain transistor Nx {sizing['npn']['q2']['nx']} is below {spec.gain_transistor.nx_min}")
+
+
+def solve(spec, kit: Kit, parasitics: dict, folder: Path, progress=print) -> dict:
+    """Characterise, size and repeat until the follower current settles."""
+    i2 = spec.gain_transistor.current_a
+    nx2 = spec.gain_transistor.nx_min
+    follower = i2 / nx2 * REPLICA_NX
+    v_in, v_nce = 2.3, 0.27
+    sizing = None
+    for attempt in range(PASSES):
+        devices = characterise(kit, Path(folder) / f"pass{attempt}", spec.supply.nominal_v, i2, nx2, follower,
+                               i2 / nx2 * REPLICA_NX, v_in, v_nce)
+        sizing = size(spec, devices, parasitics, follower)
+        whole = sizing["figures"]["whole_re1_ohm"]
+        wanted = follower_current_for(devices, whole, spec.source_resistance_ohm)
+        progress(f"size: pass {attempt}: R_E1 {whole:.3f} ohm, R_s {sizing['figures']['rs_ohm']:.3f} ohm, "
+                 f"follower {follower * 1e3:.4f} mA -> {wanted * 1e3:.4f} mA")
+        settled = abs(wanted - follower) / follower < 1e-4
+        follower = wanted
+        v_in = sizing["bias"]["v_in_v"]
+        v_nce = sizing["bias"]["v_e2_v"] - sizing["bias"]["i_gain_a"] * drawn(sizing["resistors"]["re1"])
+        if settled:
+            break
+    else:
+        raise SolverError(f"follower current did not settle in {PASSES} passes")
+
+    # centre the measured step tail by moving R_C1 from the relation
+    relation = sizing["figures"]["rc1_ohm"]
+    runs = []
+
+    def worse_tail(scale: float) -> float:
+        trial = with_rc1(sizing, relation * scale)
+        tail = step_tail(spec, kit, trial, Path(folder) / f"centre{len(runs)}")
+        runs.append((scale, tail))
+        progress(f"size: centring {len(runs)}: R_C1 {relation * scale:.2f} ohm, worse edge tail {tail:.4f} %")
+        return tail
+
+    best = minimize_scalar(worse_tail, bounds=CENTRING_BOUNDS, method="bounded",
+                           options={"xatol": CENTRING_XATOL, "maxiter": CENTRING_RUNS})
+    scale = min(runs, key=lambda run: run[1])[0]
+    if not best.success:
+        raise SolverError(f"the step tail centring did not converge: {best.message}")
+    sizing = with_rc1(sizing, relation * scale)
+    sizing["figures"]["rc1_relation_ohm"] = relation
+    sizing["figures"]["centred_tail_pct"] = round(min(run[1] for run in runs), 4)
+    check(spec, sizing)
+    return sizing
+
+
+def with_rc1(sizing: dict, ohm: float) -> dict:
+    trial = copy.deepcopy(sizing)
+    trial["resistors"]["rc1"] = rppd(ohm, WIDE_UM)
+    rc1 = drawn(trial["resistors"]["rc1"])
+    trial["figures"]["rc1_ohm"] = round(rc1, 4)
+    rc = rc1 + trial["figures"]["rc2_ohm"]
+    bias = trial["bias"]
+    bias["v_c2_v"] = round(sizing["bias"]["v_c2_v"] - (rc1 - sizing["figures"]["rc1_ohm"]) * bias["i_gain_a"], 5)
+    bias["vce_gain_v"] = round(bias["v_c2_v"] - bias["v_e2_v"], 5)
+    bias["v_out_v"] = round(sizing["bias"]["v_out_v"] + bias["v_c2_v"] - sizing["bias"]["v_c2_v"], 5)
+    trial["resistors"]["rb3"] = rppd(bias["v_out_v"] / OUTPUT_CURRENT_A, OUTPUT_BIAS_UM)
+    trial["figures"]["gain_dc"] = round(sizing["figures"]["gain_dc"] * rc / (sizing["figures"]["rc1_ohm"]
+                                                                          + trial["figures"]["rc2_ohm"]), 5)
+    return trial
+
+
+def step_tail(spec, kit: Kit, sizing: dict, folder: Path) -> float:
+    """Worse-edge full-swing tail of the schematic at the typical corner, from the sign-off bench."""
+    from . import benches, measure, netlist
+    device_list = netlist.devices(sizing)
+    folder = Path(folder)
+    context = netlist.bench_context(spec, sizing, device_list)
+    deck = benches.render_benches(context, folder / "decks")[2].read_text()
+    title, rest = deck.split("\n", 1)
+    text = "\n".join([title] + kit.lib_lines() + [netlist.render_cell(device_list, "the solver's working values"),
+                                                  rest.replace("{vdd}", f"{spec.supply.nominal_v:g}")])
+    ngspice_run(text, folder, [], kit.root)
+    try:
+        return measure.measure_tail(folder)["tail_pct"]
+    except measure.MeasureError as error:
+        raise SolverError(f"step tail in {folder}: {error}") from None
+
+
+def fast_over_dc(spec, kit: Kit, sizing: dict, folder: Path) -> float:
+    """Gain after the crossover over the gain at dc, from an ac run of the schematic at the typical corner."""
+    from . import netlist
+    cell = netlist.render_cell(netlist.devices(sizing), "the solver's working values")
+    lines = [f"fast over dc gain of the embedded amplifier at {NOMINAL_TEMP_C:g} C"] + kit.lib_lines() + [
+        cell,
+        f"vcc vcc 0 {spec.supply.nominal_v:g}",
+        "vvss vss 0 0",
+    ]
+    code = sizing["trim"]["code"]
+    lines += [f"vt{bit} t{bit} 0 {spec.supply.nominal_v:g}" if code >> bit & 1 else f"vt{bit} t{bit} 0 0"
+              for bit in range(spec.trim.bits)]
+    lines += ["vsig sig 0 dc 0 ac 1", "eref src sig vref_in 0 1",
+              f"rsrc src in {spec.source_resistance_ohm:g}",
+              "xdut in out vref_in vcc vss t0 t1 t2 embedded_amp",
+              f"cload out 0 {spec.load_capacitance_f:g}",
+              ".control", "set num_threads=1", f"ac lin 1 {SLOW_HZ:g} {SLOW_HZ:g}", "let slow = mag(v(out))",
+              f"ac lin 1 {FAST_HZ:g} {FAST_HZ:g}", "let fast = mag(v(out))",
+              "let ratio = fast / ac1.slow", "print ratio", ".endc", ".end", ""]
+    return ngspice_run("\n".join(lines), folder, ["ratio"], kit.root).figures["ratio"]
+
+
+def write(sizing: dict, path: Path, spec_path: str, parasitics_path: str) -> None:
+    header = (f"# generated by piecewise-band-sizer size (src/piecewise_band_sizer/solver.py) from {spec_path} "
+              f"and {parasitics_path}\n")
+    body = {"block": "embedded_amp", "grid_um": GRID_UM, **sizing}
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(header + yaml.safe_dump(body, sort_keys=False, width=100))
