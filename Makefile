@@ -3,7 +3,8 @@
 PYTHON ?= python3
 VENV = .venv
 SPEC = specs/embedded_amp.yaml
-TOOL = $(VENV)/bin/piecewise-band-sizer
+# Run the package from src/, so a patched copy of the project runs its own code
+TOOL = PYTHONPATH=src $(VENV)/bin/python -m piecewise_band_sizer.cli
 STAMP = $(VENV)/.installed
 
 export PDK_ROOT ?= /opt/pdk
@@ -15,7 +16,7 @@ SHELL := /bin/bash
 # Targets run one after another in the order they are listed
 .NOTPARALLEL:
 
-.PHONY: all views size netlist layout signoff unit test parasitics clean
+.PHONY: all views size netlist rebuilt layout guard-ring signoff unit test parasitics clean
 
 all: views signoff
 
@@ -41,6 +42,16 @@ layout: $(STAMP)
 	@echo "== laying out build/gds/embedded_amp.gds"
 	$(TOOL) layout $(SPEC)
 
+guard-ring: $(STAMP)
+	@echo "== checking the guard ring around the input pair"
+	PYTHONPATH=src $(VENV)/bin/python -m piecewise_band_sizer.layout.guard_ring build/gds/embedded_amp.gds build/layout/embedded_amp_devices.json
+
+# Views rebuilt from source beside the committed ones, which signoff compares
+rebuilt: $(STAMP)
+	@echo "== rebuilding the sizing view, cell and benches under build/rebuilt"
+	$(TOOL) size $(SPEC) --out build/rebuilt/sizing/embedded_amp.yaml
+	$(TOOL) netlist $(SPEC) --root build/rebuilt
+
 parasitics: $(STAMP)
 	@echo "== refreshing parasitics from a fresh extraction"
 	$(TOOL) parasitics $(SPEC)
@@ -56,7 +67,7 @@ unit: $(STAMP)
 	@echo "== unit tests"
 	$(VENV)/bin/python -m pytest -q tests
 
-test: unit netlist layout signoff
+test: unit rebuilt layout guard-ring signoff
 
 clean:
 	@echo "== removing build output"

@@ -208,6 +208,9 @@ def size(spec, devices: Devices, parasitics: dict, follower_current: float) -> d
     step_v = spec.output_swing_vpp / (ratio * loss)
 
     def compression(whole: float) -> float:
+        if step_v / 2 / (1.6 * whole) >= i2:
+            raise SolverError(f"the bias cannot carry {spec.output_swing_vpp:g} Vpp: the cell current of "
+                              f"{i2 * 1e3:.2f} mA would be cut off with R_E1 = {whole:.1f} ohm")
         return max(map(abs, eq.compression_error(whole, i2, step_v, 1.6 * whole))) - COMPRESSION_BUDGET
 
     whole_re1 = brentq(compression, 20.0, 2000.0, xtol=1e-6)
@@ -217,8 +220,8 @@ def size(spec, devices: Devices, parasitics: dict, follower_current: float) -> d
     # vcc - vce2 = i2 * ratio * (whole_re1 + re2) + ie2 * (whole_re1 - fixed + re2)
     re2 = ((vcc - vce2) - i2 * ratio * whole_re1 - ie2 * (whole_re1 - fixed)) / (i2 * ratio + ie2)
     if re2 <= 0:
-        raise SolverError(f"no headroom: {vcc:g} V cannot carry R_E1 = {whole_re1:.1f} ohm at "
-                          f"{i2 * 1e3:.2f} mA with VCE {vce2:g} V")
+        raise SolverError(f"the bias cannot carry {spec.output_swing_vpp:g} Vpp: {vcc:g} V has no room for "
+                          f"R_E1 = {whole_re1:.1f} ohm at {i2 * 1e3:.2f} mA with VCE {vce2:g} V")
     unit = rppd(re2 / emitter_units, WIDE_UM)
     re2 = drawn(unit) * emitter_units
     rc2 = drawn(unit) * collector_units
@@ -357,13 +360,12 @@ def check(spec, sizing: dict) -> None:
         raise SolverError(f"gain transistor Nx {sizing['npn']['q2']['nx']} is below {spec.gain_transistor.nx_min}")
 
 
-def solve(spec, kit: Kit, parasitics: dict, folder: Path, progress=print) -> dict:
-    """Characterise, size and repeat until the follower current settles."""
+def settle(spec, kit: Kit, parasitics: dict, folder: Path, progress=print) -> tuple[Devices, dict]:
+    """Characterise and size until the follower current settles."""
     i2 = spec.gain_transistor.current_a
     nx2 = spec.gain_transistor.nx_min
     follower = i2 / nx2 * REPLICA_NX
     v_in, v_nce = 2.3, 0.27
-    sizing = None
     for attempt in range(PASSES):
         devices = characterise(kit, Path(folder) / f"pass{attempt}", spec.supply.nominal_v, i2, nx2, follower,
                                i2 / nx2 * REPLICA_NX, v_in, v_nce)
@@ -372,14 +374,17 @@ def solve(spec, kit: Kit, parasitics: dict, folder: Path, progress=print) -> dic
         wanted = follower_current_for(devices, whole, spec.source_resistance_ohm)
         progress(f"size: pass {attempt}: R_E1 {whole:.3f} ohm, R_s {sizing['figures']['rs_ohm']:.3f} ohm, "
                  f"follower {follower * 1e3:.4f} mA -> {wanted * 1e3:.4f} mA")
-        settled = abs(wanted - follower) / follower < 1e-4
+        if abs(wanted - follower) / follower < 1e-4:
+            return devices, sizing
         follower = wanted
         v_in = sizing["bias"]["v_in_v"]
         v_nce = sizing["bias"]["v_e2_v"] - sizing["bias"]["i_gain_a"] * drawn(sizing["resistors"]["re1"])
-        if settled:
-            break
-    else:
-        raise SolverError(f"follower current did not settle in {PASSES} passes")
+    raise SolverError(f"follower current did not settle in {PASSES} passes")
+
+
+def solve(spec, kit: Kit, parasitics: dict, folder: Path, progress=print) -> dict:
+    """Settle the bias, then centre the step tail on the schematic."""
+    devices, sizing = settle(spec, kit, parasitics, folder, progress)
 
     # centre the measured step tail by moving R_C1 from the relation
     relation = sizing["figures"]["rc1_ohm"]

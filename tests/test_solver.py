@@ -1,0 +1,159 @@
+"""Solver tests"""
+
+import copy
+import dataclasses
+import os
+import re
+from pathlib import Path
+
+import pytest
+import yaml
+
+from piecewise_band_sizer import equations as eq
+from piecewise_band_sizer import solver
+from piecewise_band_sizer.invariants import InvariantError
+from piecewise_band_sizer.kit import Kit
+from piecewise_band_sizer.ngspice import run as ngspice_run
+from piecewise_band_sizer.spec import load_spec
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "specs" / "embedded_amp.yaml"
+PARASITICS = {"c_d_f": 0.15e-12, "c_a_f": 0.25e-12}
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return load_spec(SPEC)
+
+
+@pytest.fixture(scope="module")
+def settled(kit, spec, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("characterise")
+    print(f"characterising devices in {folder}")
+    return solver.settle(spec, kit, PARASITICS, folder)
+
+
+@pytest.fixture(scope="module")
+def devices(settled):
+    return settled[0]
+
+
+@pytest.fixture(scope="module")
+def sizing(settled):
+    return settled[1]
+
+
+# Device parameters
+
+def test_gain_transistor_parameters_match_the_model_card(devices):
+    # 1/gm lies above V_T/I_C, because high injection lowers gm at 3 mA in Nx = 8
+    print({key: value for key, value in devices.values.items() if key.startswith("q2_")})
+    assert devices["q2_ic"] == pytest.approx(3e-3, rel=0.01)
+    ideal = eq.thermal_voltage() / devices["q2_ic"]
+    print(f"1/gm {1 / devices['q2_gm']:.3f} ohm, V_T/I_C {ideal:.3f} ohm")
+    assert ideal < 1 / devices["q2_gm"] < 1.3 * ideal
+    assert devices["q2_re"] == pytest.approx(7.13 * 4 / 8, rel=0.01)
+    assert devices["qr_ic"] == pytest.approx(0.375e-3, rel=0.01)
+
+
+def test_missing_device_parameter_fails(spec, devices):
+    broken = solver.Devices({key: value for key, value in devices.values.items() if key != "q2_gm"})
+    with pytest.raises(solver.SolverError, match="q2_gm"):
+        solver.size(spec, broken, PARASITICS, devices['q1_ic'])
+
+
+# Sizing against hand calculation
+
+def test_sizing_holds_the_relations(spec, sizing):
+    figures = sizing["figures"]
+    print(figures)
+    assert figures["rc1_ohm"] / figures["whole_re1_ohm"] == pytest.approx(figures["rc2_ohm"] / figures["re2_ohm"],
+                                                                          rel=1e-3)
+    assert figures["tau_c_s"] == pytest.approx(figures["tau_e_s"], rel=1e-3)
+    assert figures["whole_re1_ohm"] == pytest.approx(figures["rs_ohm"], rel=2e-3)
+    assert 10e-9 <= figures["tau_c_s"] <= 50e-9
+    assert sizing["npn"]["q2"]["nx"] >= 8
+
+
+def test_whole_re1_by_hand(sizing, devices):
+    # main resistor parallel to the nominal code's branch and its switch, plus the transistor's own terms
+    resistors, figures = sizing["resistors"], sizing["figures"]
+    main = eq.rppd_resistance(resistors["re1"]["w_um"] * 1e-6, resistors["re1"]["l_um"] * 1e-6)
+    branch = eq.rppd_resistance(resistors["rt2"]["w_um"] * 1e-6, resistors["rt2"]["l_um"] * 1e-6) + devices["ron"]
+    own = 1 / devices["q2_gm"] + devices["q2_re"] + figures["rs_ohm"] / (devices["q2_beta"] + 1)
+    by_hand = main * branch / (main + branch) + own
+    print(f"R_E1 by hand {by_hand:.3f} ohm, solver {figures['whole_re1_ohm']:.3f} ohm")
+    assert by_hand == pytest.approx(figures["whole_re1_ohm"], rel=1e-4)
+    assert sizing["trim"]["code"] == 4
+    codes = sizing["trim"]["whole_re1_ohm"]
+    assert codes == sorted(codes, reverse=True)
+    assert codes[4] == pytest.approx(figures["whole_re1_ohm"], abs=1e-3)
+
+
+def test_grid_rounding(sizing):
+    for name, entry in sizing["resistors"].items():
+        if isinstance(entry, dict):
+            assert entry["l_um"] / solver.GRID_UM == pytest.approx(round(entry["l_um"] / solver.GRID_UM), abs=1e-6), name
+
+
+# Refusals
+
+def test_swing_the_bias_cannot_carry_is_refused(spec, devices):
+    wide = dataclasses.replace(spec, output_swing_vpp=1.6)
+    with pytest.raises(solver.SolverError, match="cannot carry"):
+        solver.check(wide, solver.size(wide, devices, PARASITICS, devices['q1_ic']))
+
+
+def test_swing_just_inside_passes(spec, sizing):
+    solver.check(spec, sizing)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda s: s["bias"].update(vce_gain_v=0.798), "VCE"),
+    (lambda s: s["bias"].update(vce_gain_v=1.202), "VCE"),
+    (lambda s: s["figures"].update(tau_c_s=9.9e-9, tau_e_s=9.9e-9), "tau_C"),
+    (lambda s: s["figures"].update(tau_c_s=50.1e-9, tau_e_s=50.1e-9), "tau_C"),
+    (lambda s: s["npn"]["q2"].update(nx=7), "Nx"),
+])
+def test_sizing_just_past_a_limit_is_refused(spec, sizing, change, message):
+    broken = copy.deepcopy(sizing)
+    change(broken)
+    with pytest.raises(solver.SolverError, match=message):
+        solver.check(spec, broken)
+
+
+def test_broken_gain_equality_is_refused(spec, sizing):
+    broken = copy.deepcopy(sizing)
+    broken["figures"]["rc1_ohm"] *= 1.0015
+    with pytest.raises(InvariantError, match="gain equality"):
+        solver.check(spec, broken)
+
+
+# Unit ratio
+
+@pytest.mark.parametrize("target_db, expected", [(8.0, (8, 3)), (8.4, (11, 4)), (7.4, (5, 2))])
+def test_choose_ratio_takes_the_nearest(target_db, expected):
+    chosen = solver.choose_ratio(10 ** (target_db / 20), 0.93)
+    print(f"{target_db} dB -> {chosen}")
+    assert chosen == expected
+
+
+# Bias against a second simulation
+
+def test_bias_matches_an_operating_point_of_the_cell(kit, tmp_path):
+    sizing = yaml.safe_load((ROOT / "sizing" / "embedded_amp.yaml").read_text())
+    deck = (ROOT / "benches" / "op.sp").read_text().replace("{vdd}", "3.3")
+    title, rest = deck.split("\n", 1)
+    cell = (ROOT / "cells" / "embedded_amp.spice").read_text()
+    figures = ngspice_run("\n".join([title] + kit.lib_lines() + [cell, rest]), tmp_path, [], kit.root).figures
+    print(figures)
+    bias = sizing["bias"]
+    assert figures["vce_xq2_v"] == pytest.approx(bias["vce_gain_v"], rel=0.03)
+    assert figures["ic_xq2_ma"] * 1e-3 == pytest.approx(bias["i_gain_a"], rel=0.03)
+    assert figures["ic_xq1_ma"] * 1e-3 == pytest.approx(bias["i_follower_a"], rel=0.03)
+    assert figures["vce_xq1_v"] == pytest.approx(bias["vce_follower_v"], rel=0.05)
