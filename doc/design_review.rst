@@ -1,0 +1,130 @@
+Design review record
+====================
+
+This table keeps the findings of the plan's design review and of the second review of the plan,
+each with the fix that the design carries, the test or run that covers it and that run's result.
+A finding whose covering part is not built yet names that part, which is also a row of
+``signoff/pending``.
+
+Device figures quoted below come from the kit's npn13G2 model at ``hbt_typ`` unless a run is named.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and its result
+   * - 1
+     - A fixed input dc level cannot bias the cell over temperature, so the gain transistor's VCE
+       leaves 0.8 V to 1.2 V at one end of the range.
+     - Serious
+     - The cell contains its input reference ``vref_in``: an hv PMOS mirror feeds a replica of the
+       input follower and the gain transistor (npn13G2, Nx = 1 each, at one eighth of the gain
+       transistor's current) over ``RREP``, and every testbench drives the input at V(vref_in)
+       through 50 ohm. The specification refuses any other input level.
+     - The ``op`` bench (``benches/op.sp``) at every locked corner and at -40, 27 and 125 C
+       (``signoff sim signoff/embedded_amp.toml op --schematic --at temp=-40,27,125``, 21 runs on
+       the schematic) gives the gain transistor's static VCE from 0.93 V (fast, 125 C) to 1.14 V
+       (slow, -40 C) and its current from 2.63 mA to 3.41 mA. Every other npn13G2 stays between
+       0.71 V and 1.12 V. The ``vce_max`` row on the schematic is met with 1.42 V at slow -40 C.
+       ``tests/test_spec.py`` refuses an input level other than ``vref_in``. The same bench runs
+       on the extracted netlist in every ``signoff run``.
+   * - 2
+     - Gain equality and the Butterworth condition cannot both hold after trim at the resistor
+       corners.
+     - Serious
+     - The trim holds gain equality only. Butterworth holds on the nominal solve.
+     - Not built yet: the trim test at 234 and 286 ohm/sq belongs to the trim table
+       (``tsensor:trim_table``). The tail row runs at ``res_high_cap_low`` and
+       ``res_low_cap_high`` with the fixed code in every ``signoff run``.
+   * - 3
+     - The first sensor could not see the HBT's ohmic emitter resistance.
+     - Serious
+     - Gain transistor Nx = 8. The spread monitor's replica is not built.
+     - Not built yet (``tsensor:spread_monitor``, ``tsensor:trim_table``).
+   * - 4
+     - Self-heating leaves a thermal tail near 5 ns.
+     - Serious
+     - Nx = 8. The solver centres the full-swing tail on the schematic at the typical corner by
+       moving R_C1 from the relation (from 303.1 ohm to 295.2 ohm in the committed sizing view), which
+       absorbs the self-heating and the followers' terms that the relations leave out.
+     - The selft = 0 comparison and the tail budget are not built (``amplifier:study:tail_budget``).
+   * - 5
+     - The planted faults were not reachable as planned.
+     - Serious
+     - Value faults patch the sizing view after the solver's invariant gate, and ``make netlist
+       layout`` rebuilds the schematic and the layout from the patched view. Every npn13G2's
+       collector, base and emitter net is labelled in the top cell. R_s counts r_b.
+     - The ``[[fault]]`` entries in ``signoff/embedded_amp.toml``: C_E scaled by 3 (two entries),
+       R_D1 cut to a third (``spec:vce_max``), and the layout faults. Their results are in the
+       closing run's ``faults`` check. The ``qcheck`` part is not built
+       (``amplifier:study:qcheck``, ``amplifier:study:solver_fault``).
+   * - 6
+     - A large output step is large-signal for the gain cell.
+     - Serious
+     - The specification gives 0.4 Vpp at the output. The ``step`` and ``tail`` benches step by
+       that swing on both edges and also print the tail of a 20 mVpp step. The solver sets the
+       whole R_E1 from the compression of the worse edge (0.9 % of the step), which gives
+       113.65 ohm.
+     - ``tests/test_solver.py::test_swing_the_bias_cannot_carry_is_refused`` (1.6 Vpp is refused)
+       passes. On the schematic at the typical corner the centred tails are +0.79 % rising and
+       -0.79 % falling (``piecewise-band-sizer size``).
+   * - 7
+     - Brute-force sizing in CI does not fit the time budget.
+     - Serious
+     - One sizing is 5 operating-point runs and 11 transient runs at the typical corner, and its
+       output ``sizing/embedded_amp.yaml`` is committed. ``make rebuilt`` sizes again under
+       ``build/rebuilt`` and the ``rebuilt`` check compares both.
+     - ``make rebuilt`` took 17 s on this machine (16 ngspice runs). The corner loop is not built
+       (``amplifier:corners:loop``), so no comparison with the brute-force sweep has been run.
+   * - 8
+     - The planned Q check rested on a misprint of the paper.
+     - Serious
+     - The study and ``qcheck`` are not built.
+     - Not built yet (``amplifier:study:poles_q``, ``amplifier:study:qcheck``).
+   * - 9
+     - Sized values depended on an extraction that is never committed.
+     - Serious
+     - The solver reads only committed inputs. C_D and C_A come from
+       ``specs/embedded_amp_parasitics.yaml``, which marks its numbers as estimates.
+     - In a fresh clone, ``make rebuilt`` and ``signoff run signoff/embedded_amp.toml --only
+       rebuilt``, once without ``build/`` and once with the first run's ``build/`` present:
+       the ``rebuilt`` check passed 6 of 6 items both times (run on this machine against the commit that added this table). The refresh from an extraction is not built
+       (``amplifier:parasitics:extraction``).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 60
+
+   * - #
+     - Case
+     - Status
+   * - 1
+     - With R_E1 = R_s near 3 mA the falling edge compresses by several percent, and a tail taken
+       on one edge hides it.
+     - Held. The ``tail`` bench measures both edges and reports the worse as ``tail_pct``, with
+       each edge beside it. The whole R_E1 is set by the compression of the worse edge and is
+       113.65 ohm, well above the 50 ohm source. In the amplifier the follower drives the cell, so
+       the resistance that drives the gain transistor's base is 113.60 ohm and the Butterworth
+       relation holds there too. A gain-cell testbench from 50 ohm, where R_E1 = R_s, is not built.
+   * - 2
+     - A spread monitor that reads VBE cannot tell process spread of the emitter resistance.
+     - Held for the plan. The sensor is not built; the rule is in ``tsensor:spread_monitor``.
+   * - 3
+     - A sensor that never starts passes the start-up row.
+     - Held for the plan. The rule is in ``tsensor:schematic``.
+   * - 4
+     - No check holds the sensor's npn13G2 devices to 1.5 V.
+     - Held for the plan. The rule is in ``tsensor:vce_max``.
+   * - 5
+     - A replica at the gain transistor's density uses up the sensor's 300 uA.
+     - Held for the plan. The rule is in ``tsensor:supply_current``.

@@ -4,9 +4,12 @@
 Amplifier Using an 'Embedding' Scheme". Its gain cell embeds the high-frequency pair R_C1 and R_E1 in
 the low-frequency pair R_C2 and R_E2, which C_C and C_E bypass, so that the gain stays flat from dc
 through the crossover. The block contains its own input reference (`vref_in`), input and output
-emitter followers and a 3-bit rppd trim of R_E1. This tool sizes the amplifier from
-`specs/embedded_amp.yaml` over the kit's corners and temperature, writes its netlists and layout, and
-the result is extracted and signed off.
+emitter followers and a 3-bit rppd trim of R_E1. The gain transistor is an npn13G2 with Nx = 8 at
+3 mA, and the crossover time constant is 11 ns. This tool sizes the amplifier from
+`specs/embedded_amp.yaml` at the typical corner, from operating points that ngspice gives for the
+kit's devices, writes its netlists and layout, and the result is extracted and signed off at every
+locked corner and temperature. The sensor that picks the trim code is not built yet, so every
+testbench sets code 4.
 
 ## Getting started
 
@@ -27,6 +30,7 @@ The flow needs these tools on `PATH` or in place:
 | Magic | Extraction with the kit's tech file |
 | netgen | LVS |
 | IHP SG13G2 PDK | Models and tech files, found at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`) |
+| Python 3.11 or later | The package, with numpy, scipy, PyYAML, Jinja2, gdstk and pytest from PyPI |
 | patch | Planted faults |
 | `signoff` | The sign-off command (`signoff help`) |
 
@@ -53,6 +57,8 @@ Figures that are not met yet are listed one a row in `signoff/pending`, which CI
 | `tests/` | pytest, with own inputs in `tests/cases/` and outside files in `tests/fixtures/` |
 | `doc/` | Datasheets and the design notes |
 
-Other targets are `make size`, `make netlist`, `make layout`, `make views`, `make signoff`, `make unit`,
-`make parasitics` (refreshes `specs/embedded_amp_parasitics.yaml` from a fresh extraction) and
-`make clean`.
+Other targets are `make size`, `make netlist`, `make layout`, `make views`, `make rebuilt` (sizes and
+netlists again under `build/rebuilt` for the `rebuilt` check), `make guard-ring`, `make signoff`,
+`make unit` and `make clean`. `make parasitics` is meant to refresh `specs/embedded_amp_parasitics.yaml`
+from an extraction and is not built yet. Every package the project needs could be had, so none is
+replaced.
