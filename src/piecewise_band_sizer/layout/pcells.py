@@ -10,7 +10,8 @@ STUB = 0.3
 
 
 def nm(value):
-    return int(round(value * UM))
+    # snap to the 5 nm drawing grid
+    return int(round(value * UM / 5)) * 5
 
 
 def box(x0, y0, x1, y1):
@@ -55,9 +56,11 @@ def stack(builder, cell, x0, y0, x1, y1, start):
     if start == M1:
         builder.rect(cell, M1, x0, y0, x1, y1)
         builder.vias(cell, V1, x0, y0, x1, y1, 0.19, 0.22, 0.05)
-    builder.rect(cell, M2, x0, y0, x1, y1)
+    # grow short pads to the Metal2 and Metal3 minimum area
+    grow = max(0.0, (0.16 / (x1 - x0) - (y1 - y0)) / 2)
+    builder.rect(cell, M2, x0, y0 - grow, x1, y1 + grow)
     builder.vias(cell, V2, x0, y0, x1, y1, 0.19, 0.22, 0.05)
-    builder.rect(cell, M3, x0, y0, x1, y1)
+    builder.rect(cell, M3, x0, y0 - grow, x1, y1 + grow)
 
 
 def pin_boxes(layout, cell, key):
@@ -126,7 +129,7 @@ def cmim(builder, wrapper, device_cell):
     builder.vias(wrapper, TV1, x0, island[0], x1, island[1], 0.42, 0.42, 0.57)
     for metal, via in ((M4, V4), (M3, V3)):
         builder.rect(wrapper, metal, x0, island[0], x1, island[1])
-        builder.vias(wrapper, via, x0, island[0], x1, island[1], 0.19, 0.22, 0.1)
+        builder.vias(wrapper, via, x0, island[0], x1, island[1], 0.19, 0.29, 0.1)
     access.append(("PLUS", x0, x1, island[0], "top"))
 
     # bottom plate through a Metal5 tab
@@ -134,7 +137,7 @@ def cmim(builder, wrapper, device_cell):
     builder.rect(wrapper, M5, x0, tab[0], x1, tab[1] + 0.1)
     for metal, via in ((M4, V4), (M3, V3)):
         builder.rect(wrapper, metal, x0, tab[0], x1, tab[1])
-        builder.vias(wrapper, via, x0, tab[0], x1, tab[1], 0.19, 0.22, 0.1)
+        builder.vias(wrapper, via, x0, tab[0], x1, tab[1], 0.19, 0.29, 0.1)
     access.append(("MINUS", x0, x1, tab[1], "bottom"))
     return access
 
@@ -162,11 +165,10 @@ def mos(builder, wrapper, device_cell, params, pmos):
     for gate in gates:
         gx = (gate[0] + gate[2]) / 2
         builder.rect(wrapper, CONT, gx - 0.08, gy0 + 0.12, gx + 0.08, gy0 + 0.28)
-    builder.rect(wrapper, M1, gates[0][0], gy0 + 0.05, gates[-1][2], gy1 - 0.05)
+    # gate pad left of the first finger, clear of the drain stub
+    xg = gates[0][0] - 0.2 - STUB / 2
+    builder.rect(wrapper, M1, xg - STUB / 2, gy0 + 0.05, gates[-1][2], gy1 - 0.05)
     builder.rect(wrapper, TGO, left, bound.bottom / UM, right, gy1 + 0.4)
-    if pmos:
-        builder.rect(wrapper, NWELL, left, bound.bottom / UM, right, gy1 + 0.4)
-    xg = (gates[0][0] + gates[0][2]) / 2
     stack(builder, wrapper, xg - STUB / 2, gy0 + 0.05, xg + STUB / 2, gy1 - 0.05, M1)
     access.append(("g", xg - STUB / 2, xg + STUB / 2, gy0 + 0.05, "top"))
 
@@ -186,25 +188,29 @@ def mos(builder, wrapper, device_cell, params, pmos):
         xm = (strip[0] + strip[2]) / 2
         builder.rect(wrapper, M1, xm - 0.155, dy0, xm + 0.155, dy1)
         builder.vias(wrapper, V1, xm - 0.155, dy0, xm + 0.155, dy1, 0.19, 0.22, 0.05)
-    builder.rect(wrapper, M2, (drains[0][0] + drains[0][2]) / 2 - 0.155, dy0,
-                 (drains[-1][0] + drains[-1][2]) / 2 + 0.155, dy1)
+    bar = [(drains[0][0] + drains[0][2]) / 2 - 0.155, (drains[-1][0] + drains[-1][2]) / 2 + 0.155]
+    grow = max(0.0, (0.16 / (dy1 - dy0) - (bar[1] - bar[0])) / 2)
+    builder.rect(wrapper, M2, bar[0] - grow, dy0, bar[1] + grow, dy1)
     xd = (drains[-1][0] + drains[-1][2]) / 2
     builder.rect(wrapper, M3, xd - STUB / 2, dy0, xd + STUB / 2, dy1)
     builder.vias(wrapper, V2, xd - STUB / 2, dy0, xd + STUB / 2, dy1, 0.19, 0.22, 0.05)
     access.append(("d", xd - STUB / 2, xd + STUB / 2, dy0, "top"))
 
-    # body tap beside the device
+    # body taps: one beside an NMOS, one at each end of a PMOS to keep within LU.a
     tap_name = "ntap1" if pmos else "ptap1"
     size = "1u" if pmos else "0.78u"
     tap = layout.create_cell(tap_name, "SG13_dev", {"w": size, "l": size})
-    tx = right + (0.4 if pmos else 0.6)
-    wrapper.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(nm(tx), 0)))
     tap_metal = pin_boxes(layout, tap, M1)[0]
+    places = [right + 0.4, left - 1.4] if pmos else [right + 0.6]
+    for tx in places:
+        wrapper.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(nm(tx), 0)))
+        xt = tx + (tap_metal[0] + tap_metal[2]) / 2
+        stack(builder, wrapper, xt - STUB / 2, tap_metal[1], xt + STUB / 2, tap_metal[3], M1)
+        access.append(("b", xt - STUB / 2, xt + STUB / 2, tap_metal[1], "bottom"))
+
+    # NWell reaches 1 um past the taps' nBuLay, because the deck grows nBuLay from NWell (NBL.a)
     if pmos:
-        builder.rect(wrapper, NWELL, left, bound.bottom / UM, tx + 1.24, gy1 + 0.4)
-    xt = tx + (tap_metal[0] + tap_metal[2]) / 2
-    stack(builder, wrapper, xt - STUB / 2, tap_metal[1], xt + STUB / 2, tap_metal[3], M1)
-    access.append(("b", xt - STUB / 2, xt + STUB / 2, tap_metal[1], "bottom"))
+        builder.rect(wrapper, NWELL, min(places) - 1.24, -1.3, max(places) + 2.24, gy1 + 0.4)
     return access
 
 
@@ -258,11 +264,27 @@ def build(devices_path, gds_path, pins_path):
                        for t, x0, x1, y, side in access],
         }
 
+    # substrate tap placed beside each HBT
+    tap = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "1u"})
+    wrapper = layout.create_cell("tap_ptap")
+    wrapper.insert(pya.CellInstArray(tap.cell_index(), pya.Trans()))
+    tap_metal = pin_boxes(layout, tap, M1)[0]
+    xt = (tap_metal[0] + tap_metal[2]) / 2
+    stack(builder, wrapper, xt - STUB / 2, tap_metal[1], xt + STUB / 2, tap_metal[3], M1)
+    bound = wrapper.bbox()
+    report["_ptap"] = {
+        "cell": wrapper.name,
+        "bbox": [bound.left / UM, bound.bottom / UM, bound.right / UM, bound.top / UM],
+        "pins": [],
+        "access": [{"terminal": "sub", "layer": list(M3), "x0": xt - STUB / 2, "x1": xt + STUB / 2,
+                    "y": tap_metal[1], "side": "top"}],
+    }
+
     # flatten the kit cells into each wrapper so the GDS is self-contained
     for name, entry in report.items():
         layout.cell(entry["cell"]).flatten(True)
     for cell in list(layout.each_cell()):
-        if not cell.name.startswith("dev_") and cell.parent_cells() == 0:
+        if not cell.name.startswith(("dev_", "tap_")) and cell.parent_cells() == 0:
             layout.delete_cell(cell.cell_index())
     layout.write(gds_path)
     with open(pins_path, "w") as handle:
