@@ -80,6 +80,8 @@ class Item:
         self.cell = cell
         self.origin = (0.0, 0.0)
         self.members = []
+        self.type = None
+        self.gap = 0.0
 
     def width(self):
         return self.bbox[2] - self.bbox[0]
@@ -216,15 +218,13 @@ def draw_ring(layout, outer, inner):
 
 def make_rows(design, items, pins, library):
     """Group the devices into rows: one per group, long groups wrapped at ROW_WIDTH."""
-    groups = []
+    groups = {}
     for device in design["devices"]:
-        if device["group"] not in [g for g, _ in groups]:
-            groups.append((device["group"], []))
-        dict(groups)[device["group"]].append(device)
+        groups.setdefault(device["group"], []).append(device)
 
     rows = []
     taps = 0
-    for group, devices in groups:
+    for group, devices in groups.items():
         sequence = []
         if group == "core":
             sequence.append(ring_item([items[d["name"]] for d in devices], "ring_" + group))
@@ -237,7 +237,7 @@ def make_rows(design, items, pins, library):
         ladder = all(d["type"] == "rppd" for d in devices) and len(devices) > 4
         row, width = [], 0.0
         for entry in sequence:
-            gap = 0.0 if not row else row_gap(row[-1], entry, items, ladder)
+            gap = 0.0 if not row else row_gap(row[-1], entry, ladder)
             if row and width + gap + entry.width() > ROW_WIDTH:
                 rows.append(row)
                 row, width, gap = [], 0.0, 0.0
@@ -249,12 +249,12 @@ def make_rows(design, items, pins, library):
     return rows
 
 
-def row_gap(left, right, items, ladder):
+def row_gap(left, right, ladder):
     if right.name.startswith("tap"):
         return TAP_GAP
     if ladder:
         return LADDER_GAP
-    return max(GAP.get(getattr(left, "type", ""), 3.0), GAP.get(getattr(right, "type", ""), 3.0))
+    return max(GAP.get(left.type, 3.0), GAP.get(right.type, 3.0))
 
 
 class Channel:
@@ -360,7 +360,7 @@ def place(design, pins, devices_gds, out_gds):
         row_bottom = min(e.bbox[1] for e in row)
         for entry in row:
             entry.shift = -row_bottom
-            for pad in pad_list(entry):
+            for pad in entry.access:
                 x0, x1 = stub_span(pad, pad["net"], (entry.x, 0.0))
                 target = channels[index + 1] if pad["side"] == "top" else channels[index]
                 target.stubs.append({"net": pad["net"], "x0": x0, "x1": x1, "y_local": pad["y"] + entry.shift,
@@ -398,14 +398,16 @@ def place(design, pins, devices_gds, out_gds):
     layout = Layout(top_cell)
     for index, row in enumerate(rows):
         for entry in row:
-            origin = (rows_left + entry.x, row_y[index] + entry.shift)
+            origin = (snap(rows_left + entry.x), snap(row_y[index] + entry.shift))
+            entry.origin = origin
             if entry.members:
                 for member in entry.members:
-                    top_cell.add(gdstk.Reference(member.cell, (snap(origin[0] + member.origin[0]), snap(origin[1]))))
+                    member.origin = (snap(origin[0] + member.origin[0]), origin[1])
+                    top_cell.add(gdstk.Reference(member.cell, member.origin))
                 outer, inner = entry.ring
                 draw_ring(layout, shifted(outer, origin), shifted(inner, origin))
             else:
-                top_cell.add(gdstk.Reference(entry.cell, (snap(origin[0]), snap(origin[1]))))
+                top_cell.add(gdstk.Reference(entry.cell, origin))
     track_boxes = route(layout, channels, spine_x)
 
     # labels: ports and every HBT terminal net
@@ -434,10 +436,6 @@ def place(design, pins, devices_gds, out_gds):
 
 def shifted(box, origin):
     return (box[0] + origin[0], box[1] + origin[1], box[2] + origin[0], box[3] + origin[1])
-
-
-def pad_list(entry):
-    return entry.access
 
 
 def build(devices_json, out_gds, work_dir=None):

@@ -1,0 +1,101 @@
+"""Layout generator tests."""
+
+import copy
+import json
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from piecewise_band_sizer.layout import guard_ring, place
+
+CASE = Path(__file__).resolve().parent / "cases" / "embedded_amp_devices.json"
+
+
+def read_top(path):
+    library = gdstk.read_gds(str(path))
+    tops = library.top_level()
+    assert len(tops) == 1
+    return tops[0]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    work = tmp_path_factory.mktemp("layout")
+    out = work / "embedded_amp.gds"
+    print("building", out)
+    tracks = place.build(str(CASE), str(out), work_dir=str(work))
+    return out, tracks, json.loads(CASE.read_text())
+
+
+def test_gds_written_with_top_cell(built):
+    out, _, design = built
+    assert out.is_file()
+    top = read_top(out)
+    print("top cell", top.name)
+    assert top.name == design["cell"]
+
+
+def test_every_net_routed(built):
+    _, tracks, design = built
+    nets = {net for device in design["devices"] for terminal, net in device["nets"].items() if terminal != "sub"}
+    missing = sorted(nets - set(tracks))
+    print("routed nets:", len(tracks), "missing:", missing)
+    assert not missing
+
+
+def test_ports_and_hbt_nets_labelled(built):
+    out, _, design = built
+    top = read_top(out)
+    labels = {label.text for label in top.labels if label.texttype == place.LABEL}
+    wanted = set(design["ports"])
+    for device in design["devices"]:
+        if device["type"] == "npn13G2":
+            wanted.update(device["nets"][t] for t in ("c", "b", "e"))
+    print("labels:", sorted(labels))
+    assert wanted <= labels
+
+
+def test_ladder_keeps_json_order(built):
+    out, _, design = built
+    top = read_top(out)
+    where = {ref.cell.name[4:]: ref.origin for ref in top.references if ref.cell.name.startswith("dev_")}
+    ladder = [d["name"] for d in design["devices"] if d["group"] == "ladder"]
+    xs = [where[name][0] for name in ladder]
+    ys = {where[name][1] for name in ladder}
+    print("ladder x:", xs)
+    assert xs == sorted(xs) and len(ys) == 1
+
+
+def test_guard_ring_around_core(built):
+    out, _, _ = built
+    found = guard_ring.check(str(out), str(CASE))
+    print("guard ring:", found)
+    assert set(found) == {"Q1", "Q2"}
+
+
+def test_tripled_mim_units(tmp_path):
+    design = json.loads(CASE.read_text())
+    units = [d for d in design["devices"] if d["group"] == "mim" and d["name"].startswith("CE")]
+    for index in range(len(units), 3 * len(units)):
+        extra = copy.deepcopy(units[0])
+        extra["name"] = "CE%d" % index
+        design["devices"].append(extra)
+    devices_json = tmp_path / "tripled.json"
+    devices_json.write_text(json.dumps(design))
+    out = tmp_path / "tripled.gds"
+    place.build(str(devices_json), str(out), work_dir=str(tmp_path))
+    caps = [ref for ref in read_top(out).references if ref.cell.name.startswith("dev_CE")]
+    print("C_E units placed:", len(caps))
+    assert len(caps) == 3 * len(units)
+
+
+def test_missing_json_fails(tmp_path):
+    with pytest.raises(SystemExit, match="no devices file"):
+        place.build(str(tmp_path / "absent.json"), str(tmp_path / "out.gds"))
+    assert not (tmp_path / "out.gds").exists()
+    print("missing JSON reported")
+
+
+def test_cli_usage():
+    assert place.main([]) == 2
