@@ -216,13 +216,13 @@ def draw_ring(layout, outer, inner):
     layout.rect(M3, x0 + 0.12, y0 + 0.12, x0 + width - 0.12, y0 + width - 0.12 + 0.4)
 
 
-def make_rows(design, items, pins, library):
-    """Group the devices into rows: one per group, long groups wrapped at ROW_WIDTH."""
+def group_sequences(design, items, pins, library):
+    """Split the devices by group into row sequences, with a tap after every HBT."""
     groups = {}
     for device in design["devices"]:
         groups.setdefault(device["group"], []).append(device)
 
-    rows = []
+    sequences = []
     taps = 0
     for group, devices in groups.items():
         sequence = []
@@ -235,17 +235,23 @@ def make_rows(design, items, pins, library):
                     sequence.append(tap_item(pins, library, "tap%d" % taps))
                     taps += 1
         ladder = all(d["type"] == "rppd" for d in devices) and len(devices) > 4
-        row, width = [], 0.0
-        for entry in sequence:
-            gap = 0.0 if not row else row_gap(row[-1], entry, ladder)
-            if row and width + gap + entry.width() > ROW_WIDTH:
-                rows.append(row)
-                row, width, gap = [], 0.0, 0.0
-            entry.gap = gap
-            row.append(entry)
-            width += gap + entry.width()
-        if row:
+        capacitors = all(d["type"] == "cap_cmim" for d in devices)
+        sequences.append((sequence, ladder, capacitors))
+    return sequences
+
+
+def wrap(sequence, ladder, limit):
+    rows, row, width = [], [], 0.0
+    for entry in sequence:
+        gap = 0.0 if not row else row_gap(row[-1], entry, ladder)
+        if row and width + gap + entry.width() > limit:
             rows.append(row)
+            row, width, gap = [], 0.0, 0.0
+        entry.gap = gap
+        row.append(entry)
+        width += gap + entry.width()
+    if row:
+        rows.append(row)
     return rows
 
 
@@ -262,8 +268,6 @@ class Channel:
         self.index = index
         self.stubs = []
         self.tracks = {}
-        self.y0 = 0.0
-        self.y1 = 0.0
 
 
 def plan_channel(channel):
@@ -285,60 +289,126 @@ def plan_channel(channel):
         if not ready:
             raise SystemExit("place: channel %d has a cyclic stub order among %s" % (
                 channel.index, sorted(set(nets) - placed)))
-        for net in ready[:1]:
-            order.append(net)
-            placed.add(net)
+        order.append(ready[0])
+        placed.add(ready[0])
     return order
 
 
-def plan_spines(channels):
-    """Give every net that uses more than one channel its own vertical Metal3 spine."""
-    nets_in = {}
-    for channel in channels:
-        for stub in channel.stubs:
-            nets_in.setdefault(stub["net"], set()).add(channel.index)
-    spined = sorted([n for n, used in nets_in.items() if len(used) > 1],
-                    key=lambda n: (kind_of(n) == "signal", n))
-    spine_x = {}
-    x = EDGE
-    for net in spined:
-        width = SPINE[kind_of(net)]
-        spine_x[net] = (x, x + width)
-        x += width + SPINE_SPACE
-    return spine_x, x + EDGE
-
-
-def route(layout, channels, spine_x):
-    """Draw stubs, channel tracks and spines, and return where each net's tracks lie."""
-    track_boxes = {}
-    for channel in channels:
-        for net, (y0, y1) in channel.tracks.items():
-            xs = [s["x0"] for s in channel.stubs if s["net"] == net] + \
-                 [s["x1"] for s in channel.stubs if s["net"] == net]
-            x0, x1 = min(xs), max(xs)
-            if net in spine_x:
-                x0 = min(x0, spine_x[net][0])
-                layout.vias(V2, spine_x[net][0], y0, spine_x[net][1], y1)
-            layout.rect(M2, x0, y0, x1, y1)
-            track_boxes.setdefault(net, []).append((x0, y0, x1, y1))
-        for stub in channel.stubs:
-            y0, y1 = channel.tracks[stub["net"]]
-            if stub["from"] == "below":
-                layout.rect(M3, stub["x0"], stub["y"], stub["x1"], y1)
-            else:
-                layout.rect(M3, stub["x0"], y0, stub["x1"], stub["y"])
-            layout.vias(V2, stub["x0"], y0, stub["x1"], y1)
-
-    for net, (x0, x1) in spine_x.items():
-        ys = [b[1] for b in track_boxes[net]] + [b[3] for b in track_boxes[net]]
-        layout.rect(M3, x0, min(ys), x1, max(ys))
-    return track_boxes
-
-
-def stub_span(pad, net, origin):
+def stub_span(pad, net, x):
     width = min(pad["x1"] - pad["x0"], STUB_MAX[kind_of(net)])
-    centre = origin[0] + (pad["x0"] + pad["x1"]) / 2
+    centre = x + (pad["x0"] + pad["x1"]) / 2
     return snap(centre - width / 2), snap(centre + width / 2)
+
+
+class Column:
+    """Rows stacked with a routing channel between each pair and Metal3 spines on the left."""
+
+    def __init__(self, rows, forced=()):
+        self.rows = rows
+        self.channels = [Channel(k) for k in range(len(rows) + 1)]
+
+        # x within each row, and pads into the channels above and below
+        for index, row in enumerate(rows):
+            x = 0.0
+            for entry in row:
+                x += entry.gap
+                entry.x = x - entry.bbox[0]
+                x += entry.width()
+            row_bottom = min(e.bbox[1] for e in row)
+            for entry in row:
+                entry.shift = -row_bottom
+                for pad in entry.access:
+                    x0, x1 = stub_span(pad, pad["net"], entry.x)
+                    target = self.channels[index + 1] if pad["side"] == "top" else self.channels[index]
+                    target.stubs.append({"net": pad["net"], "x0": x0, "x1": x1, "y": pad["y"] + entry.shift,
+                                         "row": index, "from": "below" if pad["side"] == "top" else "above"})
+
+        # channel tracks and row heights
+        y = EDGE
+        self.row_y = []
+        for index, channel in enumerate(self.channels):
+            order = plan_channel(channel)
+            y += CLEAR
+            for net in order:
+                width = TRACK[kind_of(net)]
+                channel.tracks[net] = (snap(y), snap(y + width))
+                y += width + TRACK_SPACE
+            y += CLEAR - TRACK_SPACE if order else 0.0
+            if index < len(rows):
+                self.row_y.append(snap(y))
+                y += max(e.bbox[3] for e in rows[index]) - min(e.bbox[1] for e in rows[index])
+        self.height = y
+
+        # spines for nets in more than one channel or leaving the column
+        self.nets = {}
+        for channel in self.channels:
+            for stub in channel.stubs:
+                self.nets.setdefault(stub["net"], set()).add(channel.index)
+        spined = sorted([n for n, used in self.nets.items() if len(used) > 1 or n in forced],
+                        key=lambda n: (kind_of(n) == "signal", n))
+        self.spine_x = {}
+        x = EDGE
+        for net in spined:
+            width = SPINE[kind_of(net)]
+            self.spine_x[net] = (x, x + width)
+            x += width + SPINE_SPACE
+        self.rows_left = x + EDGE
+        self.width = self.rows_left + max(e.x + e.bbox[2] for row in rows for e in row)
+
+    def draw(self, top_cell, layout, left, bridge):
+        """Place the column with its left edge at x = left and route it."""
+        for index, row in enumerate(self.rows):
+            for entry in row:
+                origin = (snap(left + self.rows_left + entry.x), snap(self.row_y[index] + entry.shift))
+                entry.origin = origin
+                if entry.members:
+                    for member in entry.members:
+                        member.origin = (snap(origin[0] + member.origin[0]), origin[1])
+                        top_cell.add(gdstk.Reference(member.cell, member.origin))
+                    outer, inner = entry.ring
+                    draw_ring(layout, shifted(outer, origin), shifted(inner, origin))
+                else:
+                    top_cell.add(gdstk.Reference(entry.cell, origin))
+
+        offset = left + self.rows_left
+        spines = {net: (left + x0, left + x1) for net, (x0, x1) in self.spine_x.items()}
+        boxes = {}
+        for channel in self.channels:
+            for net, (y0, y1) in channel.tracks.items():
+                stubs = [s for s in channel.stubs if s["net"] == net]
+                x0 = offset + min(s["x0"] for s in stubs)
+                x1 = offset + max(s["x1"] for s in stubs)
+                if net in spines:
+                    x0 = min(x0, spines[net][0])
+                    layout.vias(V2, spines[net][0], y0, spines[net][1], y1)
+                layout.rect(M2, x0, y0, x1, y1)
+                boxes.setdefault(net, []).append((x0, y0, x1, y1))
+            for stub in channel.stubs:
+                y0, y1 = channel.tracks[stub["net"]]
+                y = self.row_y[stub["row"]] + stub["y"]
+                x0, x1 = offset + stub["x0"], offset + stub["x1"]
+                if stub["from"] == "below":
+                    layout.rect(M3, x0, y, x1, y1)
+                else:
+                    layout.rect(M3, x0, y0, x1, y)
+                layout.vias(V2, x0, y0, x1, y1)
+
+        for net, (x0, x1) in spines.items():
+            ys = [b[1] for b in boxes[net]] + [b[3] for b in boxes[net]]
+            if net in bridge:
+                ys += list(bridge[net])
+                layout.vias(V2, x0, bridge[net][0], x1, bridge[net][1])
+            layout.rect(M3, x0, min(ys), x1, max(ys))
+        return spines, boxes
+
+
+def capacitor_rows(sequences, count):
+    rows = []
+    for sequence, ladder, capacitors in sequences:
+        if capacitors:
+            limit = sum(e.width() for e in sequence[:count]) + GAP["cap_cmim"] * (count - 1) + 0.01
+            rows.extend(wrap(sequence, ladder, limit))
+    return rows
 
 
 def place(design, pins, devices_gds, out_gds):
@@ -346,69 +416,55 @@ def place(design, pins, devices_gds, out_gds):
     items = device_items(design, pins, library)
     for device in design["devices"]:
         items[device["name"]].type = device["type"]
-    rows = make_rows(design, items, pins, library)
-    print("place: %d devices in %d rows" % (len(design["devices"]), len(rows)))
+    sequences = group_sequences(design, items, pins, library)
 
-    # first pass: x positions and row heights, with channels sized from their nets
-    channels = [Channel(k) for k in range(len(rows) + 1)]
-    for index, row in enumerate(rows):
-        x = 0.0
-        for entry in row:
-            x += entry.gap
-            entry.x = x - entry.bbox[0]
-            x += entry.width()
-        row_bottom = min(e.bbox[1] for e in row)
-        for entry in row:
-            entry.shift = -row_bottom
-            for pad in entry.access:
-                x0, x1 = stub_span(pad, pad["net"], (entry.x, 0.0))
-                target = channels[index + 1] if pad["side"] == "top" else channels[index]
-                target.stubs.append({"net": pad["net"], "x0": x0, "x1": x1, "y_local": pad["y"] + entry.shift,
-                                     "row": index, "from": "below" if pad["side"] == "top" else "above",
-                                     "device": entry.name})
+    # devices on the left, the capacitor arrays on the right
+    device_rows = []
+    for sequence, ladder, capacitors in sequences:
+        if not capacitors:
+            device_rows.extend(wrap(sequence, ladder, ROW_WIDTH))
+    units = max([len(s) for s, _, c in sequences if c] or [0])
+    columns = [Column(device_rows)] if device_rows else []
+    if units:
+        # pick the units per row that gives the smallest bounding box
+        best = None
+        for count in range(1, units + 1):
+            trial = Column(capacitor_rows(sequences, count))
+            area = (sum(c.width for c in columns) + trial.width) * max([c.height for c in columns] + [trial.height])
+            if best is None or area < best[0]:
+                best = (area, count)
+        columns.append(Column(capacitor_rows(sequences, best[1])))
+        print("place: capacitor arrays at %d units a row" % best[1])
+    if len(columns) == 2:
+        shared = set(columns[0].nets) & set(columns[1].nets)
+        columns = [Column(columns[0].rows, shared), Column(columns[1].rows, shared)]
+    else:
+        shared = set()
+    print("place: %d devices in %d rows" % (len(design["devices"]), sum(len(c.rows) for c in columns)))
 
-    # second pass: channel heights and row y positions
-    heights = [max(e.bbox[3] for e in row) - min(e.bbox[1] for e in row) for row in rows]
-    y = EDGE
-    row_y = []
-    for index, channel in enumerate(channels):
-        order = plan_channel(channel)
-        channel.y0 = y
-        y += CLEAR
-        for net in order:
-            width = TRACK[kind_of(net)]
-            channel.tracks[net] = (snap(y), snap(y + width))
-            y += width + TRACK_SPACE
-        y += CLEAR - TRACK_SPACE if order else 0.0
-        channel.y1 = y
-        if index < len(rows):
-            row_y.append(y)
-            y += heights[index]
+    # bridge channel above both columns for the nets they share
+    y = max(c.height for c in columns) + CLEAR
+    bridge = {}
+    for net in sorted(shared, key=lambda n: (kind_of(n) == "signal", n)):
+        bridge[net] = (snap(y), snap(y + TRACK[kind_of(net)]))
+        y += TRACK[kind_of(net)] + TRACK_SPACE
     top = y + EDGE
-
-    # spines set the left edge of the rows
-    spine_x, rows_left = plan_spines(channels)
-    for channel in channels:
-        for stub in channel.stubs:
-            stub["x0"] += rows_left
-            stub["x1"] += rows_left
-            stub["y"] = row_y[stub["row"]] + stub["y_local"]
 
     top_cell = gdstk.Cell(design["cell"])
     layout = Layout(top_cell)
-    for index, row in enumerate(rows):
-        for entry in row:
-            origin = (snap(rows_left + entry.x), snap(row_y[index] + entry.shift))
-            entry.origin = origin
-            if entry.members:
-                for member in entry.members:
-                    member.origin = (snap(origin[0] + member.origin[0]), origin[1])
-                    top_cell.add(gdstk.Reference(member.cell, member.origin))
-                outer, inner = entry.ring
-                draw_ring(layout, shifted(outer, origin), shifted(inner, origin))
-            else:
-                top_cell.add(gdstk.Reference(entry.cell, origin))
-    track_boxes = route(layout, channels, spine_x)
+    left = 0.0
+    spines, track_boxes = [], {}
+    for column in columns:
+        column_spines, boxes = column.draw(top_cell, layout, left, bridge)
+        spines.append(column_spines)
+        for net, found in boxes.items():
+            track_boxes.setdefault(net, []).extend(found)
+        left += column.width
+    for net, (y0, y1) in bridge.items():
+        x0 = min(s[net][0] for s in spines)
+        x1 = max(s[net][1] for s in spines)
+        layout.rect(M2, x0, y0, x1, y1)
+        track_boxes[net].append((x0, y0, x1, y1))
 
     # labels: ports and every HBT terminal net
     wanted = list(design["ports"])
@@ -423,7 +479,7 @@ def place(design, pins, devices_gds, out_gds):
         x0, y0, x1, y1 = track_boxes[net][0]
         layout.label(M2, net, (x0 + x1) / 2, (y0 + y1) / 2)
 
-    right = max(rows_left + e.x + e.bbox[2] for row in rows for e in row) + EDGE
+    right = left + EDGE
     library_out = gdstk.Library(design["cell"] + "_lib", unit=1e-6, precision=1e-9)
     for cell in top_cell.dependencies(True):
         library_out.add(cell)
