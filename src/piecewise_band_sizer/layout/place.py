@@ -82,6 +82,18 @@ class Item:
         self.members = []
         self.type = None
         self.gap = 0.0
+        self.flip = False
+        self.base = (list(bbox), [dict(pad) for pad in access])
+
+    def orient(self, flip):
+        """Mirror the item about its x axis, which swaps its top and bottom pads."""
+        bbox, access = self.base
+        self.flip = flip
+        if not flip:
+            self.bbox, self.access = list(bbox), [dict(pad) for pad in access]
+            return
+        self.bbox = [bbox[0], -bbox[3], bbox[2], -bbox[1]]
+        self.access = [dict(pad, y=-pad["y"], side="bottom" if pad["side"] == "top" else "top") for pad in access]
 
     def width(self):
         return self.bbox[2] - self.bbox[0]
@@ -306,6 +318,7 @@ class Column:
     def __init__(self, rows, forced=()):
         self.rows = rows
         self.channels = [Channel(k) for k in range(len(rows) + 1)]
+        orient_resistors(rows)
 
         # x within each row, and pads into the channels above and below
         for index, row in enumerate(rows):
@@ -368,7 +381,7 @@ class Column:
                     outer, inner = entry.ring
                     draw_ring(layout, shifted(outer, origin), shifted(inner, origin))
                 else:
-                    top_cell.add(gdstk.Reference(entry.cell, origin))
+                    top_cell.add(gdstk.Reference(entry.cell, origin, x_reflection=entry.flip))
 
         offset = left + self.rows_left
         spines = {net: (left + x0, left + x1) for net, (x0, x1) in self.spine_x.items()}
@@ -400,6 +413,23 @@ class Column:
                 layout.vias(V2, x0, bridge[net][0], x1, bridge[net][1])
             layout.rect(M3, x0, min(ys), x1, max(ys))
         return spines, boxes
+
+
+def orient_resistors(rows):
+    """Turn each resistor so its nets reuse the channels they already have, row by row from the bottom."""
+    used = set()
+    for index, row in enumerate(rows):
+        for entry in row:
+            choices = [False, True] if entry.type == "rppd" else [False]
+            best = None
+            for flip in choices:
+                entry.orient(flip)
+                pairs = {(pad["net"], index + (pad["side"] == "top")) for pad in entry.access}
+                cost = len(pairs - used)
+                if best is None or cost < best[0]:
+                    best = (cost, flip, pairs)
+            entry.orient(best[1])
+            used |= best[2]
 
 
 def capacitor_rows(sequences, count):
