@@ -15,6 +15,7 @@ GRID = 0.005
 
 SUPPLIES = ("vcc", "vss")
 ROW_WIDTH = 480.0
+ASPECT = 3.5
 EDGE = 3.0
 
 # gaps beside a device, by type
@@ -456,13 +457,15 @@ def place(design, pins, devices_gds, out_gds):
     units = max([len(s) for s, _, c in sequences if c] or [0])
     columns = [Column(device_rows)] if device_rows else []
     if units:
-        # pick the units per row that gives the smallest bounding box
+        # pick the units per row that gives the smallest bounding box no more than 3.5:1
         best = None
         for count in range(1, units + 1):
             trial = Column(capacitor_rows(sequences, count))
-            area = (sum(c.width for c in columns) + trial.width) * max([c.height for c in columns] + [trial.height])
-            if best is None or area < best[0]:
-                best = (area, count)
+            width = sum(c.width for c in columns) + trial.width
+            height = max([c.height for c in columns] + [trial.height])
+            score = (max(width, height) > ASPECT * min(width, height), width * height)
+            if best is None or score < best[0]:
+                best = (score, count)
         columns.append(Column(capacitor_rows(sequences, best[1])))
         print("place: capacitor arrays at %d units a row" % best[1])
     if len(columns) == 2:
