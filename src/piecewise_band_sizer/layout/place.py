@@ -1,6 +1,5 @@
 # Placement and routing of embedded_amp
 import json
-import math
 import os
 import subprocess
 import sys
