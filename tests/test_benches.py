@@ -65,9 +65,9 @@ def rendered(tmp_path, **changes) -> dict[str, str]:
 
 # Rendering
 
-def test_three_decks_with_generator_titles(tmp_path):
+def test_four_decks_with_generator_titles(tmp_path):
     paths = render_benches(sample_context(), tmp_path)
-    assert [path.name for path in paths] == ["ac.sp", "step.sp", "tail.sp"]
+    assert [path.name for path in paths] == ["ac.sp", "step.sp", "tail.sp", "op.sp"]
     for path in paths:
         title = path.read_text().splitlines()[0]
         print(f"{path.name}: {title}")
@@ -152,6 +152,13 @@ def test_step_probes_every_npn_static_and_on_both_edges(tmp_path):
         assert "isupply" in line.split()
         for device in ("xq1", "xq2", "xq3", "xq1r", "xq2r"):
             assert f"vce_{device}" in line.split(), (file_name, device)
+
+
+def test_operating_point_prints_vce_and_ic_of_every_npn(tmp_path):
+    lines = rendered(tmp_path)["op"].splitlines()
+    for device in ("xq1", "xq2", "xq3", "xq1r", "xq2r"):
+        assert f"print vce_{device}_v ic_{device}_ma" in lines, device
+        assert f"let ic_{device}_ma = @q.xdut.{device}.qnpn13g2[ic] * 1e3" in lines, device
 
 
 def test_ac_sweep_is_dense_and_wide(tmp_path):
