@@ -33,8 +33,9 @@ Findings of the plan's review
        the schematic) gives the gain transistor's static VCE from 0.93 V (fast, 125 C) to 1.14 V
        (slow, -40 C) and its current from 2.63 mA to 3.41 mA. Every other npn13G2 stays between
        0.71 V and 1.12 V. The ``vce_max`` row on the schematic is met with 1.42 V at slow -40 C.
-       ``tests/test_spec.py`` refuses an input level other than ``vref_in``. The same bench runs
-       on the extracted netlist in every ``signoff run``.
+       ``signoff sim`` on the extracted netlist gives the same figures. ``tests/test_spec.py``
+       refuses an input level other than ``vref_in``. The project's row ``gain_vce_static`` holds the
+       gain transistor's static VCE between 0.8 V and 1.2 V in every ``signoff run``.
    * - 2
      - Gain equality and the Butterworth condition cannot both hold after trim at the resistor
        corners.

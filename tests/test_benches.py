@@ -22,9 +22,9 @@ PORTS = ["in", "out", "vref_in", "vcc", "vss", "t0", "t1", "t2"]
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
 
 
-def provisional_npn() -> list[dict]:
+def committed_npn() -> list[dict]:
     devices = []
-    for line in (CASES / "provisional_embedded_amp.spice").read_text().splitlines():
+    for line in (ROOT / "cells" / "embedded_amp.spice").read_text().splitlines():
         fields = line.split()
         if len(fields) > 5 and fields[5] == "npn13G2":
             nodes = [node if node in PORTS else f"xdut.{node}" for node in fields[1:4]]
@@ -41,7 +41,7 @@ def sample_context(**changes) -> dict:
         "step_v": 0.16,
         "small_step_v": 0.008,
         "trim_code": 5,
-        "npn": provisional_npn(),
+        "npn": committed_npn(),
     }
     context.update(changes)
     return context
@@ -215,7 +215,7 @@ def test_known_decks_write_what_the_benches_write(tmp_path, bench, decks):
         assert wrdata_lines((CASES / deck).read_text()) == expected, deck
 
 
-# Runs against the provisional cell at the typical corner
+# Runs against the committed cell at the typical corner
 
 def corner_deck(bench_text: str) -> str:
     models = KIT / "models"
@@ -227,13 +227,13 @@ def corner_deck(bench_text: str) -> str:
         f".lib {models / 'cornerHBT.lib'} hbt_typ",
         ".temp 27",
         ".param vdd=3.3",
-        f".include {CASES / 'provisional_embedded_amp.spice'}",
+        f".include {ROOT / 'cells' / 'embedded_amp.spice'}",
     ]
     return "\n".join(lines[:1] + header + lines[1:]) + "\n"
 
 
 @pytest.mark.parametrize("bench", ["ac", "step", "tail"])
-def test_bench_runs_on_the_provisional_cell(tmp_path, bench):
+def test_bench_runs_on_the_committed_cell(tmp_path, bench):
     text = rendered(tmp_path / "render")[bench]
     folder = tmp_path / "run"
     folder.mkdir()

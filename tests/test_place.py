@@ -7,9 +7,10 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from piecewise_band_sizer import netlist
 from piecewise_band_sizer.layout import guard_ring, place
 
-CASE = Path(__file__).resolve().parent / "cases" / "embedded_amp_devices.json"
+SIZING = Path(__file__).resolve().parents[1] / "sizing" / "embedded_amp.yaml"
 
 
 def read_top(path):
@@ -20,12 +21,21 @@ def read_top(path):
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
+def case(tmp_path_factory):
+    # write the device list of the committed sizing view
+    path = tmp_path_factory.mktemp("devices") / "embedded_amp_devices.json"
+    devices = netlist.devices(netlist.load_sizing(SIZING))
+    path.write_text(json.dumps({"cell": netlist.CELL, "ports": netlist.PORTS, "devices": devices}))
+    return path
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory, case):
     work = tmp_path_factory.mktemp("layout")
     out = work / "embedded_amp.gds"
     print("building", out)
-    tracks = place.build(str(CASE), str(out), work_dir=str(work))
-    return out, tracks, json.loads(CASE.read_text())
+    tracks = place.build(str(case), str(out), work_dir=str(work))
+    return out, tracks, json.loads(case.read_text())
 
 
 def test_gds_written_with_top_cell(built):
@@ -67,15 +77,15 @@ def test_ladder_keeps_json_order(built):
     assert xs == sorted(xs) and len(ys) == 1
 
 
-def test_guard_ring_around_core(built):
+def test_guard_ring_around_core(built, case):
     out, _, _ = built
-    found = guard_ring.check(str(out), str(CASE))
+    found = guard_ring.check(str(out), str(case))
     print("guard ring:", found)
     assert set(found) == {"Q1", "Q2"}
 
 
-def test_tripled_mim_units(tmp_path):
-    design = json.loads(CASE.read_text())
+def test_tripled_mim_units(tmp_path, case):
+    design = json.loads(case.read_text())
     units = [d for d in design["devices"] if d["group"] == "mim" and d["name"].startswith("CE")]
     for index in range(len(units), 3 * len(units)):
         extra = copy.deepcopy(units[0])
