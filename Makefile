@@ -16,7 +16,7 @@ SHELL := /bin/bash
 # Targets run one after another in the order they are listed
 .NOTPARALLEL:
 
-.PHONY: all views size netlist rebuilt layout guard-ring signoff unit test parasitics clean
+.PHONY: all views size netlist rebuilt layout guard-ring signoff unit test parasitics parasitics-check clean
 
 all: views signoff
 
@@ -56,6 +56,10 @@ parasitics: $(STAMP)
 	@echo "== refreshing parasitics from a fresh extraction"
 	$(TOOL) parasitics $(SPEC)
 
+parasitics-check: $(STAMP)
+	@echo "== comparing the committed parasitics with a fresh extraction"
+	$(TOOL) parasitics $(SPEC) --check
+
 # Sign-off
 signoff:
 	@echo "== signoff run signoff/embedded_amp.toml"
@@ -67,7 +71,7 @@ unit: $(STAMP)
 	@echo "== unit tests"
 	$(VENV)/bin/python -m pytest -q tests
 
-test: unit rebuilt layout guard-ring signoff
+test: unit rebuilt layout guard-ring parasitics-check signoff
 
 clean:
 	@echo "== removing build output"

@@ -93,11 +93,13 @@ Findings of the plan's review
      - Sized values depended on an extraction that is never committed.
      - Serious
      - The solver reads only committed inputs. C_D and C_A come from
-       ``specs/embedded_amp_parasitics.yaml``, which marks its numbers as estimates.
+       ``specs/embedded_amp_parasitics.yaml``, which ``make parasitics`` fills from ``signoff extract``
+       and which names that run. ``make parasitics-check``, part of ``make test``, fails when a fresh
+       extraction would move the step tail by more than 0.25 % of the step.
      - In a fresh clone, ``make rebuilt`` and ``signoff run signoff/embedded_amp.toml --only
        rebuilt``, once without ``build/`` and once with the first run's ``build/`` present:
-       the ``rebuilt`` check passed 6 of 6 items both times (run on this machine against the commit that added this table). The refresh from an extraction is not built
-       (``amplifier:parasitics:extraction``).
+       the ``rebuilt`` check passed 6 of 6 items both times (run on this machine against the commit that added this table). The first extraction gave C_D = 197 fF and C_A = 471 fF
+       against the estimates of 150 fF and 250 fF, a change worth 0.04 % of the step.
 
 Cases of the second review
 --------------------------

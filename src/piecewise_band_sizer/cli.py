@@ -10,7 +10,7 @@ from pathlib import Path
 
 import yaml
 
-from . import netlist, solver
+from . import netlist, parasitics, solver
 from .kit import Kit, KitError
 from .ngspice import NgspiceError
 from .spec import SpecError, load_spec
@@ -19,34 +19,21 @@ SIZING = Path("sizing/embedded_amp.yaml")
 PARASITICS = Path("specs/embedded_amp_parasitics.yaml")
 DEVICES = Path("build/layout/embedded_amp_devices.json")
 GDS = Path("build/gds/embedded_amp.gds")
+EXTRACTED = Path("build/extracted/embedded_amp.spice")
 
 
 def progress(text: str) -> None:
     print(text, flush=True)
 
 
-def load_parasitics(path: Path) -> dict:
-    if not path.is_file():
-        raise SystemExit(f"error: parasitics file {path} does not exist")
-    data = yaml.safe_load(path.read_text())
-    for key in ("c_d_f", "c_a_f", "source", "run"):
-        if not isinstance(data, dict) or key not in data:
-            raise SystemExit(f"error: {path} has no {key}")
-    for key in ("c_d_f", "c_a_f"):
-        value = data[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < 10e-12:
-            raise SystemExit(f"error: {path}: {key} must be a capacitance from 0 to 10 pF, got {value!r}")
-    return data
-
-
 def command_size(arguments) -> int:
     spec = load_spec(arguments.spec)
     kit = Kit(name=spec.kit)
-    parasitics = load_parasitics(PARASITICS)
-    progress(f"size: {arguments.spec}, parasitics from {PARASITICS} ({parasitics['source']})")
+    values = parasitics.load(PARASITICS)
+    progress(f"size: {arguments.spec}, parasitics from {PARASITICS} ({values['source']})")
     start = time.monotonic()
     out = getattr(arguments, "out", None) or SIZING
-    sizing = solver.solve(spec, kit, parasitics, Path("build/size"), progress)
+    sizing = solver.solve(spec, kit, values, Path("build/size"), progress)
     solver.write(sizing, out, str(arguments.spec), str(PARASITICS))
     figures = sizing["figures"]
     progress(f"size: wrote {out} in {time.monotonic() - start:.1f} s: R_E1 {figures['whole_re1_ohm']:.2f} ohm, "
@@ -71,6 +58,35 @@ def command_layout(arguments) -> int:
     return 0
 
 
+def command_parasitics(arguments) -> int:
+    if not GDS.is_file():
+        command_layout(arguments)
+    progress("parasitics: signoff extract signoff/embedded_amp.toml")
+    result = subprocess.run(["signoff", "extract", "signoff/embedded_amp.toml"], capture_output=True, text=True)
+    if result.returncode != 0:
+        print(result.stdout + result.stderr, file=sys.stderr)
+        print(f"error: signoff extract exited {result.returncode}", file=sys.stderr)
+        return 1
+    fresh = parasitics.node_capacitance(EXTRACTED)
+    committed = parasitics.load(PARASITICS)
+    sizing = netlist.load_sizing(SIZING)
+    share = parasitics.tail_share_pct(committed, fresh, sizing["figures"])
+    progress(f"parasitics: C_D {fresh['c_d_f'] * 1e15:.1f} fF (committed {committed['c_d_f'] * 1e15:.1f} fF), "
+             f"C_A {fresh['c_a_f'] * 1e15:.1f} fF (committed {committed['c_a_f'] * 1e15:.1f} fF), "
+             f"tail {share:.4f} % of the step against {parasitics.CROSSOVER_TAIL_SHARE_PCT:g} %")
+    if arguments.check:
+        if share > parasitics.CROSSOVER_TAIL_SHARE_PCT:
+            print(f"error: {PARASITICS} is stale: the fresh extraction moves the step tail by {share:.4f} % "
+                  f"(more than {parasitics.CROSSOVER_TAIL_SHARE_PCT:g} %); run make parasitics and size again",
+                  file=sys.stderr)
+            return 1
+        return 0
+    run = f"signoff extract signoff/embedded_amp.toml on the layout of {SIZING}, {time.strftime('%Y-%m-%d')}"
+    parasitics.write(PARASITICS, fresh, run)
+    progress(f"parasitics: wrote {PARASITICS}")
+    return 0
+
+
 def command_all(arguments) -> int:
     for step in (command_size, command_netlist, command_layout):
         step(arguments)
@@ -87,7 +103,7 @@ COMMANDS = {
     "netlist": (command_netlist, "write cells/embedded_amp.spice, the device list and benches/*.sp"),
     "layout": (command_layout, "lay out build/gds/embedded_amp.gds from the device list"),
     "all": (command_all, "size, netlist and lay out"),
-    "parasitics": (command_unbuilt, "refresh specs/embedded_amp_parasitics.yaml from an extraction"),
+    "parasitics": (command_parasitics, "refresh specs/embedded_amp_parasitics.yaml from an extraction"),
     "trim": (command_unbuilt, "write the trim table from the sensor's readings"),
     "qcheck": (command_unbuilt, "compare predicted poles and Q with a fit of the dense sweep"),
     "report": (command_unbuilt, "write the datasheet from the last sign-off run"),
@@ -103,13 +119,17 @@ def main(argv=None) -> int:
         sub.add_argument("spec", type=Path, help="specification YAML, e.g. specs/embedded_amp.yaml")
         if name == "size":
             sub.add_argument("--out", type=Path, help=f"sizing view to write (default {SIZING})")
+        if name == "parasitics":
+            sub.add_argument("--check", action="store_true",
+                             help="only compare the committed file with a fresh extraction")
         if name == "netlist":
             sub.add_argument("--root", type=Path, help="folder to write cells/, benches/ and build/ under "
                                                        "(default the project's root)")
     arguments = parser.parse_args(argv)
     try:
         return COMMANDS[arguments.command][0](arguments)
-    except (SpecError, KitError, NgspiceError, solver.SolverError, netlist.NetlistError) as error:
+    except (SpecError, KitError, NgspiceError, solver.SolverError, netlist.NetlistError,
+            parasitics.ParasiticsError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -59,6 +59,6 @@ Figures that are not met yet are listed one a row in `signoff/pending`, which CI
 
 Other targets are `make size`, `make netlist`, `make layout`, `make views`, `make rebuilt` (sizes and
 netlists again under `build/rebuilt` for the `rebuilt` check), `make guard-ring`, `make signoff`,
-`make unit` and `make clean`. `make parasitics` is meant to refresh `specs/embedded_amp_parasitics.yaml`
-from an extraction and is not built yet. Every package the project needs could be had, so none is
+`make unit`, `make parasitics` (refreshes `specs/embedded_amp_parasitics.yaml` from `signoff extract`),
+`make parasitics-check` (fails when that file is stale) and `make clean`. Every package the project needs could be had, so none is
 replaced.
