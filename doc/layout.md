@@ -4,7 +4,7 @@ The layout of `embedded_amp` is generated from `build/layout/embedded_amp_device
 
 ## Floorplan
 
-The devices are placed in two columns. The left column holds one row for each group in the order of the JSON file (bias, core, follower, cell, trim, ladder, output), and a long group wraps onto further rows. The right column holds the groups that contain only MIM capacitors, as an array of 73 um unit cells. The number of units in a row is chosen to give the smallest bounding box whose sides are no more than 3.5:1, so it changes with the unit count.
+The devices are placed in two columns. The left column holds one row for each group in the order of the JSON file (bias, core, follower, cell, trim, ladder, output), and a long group wraps onto further rows. The right column holds the groups that contain only MIM capacitors, as an array of unit cells (about 68 um square in the current sizing view). The number of units in a row is chosen to give the smallest bounding box whose sides are no more than 3.5:1, so it changes with the unit count.
 
 Inside a row the devices keep the JSON order. The ladder row therefore keeps the common-centroid interleave of the R_C2 and R_E2 units with a dummy at each end, 1 um apart, and both ends of each dummy are routed to vss. A resistor is mirrored when that lets its nets stay in a channel they already use, which turns the ladder into a local serpentine.
 
@@ -38,7 +38,7 @@ DRC, LVS and extraction are run by `signoff run signoff/embedded_amp.toml --only
 
 ## Planted faults
 
-Each patch under `tests/faults/` applies with `patch -p1` to the project root and breaks the layout generator in one way. `tests/test_layout_faults.py` applies each to a copy of the project, rebuilds the GDS and runs the check that must fail. It also runs the same checks on an unpatched copy, which must pass.
+Each patch under `tests/faults/` applies with `patch -p1` to the project root and breaks the layout generator in one way. Each is a `[[fault]]` entry in `signoff/embedded_amp.toml`, so every `signoff run` applies it to a copy of the project, rebuilds the GDS with `make layout` and requires the check below to fail.
 
 | Patch | Change | Check that fails |
 |---|---|---|
@@ -49,4 +49,4 @@ Each patch under `tests/faults/` applies with `patch -p1` to the project root an
 
 ## Limits
 
-A tripled C_E array (48 units) still builds and passes LVS, but DRC then reports MIM.gR, because the total MIM area exceeds the 174800 um2 recommended for a chip. The channel router stops with an error if two nets need each other above and below in the same channel. This has not been seen with the current sizes.
+A tripled C_E array (48 units, the planted fault of the sizing view) still builds and passes LVS, but DRC then reports MIM.gR, because the total MIM area exceeds the 174800 um2 recommended for a chip. That fault is judged on its spec rows, which are simulated on its extracted netlist. The channel router stops with an error if two nets need each other above and below in the same channel. This has not been seen with the current sizes.
