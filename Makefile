@@ -18,7 +18,7 @@ SHELL := /bin/bash
 
 .PHONY: all views size netlist rebuilt layout guard-ring signoff unit test parasitics parasitics-check clean
 
-all: views signoff
+all: views rebuilt guard-ring parasitics-check signoff
 
 # Python environment
 $(STAMP): pyproject.toml
