@@ -35,7 +35,7 @@ MIRROR = {"w_um": 100.0, "l_um": 0.6, "ng": 20}
 SWITCH = {"w_um": 8.0, "l_um": 0.45, "ng": 4}
 
 # share of the 2 % step tail given to the fast path's compression on the worse edge
-COMPRESSION_BUDGET = 0.009
+COMPRESSION_BUDGET = 0.006
 # crossover set 10 % above the specification's lowest, because the MIM area grows with it
 TAU_MARGIN = 1.10
 # spread of the part of R_E1 that rppd does not scale: V_T/I_C over temperature, the ohmic
