@@ -10,7 +10,7 @@ from pathlib import Path
 
 import yaml
 
-from . import netlist, parasitics, solver
+from . import netlist, parasitics, report, solver
 from .kit import Kit, KitError
 from .ngspice import NgspiceError
 from .spec import SpecError, load_spec
@@ -20,6 +20,7 @@ PARASITICS = Path("specs/embedded_amp_parasitics.yaml")
 DEVICES = Path("build/layout/embedded_amp_devices.json")
 GDS = Path("build/gds/embedded_amp.gds")
 EXTRACTED = Path("build/extracted/embedded_amp.spice")
+DATASHEET = Path("doc/embedded_amp_datasheet.md")
 
 
 def progress(text: str) -> None:
@@ -87,6 +88,12 @@ def command_parasitics(arguments) -> int:
     return 0
 
 
+def command_report(arguments) -> int:
+    out = report.write(SIZING, Path("build/signoff/embedded_amp/spec"), DATASHEET)
+    progress(f"report: wrote {out}")
+    return 0
+
+
 def command_all(arguments) -> int:
     for step in (command_size, command_netlist, command_layout):
         step(arguments)
@@ -106,7 +113,7 @@ COMMANDS = {
     "parasitics": (command_parasitics, "refresh specs/embedded_amp_parasitics.yaml from an extraction"),
     "trim": (command_unbuilt, "write the trim table from the sensor's readings"),
     "qcheck": (command_unbuilt, "compare predicted poles and Q with a fit of the dense sweep"),
-    "report": (command_unbuilt, "write the datasheet from the last sign-off run"),
+    "report": (command_report, "write doc/embedded_amp_datasheet.md from the last sign-off run"),
 }
 
 
@@ -129,7 +136,7 @@ def main(argv=None) -> int:
     try:
         return COMMANDS[arguments.command][0](arguments)
     except (SpecError, KitError, NgspiceError, solver.SolverError, netlist.NetlistError,
-            parasitics.ParasiticsError) as error:
+            parasitics.ParasiticsError, report.ReportError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -23,6 +23,7 @@ FOLLOWER_NX = 1
 REPLICA_NX = 1
 OUTPUT_NX = 4
 OUTPUT_CURRENT_A = 1.0e-3
+NOMINAL_VBE_V = 0.85
 FOLLOWER_VCE_V = 1.0
 WIDE_UM = 10.0
 BIAS_UM = 1.0
@@ -88,7 +89,8 @@ def characterise(kit: Kit, folder: Path, supply_v: float, i_gain: float, nx_gain
             lines.append(f"v{name} e{name} 0 0")
         else:
             lines.append(f"x{name} c{name} 0 e{name} 0 npn13G2 Nx={nx}")
-            lines.append(f"vc{name} c{name} 0 {vce:.6g}")
+            # the base sits at ground and the emitter near -0.85 V
+            lines.append(f"vc{name} c{name} 0 {vce - NOMINAL_VBE_V:.6g}")
             lines.append(f"i{name} e{name} 0 dc {current:.6g}")
 
     # mirror: diode side fed from a current sink, output side held at the input level
@@ -107,11 +109,16 @@ def characterise(kit: Kit, folder: Path, supply_v: float, i_gain: float, nx_gain
     lines.append(f"xmt ds gs ss 0 sg13_hv_nmos {switch}")
 
     control = ["set num_threads=1", "op"]
-    for name in circuits:
+    for name, (nx, current, vce) in circuits.items():
         q = f"@q.x{name}.qnpn13g2"
-        for quantity in ("gm", "gx", "vbe", "cbe", "cbc", "beta", "ic"):
+        for quantity in ("gm", "gx", "cbe", "cbc", "beta", "ic"):
             control.append(f"let {name}_{quantity} = {q}[{quantity}]")
             control.append(f"print {name}_{quantity}")
+
+        # take VBE at the terminals, so that it carries the drops on r_b and the ohmic r_E
+        base = f"v(b{name})" if vce is None else "0"
+        control.append(f"let {name}_vbe = {base} - v(e{name})")
+        control.append(f"print {name}_vbe")
     control += ["let vsg = v(vdd) - v(g)", "print vsg",
                 "let mirror_ratio = i(vdm) / " + f"{i_reference:.6g}", "print mirror_ratio",
                 "let ron = 0.01 / i(vds) * -1", "print ron"]
@@ -261,7 +268,7 @@ def size(spec, devices: Devices, parasitics: dict, follower_current: float) -> d
 
     # bias voltages
     v_e2 = ie2 * (network_at(code) + re2)
-    v_e1 = devices["q2_vbe"] + v_e2 + i2 / beta2 * rb2
+    v_e1 = devices["q2_vbe"] + v_e2
     v_in = v_e1 + devices["q1_vbe"]
     v_c2 = vcc - (i2 + OUTPUT_CURRENT_A / devices["q3_beta"]) * (rc1 + rc2)
     v_out = v_c2 - devices["q3_vbe"]
