@@ -3,7 +3,7 @@
 The locked corners hold the supply at 3.3 V. The shortest testbenches were therefore also run once
 outside CI, at both ends of the supply range (3.135 V and 3.465 V) and at both ends of the temperature
 range (-40 C and 125 C). The runs covered all seven corners, so every pairing appears: slow and cold,
-fast and hot, and resistors against transistors. They used the extracted netlist of commit 55c3d48, with
+fast and hot, and resistors against transistors. They used the extracted netlist of commit 95ea3c3, with
 trim code 4 and no mismatch:
 
 ```
@@ -22,7 +22,7 @@ Every bench ran 28 times. Every row held, so no row was added and nothing was me
 | vce_max | at most 1.5 V | 1.41 V | slow, -40 C, 3.465 V |
 | step_tail | at most 2 % | 1.67 % | hbt_slow_res_low, 125 C, 3.135 V |
 | rise_time (stretch) | at most 100 ps | 67.8 ps | slow, 125 C, 3.135 V |
-| gain_vce_static (project row) | 0.8 V to 1.2 V | 0.87 V to 1.14 V | fast, 125 C, 3.135 V and slow, -40 C, 3.465 V |
+| gain_vce_static (project row) | 0.8 V to 1.2 V | 0.89 V to 1.12 V | highest at slow, -40 C, 3.465 V |
 
 The low supply at 125 C is the hardest place for gain, bandwidth and the tail. The high supply at
 -40 C gives the largest VCE.
