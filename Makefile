@@ -16,7 +16,7 @@ SHELL := /bin/bash
 # Targets run one after another in the order they are listed
 .NOTPARALLEL:
 
-.PHONY: all views size netlist rebuilt layout guard-ring signoff unit test parasitics parasitics-check clean
+.PHONY: all views size netlist rebuilt layout lef guard-ring signoff unit test parasitics parasitics-check clean
 
 all: views rebuilt guard-ring parasitics-check signoff
 
@@ -41,6 +41,12 @@ netlist: $(STAMP)
 layout: $(STAMP)
 	@echo "== laying out build/gds/embedded_amp.gds"
 	$(TOOL) layout $(SPEC)
+
+# Copy the abstract that `layout` wrote into the committed view
+lef: layout
+	@echo "== committing the LEF view lef/embedded_amp.lef"
+	mkdir -p lef
+	cp build/lef/embedded_amp.lef lef/embedded_amp.lef
 
 guard-ring: $(STAMP)
 	@echo "== checking the guard ring around the input pair"

@@ -21,6 +21,7 @@ DEVICES = Path("build/layout/embedded_amp_devices.json")
 GDS = Path("build/gds/embedded_amp.gds")
 EXTRACTED = Path("build/extracted/embedded_amp.spice")
 DATASHEET = Path("doc/embedded_amp_datasheet.md")
+LEF = Path("build/lef/embedded_amp.lef")
 
 
 def progress(text: str) -> None:
@@ -53,9 +54,10 @@ def command_netlist(arguments) -> int:
 def command_layout(arguments) -> int:
     if not DEVICES.is_file():
         command_netlist(arguments)
-    from .layout import place
+    from .layout import lef, place
     place.build(str(DEVICES), str(GDS))
     progress(f"layout: wrote {GDS}")
+    progress(f"layout: wrote {lef.write(str(GDS), netlist.PORTS, str(LEF))}")
     return 0
 
 

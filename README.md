@@ -52,12 +52,12 @@ Figures that are not met yet are listed one a row in `signoff/pending`, which CI
 | `measure.py` | Figures read from ngspice output |
 | `layout/` | PCells, placement and routing, guard ring check |
 | `cli.py` | The `piecewise-band-sizer` command |
-| `sizing/`, `cells/`, `benches/` | Generated views, committed |
+| `sizing/`, `cells/`, `benches/`, `lef/` | Generated views, committed |
 | `signoff/` | Sign-off configuration, locked limits and `pending` |
 | `tests/` | pytest, with own inputs in `tests/cases/` and outside files in `tests/fixtures/` |
 | `doc/` | Datasheets and the design notes |
 
-Other targets are `make size`, `make netlist`, `make layout`, `make views`, `make rebuilt` (sizes and
+Other targets are `make size`, `make netlist`, `make layout`, `make lef` (copies the abstract that `layout` writes into `lef/`), `make views`, `make rebuilt` (sizes and
 netlists again under `build/rebuilt` for the `rebuilt` check), `make guard-ring`, `make signoff`,
 `make unit`, `make parasitics` (refreshes `specs/embedded_amp_parasitics.yaml` from `signoff extract`),
 `make parasitics-check` (fails when that file is stale) and `make clean`. Every package the project needs could be had, so none is
