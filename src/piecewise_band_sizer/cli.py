@@ -10,7 +10,7 @@ from pathlib import Path
 
 import yaml
 
-from . import netlist, parasitics, report, solver
+from . import budget, netlist, parasitics, report, solver
 from .kit import Kit, KitError
 from .ngspice import NgspiceError
 from .spec import SpecError, load_spec
@@ -22,6 +22,7 @@ GDS = Path("build/gds/embedded_amp.gds")
 EXTRACTED = Path("build/extracted/embedded_amp.spice")
 DATASHEET = Path("doc/embedded_amp_datasheet.md")
 LEF = Path("build/lef/embedded_amp.lef")
+TAIL_BUDGET = Path("doc/tail_budget.md")
 
 
 def progress(text: str) -> None:
@@ -96,6 +97,14 @@ def command_report(arguments) -> int:
     return 0
 
 
+def command_tail_budget(arguments) -> int:
+    spec = load_spec(arguments.spec)
+    out = budget.write(spec, netlist.load_sizing(SIZING), Kit(name=spec.kit), Path("build/budget"), TAIL_BUDGET,
+                       progress)
+    progress(f"tail-budget: wrote {out}")
+    return 0
+
+
 def command_all(arguments) -> int:
     for step in (command_size, command_netlist, command_layout):
         step(arguments)
@@ -113,6 +122,7 @@ COMMANDS = {
     "layout": (command_layout, "lay out build/gds/embedded_amp.gds from the device list"),
     "all": (command_all, "size, netlist and lay out"),
     "parasitics": (command_parasitics, "refresh specs/embedded_amp_parasitics.yaml from an extraction"),
+    "tail-budget": (command_tail_budget, "write doc/tail_budget.md from tail runs of the schematic"),
     "trim": (command_unbuilt, "write the trim table from the sensor's readings"),
     "qcheck": (command_unbuilt, "compare predicted poles and Q with a fit of the dense sweep"),
     "report": (command_report, "write doc/embedded_amp_datasheet.md from the last sign-off run"),
@@ -138,7 +148,7 @@ def main(argv=None) -> int:
     try:
         return COMMANDS[arguments.command][0](arguments)
     except (SpecError, KitError, NgspiceError, solver.SolverError, netlist.NetlistError,
-            parasitics.ParasiticsError, report.ReportError) as error:
+            parasitics.ParasiticsError, report.ReportError, budget.BudgetError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

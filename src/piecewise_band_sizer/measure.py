@@ -298,18 +298,20 @@ def measure_step(folder: Path) -> dict[str, float]:
     return figures
 
 
+def edge_tails(path: Path) -> tuple[float, float]:
+    """Signed tails of the rising and the falling edge of one step run."""
+    table = read_table(path)
+    time = scale(table)
+    check_increasing(time, f"{path} time")
+    rising, falling = rising_then_falling(time, column(table, "v(sig)", path), str(path))
+    output = column(table, "v(out)", path)
+    tails = (tail_pct(time, output, rising.time), tail_pct(time, output, falling.time))
+    _progress("tail", f"{path.name}, {len(time)} points, tails {tails[0]:+.4g} % and {tails[1]:+.4g} %")
+    return tails
+
+
 def measure_tail(folder: Path) -> dict[str, float]:
-    tails = {}
-    for name in ("full", "small"):
-        path = folder / f"tail_{name}.dat"
-        table = read_table(path)
-        time = scale(table)
-        check_increasing(time, f"{path} time")
-        rising, falling = rising_then_falling(time, column(table, "v(sig)", path), str(path))
-        output = column(table, "v(out)", path)
-        tails[name] = (tail_pct(time, output, rising.time), tail_pct(time, output, falling.time))
-        _progress("tail", f"{name} step, {len(time)} points, tails {tails[name][0]:+.4g} % and "
-                          f"{tails[name][1]:+.4g} %")
+    tails = {name: edge_tails(folder / f"tail_{name}.dat") for name in ("full", "small")}
 
     rise_full, fall_full = tails["full"]
     return {
