@@ -57,7 +57,10 @@ Findings of the plan's review
      - Nx = 8. The solver centres the full-swing tail on the schematic at the typical corner by
        moving R_C1 from the relation (from 362.9 ohm to 351.2 ohm in the committed sizing view), which
        absorbs the self-heating and the followers' terms that the relations leave out.
-     - The selft = 0 comparison and the tail budget are not built (``amplifier:study:tail_budget``).
+     - ``doc/tail_budget.md`` (``piecewise-band-sizer tail-budget``) runs the tail testbench at the
+       typical corner with the kit's self-heating and with selft = 0 in every npn13G2. Self-heating
+       moves the tail by 1.29 % of the step there, and the centred R_C1 takes it up: the signed-off tail
+       is 0.51 % with self-heating and 1.54 % without it.
    * - 5
      - The planted faults were not reachable as planned.
      - Serious
