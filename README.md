@@ -55,10 +55,15 @@ Figures that are not met yet are listed one a row in `signoff/pending`, which CI
 | `sizing/`, `cells/`, `benches/`, `lef/` | Generated views, committed |
 | `signoff/` | Sign-off configuration, locked limits and `pending` |
 | `tests/` | pytest, with own inputs in `tests/cases/` and outside files in `tests/fixtures/` |
-| `doc/` | Datasheets and the design notes |
+| `report.py`, `budget.py` | The datasheet and the step tail budget, written from runs |
+| `doc/` | The datasheet, the design review record, the tail budget, the crossing runs and the layout guide |
 
 Other targets are `make size`, `make netlist`, `make layout`, `make lef` (copies the abstract that `layout` writes into `lef/`), `make views`, `make rebuilt` (sizes and
 netlists again under `build/rebuilt` for the `rebuilt` check), `make guard-ring`, `make signoff`,
 `make unit`, `make parasitics` (refreshes `specs/embedded_amp_parasitics.yaml` from `signoff extract`),
 `make parasitics-check` (fails when that file is stale) and `make clean`. Every package the project needs could be had, so none is
 replaced.
+
+The datasheet (`doc/embedded_amp_datasheet.md`) is written by `piecewise-band-sizer report` from the last
+`signoff run`, and the tail budget (`doc/tail_budget.md`) by `piecewise-band-sizer tail-budget`. Both
+name the commit their runs were made on, so you rerun them after a change to the design.
