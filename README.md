@@ -11,6 +11,11 @@ kit's devices, writes its netlists and layout, and the result is extracted and s
 locked corner and temperature. The sensor that picks the trim code is not built yet, so every
 testbench sets code 4.
 
+The trim of R_E1 is three binary-weighted rppd branches in parallel with its main resistor, each
+switched by an sg13_hv_nmos from t0, t1 or t2 at the C_E end. Series segments switched to short would
+need steps of about 1.5 ohm, which is below an rppd's contact heads, and a switch's own resistance is
+hundreds of ohms, so the branches are shunts and the switch resistance is part of each branch.
+
 ## Getting started
 
 On a fresh machine you need only two commands. Both install the Python package and its dependencies
