@@ -64,7 +64,7 @@ def test_gain_transistor_parameters_match_the_model_card(devices):
 def test_missing_device_parameter_fails(spec, devices):
     broken = solver.Devices({key: value for key, value in devices.values.items() if key != "q2_gm"})
     with pytest.raises(solver.SolverError, match="q2_gm"):
-        solver.size(spec, broken, PARASITICS, devices['q1_ic'])
+        solver.size(spec, broken, PARASITICS)
 
 
 # Sizing against hand calculation
@@ -106,7 +106,7 @@ def test_grid_rounding(sizing):
 def test_swing_the_bias_cannot_carry_is_refused(spec, devices):
     wide = dataclasses.replace(spec, output_swing_vpp=1.6)
     with pytest.raises(solver.SolverError, match="cannot carry"):
-        solver.check(wide, solver.size(wide, devices, PARASITICS, devices['q1_ic']))
+        solver.check(wide, solver.size(wide, devices, PARASITICS))
 
 
 def test_swing_just_inside_passes(spec, sizing):

@@ -37,6 +37,12 @@ SWITCH = {"w_um": 8.0, "l_um": 0.45, "ng": 4}
 
 # share of the 2 % step tail given to the fast path's compression on the worse edge
 COMPRESSION_BUDGET = 0.006
+# estimates made before R_E2 and the output level are known: the input follower's loss into the
+# cell, the output's dc level as a share of the supply, and R_E1 + R_E2 as a multiple of R_E1
+INPUT_FOLLOWER_LOSS = 0.97
+OUTPUT_LEVEL_SHARE = 0.25
+DC_EMITTER_SHARE = 1.6
+
 # crossover set 10 % above the specification's lowest, because the MIM area grows with it
 TAU_MARGIN = 1.10
 # spread of the part of R_E1 that rppd does not scale: V_T/I_C over temperature, the ohmic
@@ -184,7 +190,7 @@ def trim_network(main: float, lsb_branch: float, code: int, bits: int) -> float:
     return 1.0 / conductance
 
 
-def size(spec, devices: Devices, parasitics: dict, follower_current: float) -> dict:
+def size(spec, devices: Devices, parasitics: dict) -> dict:
     """One pass from the specification and measured device parameters to component values."""
     vcc = spec.supply.nominal_v
     i2 = devices["q2_ic"]
@@ -206,8 +212,8 @@ def size(spec, devices: Devices, parasitics: dict, follower_current: float) -> d
     reflected = rs / (beta2 + 1.0)
 
     # follower losses and the unit ratio of R_C2 to R_E2
-    out_load = vcc / 4 / OUTPUT_CURRENT_A
-    loss = eq.follower_gain(1.0 / devices["q3_gm"] + devices["q3_re"], out_load) * 0.97
+    out_load = vcc * OUTPUT_LEVEL_SHARE / OUTPUT_CURRENT_A
+    loss = eq.follower_gain(1.0 / devices["q3_gm"] + devices["q3_re"], out_load) * INPUT_FOLLOWER_LOSS
     collector_units, emitter_units = choose_ratio(10 ** (spec.gain_dc_db / 20), loss)
     ratio = collector_units / emitter_units
 
@@ -215,10 +221,10 @@ def size(spec, devices: Devices, parasitics: dict, follower_current: float) -> d
     step_v = spec.output_swing_vpp / (ratio * loss)
 
     def compression(whole: float) -> float:
-        if step_v / 2 / (1.6 * whole) >= i2:
+        if step_v / 2 / (DC_EMITTER_SHARE * whole) >= i2:
             raise SolverError(f"the bias cannot carry {spec.output_swing_vpp:g} Vpp: the cell current of "
                               f"{i2 * 1e3:.2f} mA would be cut off with R_E1 = {whole:.1f} ohm")
-        return max(map(abs, eq.compression_error(whole, i2, step_v, 1.6 * whole))) - COMPRESSION_BUDGET
+        return max(map(abs, eq.compression_error(whole, i2, step_v, DC_EMITTER_SHARE * whole))) - COMPRESSION_BUDGET
 
     whole_re1 = brentq(compression, 20.0, 2000.0, xtol=1e-6)
 
@@ -376,7 +382,7 @@ def settle(spec, kit: Kit, parasitics: dict, folder: Path, progress=print) -> tu
     for attempt in range(PASSES):
         devices = characterise(kit, Path(folder) / f"pass{attempt}", spec.supply.nominal_v, i2, nx2, follower,
                                i2 / nx2 * REPLICA_NX, v_in, v_nce)
-        sizing = size(spec, devices, parasitics, follower)
+        sizing = size(spec, devices, parasitics)
         whole = sizing["figures"]["whole_re1_ohm"]
         wanted = follower_current_for(devices, whole, spec.source_resistance_ohm)
         progress(f"size: pass {attempt}: R_E1 {whole:.3f} ohm, R_s {sizing['figures']['rs_ohm']:.3f} ohm, "
