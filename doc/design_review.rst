@@ -30,9 +30,10 @@ Findings of the plan's review
        through 50 ohm. The specification refuses any other input level.
      - The ``op`` bench (``benches/op.sp``) at every locked corner and at -40, 27 and 125 C
        (``signoff sim signoff/embedded_amp.toml op --schematic --at temp=-40,27,125``, 21 runs on
-       the schematic) gives the gain transistor's static VCE from 0.92 V (fast, 125 C) to 1.14 V
-       (slow, -40 C) and its current from 2.64 mA to 3.44 mA. Every other npn13G2 stays between
-       0.71 V and 1.11 V. The ``vce_max`` row on the schematic is met with 1.42 V at slow -40 C.
+       the schematic) gives the gain transistor's static VCE from 0.90 V (fast, 125 C) to 1.11 V
+       (slow, -40 C) and its current from 2.66 mA to 3.47 mA. Every other npn13G2 stays between
+       0.71 V and 1.13 V. The ``vce_max`` row on the extracted netlist is met with 1.40 V at slow
+       -40 C.
        ``signoff sim`` on the extracted netlist gives the same figures. ``tests/test_spec.py``
        refuses an input level other than ``vref_in``. The project's row ``gain_vce_static`` holds the
        gain transistor's static VCE between 0.8 V and 1.2 V in every ``signoff run``.
@@ -44,8 +45,8 @@ Findings of the plan's review
      - Not built yet: the trim test at 234 and 286 ohm/sq belongs to the trim table
        (``tsensor:trim_table``). The tail row runs at ``res_high_cap_low`` and
        ``res_low_cap_high`` with the fixed code in every ``signoff run``. On the extracted netlist it
-       is met at every corner and temperature with 1.36 % at worst (``hbt_slow_res_low``, 125 C), and
-       under mismatch with 1.38 % (typ, 125 C).
+       is met at every corner and temperature with 1.34 % at worst (``hbt_slow_res_low``, 125 C), and
+       under mismatch with 1.61 % (typ, 125 C).
    * - 3
      - The first sensor could not see the HBT's ohmic emitter resistance.
      - Serious
@@ -55,7 +56,7 @@ Findings of the plan's review
      - Self-heating leaves a thermal tail near 5 ns.
      - Serious
      - Nx = 8. The solver centres the full-swing tail on the schematic at the typical corner by
-       moving R_C1 from the relation (from 362.9 ohm to 351.2 ohm in the committed sizing view), which
+       moving R_C1 from the relation (from 363.5 ohm to 351.6 ohm in the committed sizing view), which
        absorbs the self-heating and the followers' terms that the relations leave out.
      - ``doc/tail_budget.md`` (``piecewise-band-sizer tail-budget``) runs the tail testbench at the
        typical corner with the kit's self-heating and with selft = 0 in every npn13G2. Self-heating
@@ -77,9 +78,9 @@ Findings of the plan's review
      - The specification gives 0.4 Vpp at the output. The ``step`` and ``tail`` benches step by
        that swing on both edges and also print the tail of a 20 mVpp step. The solver sets the
        whole R_E1 from the compression of the worse edge (0.6 % of the step), which gives
-       136.05 ohm.
+       136.34 ohm.
      - ``tests/test_solver.py::test_swing_the_bias_cannot_carry_is_refused`` (1.6 Vpp is refused)
-       passes. On the schematic at the typical corner the centred full-swing tail is 0.52 % on
+       passes. On the schematic at the typical corner the centred full-swing tail is 0.51 % on
        the worse edge (``piecewise-band-sizer size``).
    * - 7
      - Brute-force sizing in CI does not fit the time budget.
@@ -123,8 +124,8 @@ Cases of the second review
        on one edge hides it.
      - Held. The ``tail`` bench measures both edges and reports the worse as ``tail_pct``, with
        each edge beside it. The whole R_E1 is set by the compression of the worse edge and is
-       136.05 ohm, well above the 50 ohm source. In the amplifier the follower drives the cell, so
-       the resistance that drives the gain transistor's base is 135.96 ohm and the Butterworth
+       136.34 ohm, well above the 50 ohm source. In the amplifier the follower drives the cell, so
+       the resistance that drives the gain transistor's base is 136.46 ohm and the Butterworth
        relation holds there too. A gain-cell testbench from 50 ohm, where R_E1 = R_s, is not built.
    * - 2
      - A spread monitor that reads VBE cannot tell process spread of the emitter resistance.
