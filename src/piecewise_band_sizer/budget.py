@@ -2,11 +2,10 @@
 from __future__ import annotations
 
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import benches, measure, netlist
+from . import benches, measure, netlist, report
 from .kit import Kit
 from .ngspice import run as ngspice_run
 
@@ -70,11 +69,6 @@ def run_case(case: Case, spec, sizing: dict, kit: Kit, folder: Path) -> dict[str
     except measure.MeasureError as error:
         raise BudgetError(f"{case.name}: {error}") from None
     return figures
-
-
-def commit() -> str:
-    result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    return result.stdout.strip() if result.returncode == 0 else "an unknown commit"
 
 
 def render(results: dict[str, dict[str, float]], sizing: dict, source: str) -> str:
@@ -142,5 +136,5 @@ def write(spec, sizing: dict, kit: Kit, folder: Path, out: Path, progress=print)
         results[case.name] = run_case(case, spec, sizing, kit, Path(folder) / case.name)
         progress(f"tail-budget: {case.name}: rising {results[case.name]['rise_signed']:+.3f} %, falling "
                  f"{results[case.name]['fall_signed']:+.3f} %")
-    Path(out).write_text(render(results, sizing, commit()))
+    Path(out).write_text(render(results, sizing, report.commit()))
     return Path(out)
