@@ -1,6 +1,5 @@
 """Testbench measurement tests"""
 
-import cmath
 import math
 import shutil
 import subprocess

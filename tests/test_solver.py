@@ -3,7 +3,6 @@
 import copy
 import dataclasses
 import os
-import re
 from pathlib import Path
 
 import pytest

@@ -119,8 +119,8 @@ def render(results: dict[str, dict[str, float]], sizing: dict, source: str) -> s
     ]
     lines += [f"| {name} | {value:.3f} | {origin} |" for name, value, origin in terms]
     lines += [
-        f"| Crossover parasitics | at most 0.25 | the limit of `make parasitics-check` |",
-        f"| Mismatch | see the `step_tail_mc` row | 40 fixed-seed samples in `signoff run` |",
+        "| Crossover parasitics | at most 0.25 | the limit of `make parasitics-check` |",
+        "| Mismatch | see the `step_tail_mc` row | 40 fixed-seed samples in `signoff run` |",
         "",
         f"The centring of R_C1 in the sizing view left {sizing['figures']['centred_tail_pct']:.3f} % at the "
         "typical corner. The sensor's trim table is meant to bring the temperature and HBT terms down toward "

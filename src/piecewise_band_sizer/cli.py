@@ -2,13 +2,11 @@
 from __future__ import annotations
 
 import argparse
-import os
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-import yaml
 
 from . import budget, netlist, parasitics, report, solver
 from .kit import Kit, KitError

@@ -96,7 +96,6 @@ def npn(builder, wrapper, device_cell):
     access.append(("b", xb - STUB / 2, xb + STUB / 2, base[1] - 0.1, "bottom"))
 
     # emitter straight from the Metal2 bar
-    ey = (emitter[1] + emitter[3]) / 2
     builder.vias(wrapper, V2, centre - half, emitter[1] + 0.1, centre + half, emitter[3] - 0.1, 0.19, 0.22, 0.05)
     builder.rect(wrapper, M3, centre - half, emitter[1] + 0.05, centre + half, emitter[3] - 0.05)
     access.append(("e", centre - half, centre + half, emitter[3] - 0.05, "bottom"))
