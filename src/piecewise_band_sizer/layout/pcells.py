@@ -7,6 +7,9 @@ UM = 1000
 PCELL = {"npn13G2": "npn13G2", "rppd": "rppd", "cap_cmim": "cmim",
          "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 STUB = 0.3
+# growth of HBT and resistor pads beyond the kit's terminal strips
+PAD_GROWTH = 1.0
+RESISTOR_GROWTH = 0.6
 
 
 def nm(value):
@@ -74,31 +77,54 @@ def pin_boxes(layout, cell, key):
     return found
 
 
-def npn(builder, wrapper, device_cell):
+def pad_stack(builder, cell, x0, y0, x1, y1, top):
+    # stack Metal1 up to the given metal over one pad, with via arrays at the array pitch
+    metals, vias = (M1, M2, M3), (V1, V2)
+    builder.rect(cell, M1, x0, y0, x1, y1)
+    for level in range(1, metals.index(top) + 1):
+        builder.vias(cell, vias[level - 1], x0, y0, x1, y1, 0.19, 0.29, 0.06)
+        builder.rect(cell, metals[level], x0, y0, x1, y1)
+
+
+def npn(builder, wrapper, device_cell, device):
     layout = builder.layout
     collector, base = sorted(pin_boxes(layout, device_cell, M1), key=lambda b: -b[1])
     emitter = pin_boxes(layout, device_cell, M2)[0]
-    centre = (emitter[0] + emitter[2]) / 2
-    width = max(STUB, min(1.0, (emitter[2] - emitter[0]) / 4))
-    half = width / 2
+    nets = device["nets"]
     access = []
 
-    # collector tab above the upper strip
-    xc = centre + half + 0.4 + STUB / 2
-    builder.rect(wrapper, M1, xc - STUB / 2, collector[3] - 0.1, xc + STUB / 2, collector[3] + 0.6)
-    stack(builder, wrapper, xc - STUB / 2, collector[3] + 0.1, xc + STUB / 2, collector[3] + 0.6, M1)
-    access.append(("c", xc - STUB / 2, xc + STUB / 2, collector[3] + 0.1, "top"))
+    # collector pad over the upper strip, grown upwards for a wide via array
+    cx0, cy0, cx1, cy1 = collector
+    top = cy1 + PAD_GROWTH
+    pad_stack(builder, wrapper, cx0, cy0, cx1, top, M3)
+    access.append(("c", cx0, cx1, top, "top"))
 
-    # base tab below the lower strip
-    xb = centre - half - 0.4 - STUB / 2
-    builder.rect(wrapper, M1, xb - STUB / 2, base[1] - 0.6, xb + STUB / 2, base[1] + 0.1)
-    stack(builder, wrapper, xb - STUB / 2, base[1] - 0.6, xb + STUB / 2, base[1] - 0.1, M1)
-    access.append(("b", xb - STUB / 2, xb + STUB / 2, base[1] - 0.1, "bottom"))
+    # base pad over the lower strip, grown downwards
+    bx0, by0, bx1, by1 = base
+    bottom = by0 - PAD_GROWTH
+    if device["group"] == "core":
+        # the gain core draws its own base and emitter wiring
+        pad_stack(builder, wrapper, bx0, bottom, bx1, by1, M2)
+        return access
+    split = bx0 + 0.45 * (bx1 - bx0)
+    pad_stack(builder, wrapper, bx0, bottom, bx1, by1, M2)
+    if nets["b"] == nets["c"]:
+        # diode: join base and collector on Metal2 beside the strips, one access for both
+        builder.rect(wrapper, M2, bx0 - 1.2, bottom, bx0 + 0.1, by1)
+        builder.rect(wrapper, M2, bx0 - 1.2, cy0, cx0 + 0.1, top)
+        builder.rect(wrapper, M2, bx0 - 1.2, bottom, bx0 - 0.3, top)
+    else:
+        builder.vias(wrapper, V2, bx0, bottom, split, by1, 0.19, 0.29, 0.06)
+        builder.rect(wrapper, M3, bx0, bottom, split, by1)
+        access.append(("b", bx0, split, bottom, "bottom"))
 
-    # emitter straight from the Metal2 bar
-    builder.vias(wrapper, V2, centre - half, emitter[1] + 0.1, centre + half, emitter[3] - 0.1, 0.19, 0.22, 0.05)
-    builder.rect(wrapper, M3, centre - half, emitter[1] + 0.05, centre + half, emitter[3] - 0.05)
-    access.append(("e", centre - half, centre + half, emitter[3] - 0.05, "bottom"))
+    # emitter through the whole bar, then down past the base pad on its right
+    ex0, ey0, ex1, ey1 = emitter
+    builder.vias(wrapper, V2, ex0, ey0, ex1, ey1, 0.19, 0.29, 0.05)
+    builder.rect(wrapper, M3, ex0, ey0, ex1, ey1)
+    stub = (split + 0.3, max(ex1, bx1) + 0.8)
+    builder.rect(wrapper, M3, stub[0], bottom, stub[1], ey1)
+    access.append(("e", stub[0], stub[1], bottom, "bottom"))
     return access
 
 
@@ -108,8 +134,15 @@ def rppd(builder, wrapper, device_cell):
     for terminal, strip, side in (("1", strips[0], "bottom"), ("2", strips[1], "top")):
         inset = 0.1 if strip[2] - strip[0] > 0.6 else 0.0
         x0, x1 = strip[0] + inset, strip[2] - inset
-        stack(builder, wrapper, x0, strip[1], x1, strip[3], M1)
-        access.append((terminal, x0, x1, strip[3] if side == "bottom" else strip[1], side))
+        if side == "bottom":
+            y0, y1 = strip[1] - RESISTOR_GROWTH, strip[3]
+        else:
+            y0, y1 = strip[1], strip[3] + RESISTOR_GROWTH
+        if x1 - x0 < 0.6:
+            stack(builder, wrapper, x0, y0, x1, y1, M1)
+        else:
+            pad_stack(builder, wrapper, x0, y0, x1, y1, M3)
+        access.append((terminal, x0, x1, y0 if side == "bottom" else y1, side))
     return access
 
 
@@ -243,9 +276,12 @@ def build(devices_path, gds_path, pins_path):
         wrapper = layout.create_cell("dev_" + device["name"])
         wrapper.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
         if kind == "npn13G2":
-            access = npn(builder, wrapper, variant)
+            access = npn(builder, wrapper, variant, device)
         elif kind == "rppd":
             access = rppd(builder, wrapper, variant)
+        elif kind == "cap_cmim" and device["group"] == "mim":
+            # units of the crossover arrays are joined on their own plates
+            access = []
         elif kind == "cap_cmim":
             access = cmim(builder, wrapper, variant)
         else:
