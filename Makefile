@@ -16,9 +16,9 @@ SHELL := /bin/bash
 # Targets run one after another in the order they are listed
 .NOTPARALLEL:
 
-.PHONY: all views size netlist rebuilt layout lef guard-ring signoff unit test parasitics parasitics-check clean
+.PHONY: all views size netlist rebuilt layout lef guard-ring stubs signoff unit test parasitics parasitics-check clean
 
-all: views rebuilt guard-ring parasitics-check signoff
+all: views rebuilt guard-ring stubs parasitics-check signoff
 
 # Python environment
 $(STAMP): pyproject.toml
@@ -52,6 +52,11 @@ guard-ring: $(STAMP)
 	@echo "== checking the guard ring around the input pair"
 	PYTHONPATH=src $(VENV)/bin/python -m piecewise_band_sizer.layout.guard_ring build/gds/embedded_amp.gds build/layout/embedded_amp_devices.json
 
+# Magic gives the wires to an npn13G2 no resistance, so this check bounds them from the geometry
+stubs: $(STAMP)
+	@echo "== checking the route resistance from each npn13G2 terminal to its net's label"
+	PYTHONPATH=src $(VENV)/bin/python -m piecewise_band_sizer.layout.stubs build/gds/embedded_amp.gds build/layout/embedded_amp_devices.json sizing/embedded_amp.yaml
+
 # Views rebuilt from source beside the committed ones, which signoff compares
 rebuilt: $(STAMP)
 	@echo "== rebuilding the sizing view, cell and benches under build/rebuilt"
@@ -77,7 +82,7 @@ unit: $(STAMP)
 	@echo "== unit tests"
 	$(VENV)/bin/python -m pytest -q tests
 
-test: unit rebuilt layout guard-ring parasitics-check signoff
+test: unit rebuilt layout guard-ring stubs parasitics-check signoff
 
 clean:
 	@echo "== removing build output"

@@ -69,14 +69,16 @@ def command_parasitics(arguments) -> int:
         print(result.stdout + result.stderr, file=sys.stderr)
         print(f"error: signoff extract exited {result.returncode}", file=sys.stderr)
         return 1
-    fresh = parasitics.node_capacitance(EXTRACTED)
-    committed = parasitics.load(PARASITICS)
-    sizing = netlist.load_sizing(SIZING)
-    share = parasitics.tail_share_pct(committed, fresh, sizing["figures"])
-    progress(f"parasitics: C_D {fresh['c_d_f'] * 1e15:.1f} fF (committed {committed['c_d_f'] * 1e15:.1f} fF), "
-             f"C_A {fresh['c_a_f'] * 1e15:.1f} fF (committed {committed['c_a_f'] * 1e15:.1f} fF), "
-             f"tail {share:.4f} % of the step against {parasitics.CROSSOVER_TAIL_SHARE_PCT:g} %")
+    fresh = {**parasitics.node_capacitance(EXTRACTED), **parasitics.route_resistances(EXTRACTED)}
+    routes = ", ".join(f"{key[:-4]} {fresh[key]:.3f}" for key in parasitics.ROUTES)
+    progress(f"parasitics: C_D {fresh['c_d_f'] * 1e15:.1f} fF, C_A {fresh['c_a_f'] * 1e15:.1f} fF, "
+             f"routes in ohm: {routes}")
     if arguments.check:
+        committed = parasitics.load(PARASITICS)
+        sizing = netlist.load_sizing(SIZING)
+        share = parasitics.parasitics_share_pct(committed, fresh, sizing["figures"])
+        progress(f"parasitics: the fresh extraction moves the step tail by {share:.4f} % of the step "
+                 f"against {parasitics.CROSSOVER_TAIL_SHARE_PCT:g} %")
         if share > parasitics.CROSSOVER_TAIL_SHARE_PCT:
             print(f"error: {PARASITICS} is stale: the fresh extraction moves the step tail by {share:.4f} % "
                   f"(more than {parasitics.CROSSOVER_TAIL_SHARE_PCT:g} %); run make parasitics and size again",

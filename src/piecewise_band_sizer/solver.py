@@ -26,6 +26,8 @@ OUTPUT_CURRENT_A = 1.0e-3
 NOMINAL_VBE_V = 0.85
 FOLLOWER_VCE_V = 1.0
 WIDE_UM = 10.0
+# the kit's rppd PCell draws no body shorter than 0.5 um (Rppd.e)
+UNIT_MIN_LENGTH_UM = 0.6
 BIAS_UM = 1.0
 TRIM_UM = 0.5
 OUTPUT_BIAS_UM = 2.0
@@ -163,6 +165,20 @@ def rppd(ohm: float, width_um: float) -> dict:
             "ohm": round(eq.rppd_resistance(width_um * 1e-6, length * 1e-6), 4)}
 
 
+def ladder_unit(ohm: float) -> dict:
+    """A unit of the R_C2 and R_E2 ladder, narrowed where a wide one would fall under the kit's shortest rppd."""
+    width = WIDE_UM
+    while width > BIAS_UM:
+        try:
+            unit = rppd(ohm, width)
+        except ValueError:
+            unit = None
+        if unit is not None and unit["l_um"] >= UNIT_MIN_LENGTH_UM:
+            return unit
+        width = round(width - 0.5, 3)
+    raise SolverError(f"a ladder unit of {ohm:.2f} ohm is shorter than {UNIT_MIN_LENGTH_UM:g} um at every width")
+
+
 def drawn(entry: dict) -> float:
     return eq.rppd_resistance(entry["w_um"] * 1e-6, entry["l_um"] * 1e-6)
 
@@ -228,22 +244,41 @@ def size(spec, devices: Devices, parasitics: dict) -> dict:
 
     whole_re1 = brentq(compression, 20.0, 2000.0, xtol=1e-6)
 
-    # R_E2 from the gain transistor's headroom
+    # route resistances of the layout: the fast path's and the slow path's share of each side
     fixed = re_dyn2 + re_ohm2 + reflected
-    # vcc - vce2 = i2 * ratio * (whole_re1 + re2) + ie2 * (whole_re1 - fixed + re2)
-    re2 = ((vcc - vce2) - i2 * ratio * whole_re1 - ie2 * (whole_re1 - fixed)) / (i2 * ratio + ie2)
-    if re2 <= 0:
+    route = routes_of(parasitics)
+    emitter_fast = route["r_e2_ohm"] + route["r_e_hf_ohm"]
+    collector_fast = route["r_c2_ohm"] + route["r_c_hf_ohm"]
+    emitter_slow = route["r_e_dc_ohm"] - route["r_e_hf_ohm"]
+    collector_slow = route["r_c_dc_ohm"] - route["r_c_hf_ohm"]
+
+    # drawn R_E2 from the gain transistor's headroom, with R_C1 from gain equality at each trial
+    def headroom(re2_drawn: float) -> float:
+        re2_whole = re2_drawn + emitter_slow
+        rc2_whole = ratio * re2_drawn + collector_slow
+        rc1_whole = rc2_whole * whole_re1 / re2_whole
+        v_c2 = vcc - i2 * (rc1_whole + rc2_whole)
+        v_e2 = ie2 * (whole_re1 - fixed + re2_whole)
+        return v_c2 - v_e2 - vce2
+
+    if headroom(1.0) <= 0:
         raise SolverError(f"the bias cannot carry {spec.output_swing_vpp:g} Vpp: {vcc:g} V has no room for "
                           f"R_E1 = {whole_re1:.1f} ohm at {i2 * 1e3:.2f} mA with VCE {vce2:g} V")
-    unit = rppd(re2 / emitter_units, WIDE_UM)
-    re2 = drawn(unit) * emitter_units
-    rc2 = drawn(unit) * collector_units
+    re2_drawn = brentq(headroom, 1.0, 5000.0, xtol=1e-9)
+    unit = ladder_unit(re2_drawn / emitter_units)
+    re2_drawn = drawn(unit) * emitter_units
+    rc2_drawn = drawn(unit) * collector_units
+    re2 = re2_drawn + emitter_slow
+    rc2 = rc2_drawn + collector_slow
 
     # trim of R_E1: binary branches across the main resistor, nominal code in the middle
     spread = (abs(re_dyn2 * (spec.temperature_c.max - spec.temperature_c.min) / (NOMINAL_TEMP_C + 273.15))
               / 2 + OHMIC_SPREAD * re_ohm2 + RESISTOR_SPREAD * fixed)
     step_ohm = spread / (2 ** (bits - 1) - 0.5)
-    network = whole_re1 - fixed
+    network = whole_re1 - fixed - emitter_fast
+    if network <= 0:
+        raise SolverError(f"R_E1 = {whole_re1:.1f} ohm leaves no drawn resistance beside {fixed:.1f} ohm of the "
+                          f"transistor and {emitter_fast:.1f} ohm of routes")
 
     def network_error(main: float) -> float:
         return trim_network(main, main ** 2 / step_ohm, code, bits) - network
@@ -266,17 +301,17 @@ def size(spec, devices: Devices, parasitics: dict) -> dict:
                 conductance += 1.0 / branches[bit]
         return 1.0 / conductance
 
-    whole_re1 = network_at(code) + fixed
+    whole_re1 = network_at(code) + fixed + emitter_fast
 
     # R_C1 last, so that its rounding is the only error of the gain equality
-    resistors["rc1"] = rppd(ratio * whole_re1, WIDE_UM)
+    resistors["rc1"] = rppd(rc2 / re2 * whole_re1 - collector_fast, WIDE_UM)
     rc1 = drawn(resistors["rc1"])
 
     # bias voltages
-    v_e2 = ie2 * (network_at(code) + re2)
+    v_e2 = ie2 * (network_at(code) + route["r_e2_ohm"] + route["r_e_hf_ohm"] + re2)
     v_e1 = devices["q2_vbe"] + v_e2
     v_in = v_e1 + devices["q1_vbe"]
-    v_c2 = vcc - (i2 + OUTPUT_CURRENT_A / devices["q3_beta"]) * (rc1 + rc2)
+    v_c2 = vcc - (i2 + OUTPUT_CURRENT_A / devices["q3_beta"]) * (rc1 + collector_fast + rc2)
     v_out = v_c2 - devices["q3_vbe"]
 
     # input follower: its current makes the drive resistance equal to R_E1 (checked by the caller)
@@ -321,21 +356,41 @@ def size(spec, devices: Devices, parasitics: dict) -> dict:
                        "cd3": {"w_um": BYPASS_SIDE_UM, "l_um": BYPASS_SIDE_UM}},
         "mos": {"mirror": dict(MIRROR), "switch": dict(SWITCH)},
         "trim": {"code": code, "bits": bits, "step_ohm": round(step_ohm, 4),
-                 "whole_re1_ohm": [round(network_at(c) + fixed, 4) for c in range(2 ** bits)]},
+                 "whole_re1_ohm": [round(network_at(c) + fixed + emitter_fast, 4) for c in range(2 ** bits)]},
         "bias": {"i_gain_a": i2, "i_follower_a": i1, "i_reference_a": i_reference,
                  "i_output_a": OUTPUT_CURRENT_A, "v_in_v": round(v_in, 5), "v_e2_v": round(v_e2, 5),
                  "v_c2_v": round(v_c2, 5), "v_out_v": round(v_out, 5),
                  "vce_gain_v": round(v_c2 - v_e2, 5), "vce_follower_v": FOLLOWER_VCE_V},
         "figures": {
-            "gain_dc": round(ratio * loss, 5),
+            "gain_dc": round((rc1 + collector_fast + rc2) / (whole_re1 + re2) * loss, 5),
             "whole_re1_ohm": round(whole_re1, 4), "rs_ohm": round(rs, 4),
             "fixed_re1_ohm": round(fixed, 4), "rc1_ohm": round(rc1, 4),
+            "whole_rc1_ohm": round(rc1 + collector_fast, 4),
             "rc2_ohm": round(rc2, 4), "re2_ohm": round(re2, 4),
+            "rc2_drawn_ohm": round(rc2_drawn, 4), "re2_drawn_ohm": round(re2_drawn, 4),
+            **{key: round(value, 4) for key, value in route.items()},
             "cc_f": cc, "ce_f": ce, "cd_f": cd, "ca_f": ca,
             "tau_c_s": (cc + cd) * rc2, "tau_e_s": (ce + ca) * re2,
             "step_v": round(step_v, 5),
         },
     }
+
+
+ROUTES = ("r_e2_ohm", "r_c2_ohm", "r_e_hf_ohm", "r_c_hf_ohm", "r_e_dc_ohm", "r_c_dc_ohm")
+
+
+def routes_of(parasitics: dict) -> dict:
+    """The six route resistances of the committed parasitics, checked for the order the solver assumes."""
+    missing = [key for key in ROUTES if key not in parasitics]
+    if missing:
+        raise SolverError(f"the parasitics input has no {', '.join(missing)}")
+    route = {key: float(parasitics[key]) for key in ROUTES}
+    for side in ("e", "c"):
+        if route[f"r_{side}_dc_ohm"] < route[f"r_{side}_hf_ohm"]:
+            raise SolverError(f"r_{side}_dc_ohm ({route[f'r_{side}_dc_ohm']:.3f} ohm) is below r_{side}_hf_ohm "
+                              f"({route[f'r_{side}_hf_ohm']:.3f} ohm); the lumped route model needs the slow "
+                              f"path to carry at least the fast path's route")
+    return route
 
 
 def follower_current_for(devices: Devices, whole_re1: float, source_ohm: float) -> float:
@@ -350,8 +405,9 @@ def follower_current_for(devices: Devices, whole_re1: float, source_ohm: float) 
 
 def check(spec, sizing: dict) -> None:
     figures = sizing["figures"]
-    invariants.gain_equality(figures.get("rc1_relation_ohm", figures["rc1_ohm"]), figures["whole_re1_ohm"],
-                             figures["rc2_ohm"], figures["re2_ohm"])
+    collector_fast = figures["whole_rc1_ohm"] - figures["rc1_ohm"]
+    invariants.gain_equality(figures.get("rc1_relation_ohm", figures["rc1_ohm"]) + collector_fast,
+                             figures["whole_re1_ohm"], figures["rc2_ohm"], figures["re2_ohm"])
     invariants.flat_crossover(figures["cc_f"], figures["cd_f"], figures["rc2_ohm"], figures["ce_f"],
                               figures["ca_f"], figures["re2_ohm"])
     invariants.butterworth(figures["whole_re1_ohm"], figures["rs_ohm"])
@@ -426,16 +482,53 @@ def with_rc1(sizing: dict, ohm: float) -> dict:
     trial = copy.deepcopy(sizing)
     trial["resistors"]["rc1"] = rppd(ohm, WIDE_UM)
     rc1 = drawn(trial["resistors"]["rc1"])
+    collector_fast = sizing["figures"]["whole_rc1_ohm"] - sizing["figures"]["rc1_ohm"]
     trial["figures"]["rc1_ohm"] = round(rc1, 4)
-    rc = rc1 + trial["figures"]["rc2_ohm"]
+    trial["figures"]["whole_rc1_ohm"] = round(rc1 + collector_fast, 4)
+    rc = rc1 + collector_fast + trial["figures"]["rc2_ohm"]
     bias = trial["bias"]
     bias["v_c2_v"] = round(sizing["bias"]["v_c2_v"] - (rc1 - sizing["figures"]["rc1_ohm"]) * bias["i_gain_a"], 5)
     bias["vce_gain_v"] = round(bias["v_c2_v"] - bias["v_e2_v"], 5)
     bias["v_out_v"] = round(sizing["bias"]["v_out_v"] + bias["v_c2_v"] - sizing["bias"]["v_c2_v"], 5)
     trial["resistors"]["rb3"] = rppd(bias["v_out_v"] / OUTPUT_CURRENT_A, OUTPUT_BIAS_UM)
-    trial["figures"]["gain_dc"] = round(sizing["figures"]["gain_dc"] * rc / (sizing["figures"]["rc1_ohm"]
+    trial["figures"]["gain_dc"] = round(sizing["figures"]["gain_dc"] * rc / (sizing["figures"]["whole_rc1_ohm"]
                                                                           + trial["figures"]["rc2_ohm"]), 5)
     return trial
+
+
+def with_routes(cell: str, figures: dict) -> str:
+    """The schematic with the layout's route resistances lumped in, for the solver's own runs only."""
+    route = {key: figures[key] for key in ROUTES}
+    lines, extra, found = [], [], set()
+    for line in cell.splitlines():
+        fields = line.split()
+        name = fields[0].upper() if fields else ""
+        if name == "XQ2":
+            # split the gain transistor's collector and emitter from their nets
+            fields[1], fields[3] = "c2_route", "e2_route"
+            extra += [f"Rroute_c2 c2_route c2 {route['r_c2_ohm']:.6g}", f"Rroute_e2 e2_route e2 {route['r_e2_ohm']:.6g}"]
+        elif name == "XRE1" and fields[2] == "nce":
+            fields[2] = "nce_route"
+            extra.append(f"Rroute_nce nce_route nce {route['r_e_hf_ohm']:.6g}")
+        elif name == "XRC1" and fields[2] == "ncc":
+            fields[2] = "ncc_route"
+            extra.append(f"Rroute_ncc ncc_route ncc {route['r_c_hf_ohm']:.6g}")
+        elif name.startswith("XRE2_") and fields[2] == "vss":
+            fields[2] = "vss_route"
+            extra.append(f"Rroute_vss vss_route vss {route['r_e_dc_ohm'] - route['r_e_hf_ohm']:.6g}")
+        elif name.startswith("XRC2_") and fields[2] == "vcc":
+            fields[2] = "vcc_route"
+            extra.append(f"Rroute_vcc vcc_route vcc {route['r_c_dc_ohm'] - route['r_c_hf_ohm']:.6g}")
+        else:
+            lines.append(line)
+            continue
+        found.add(name if not name.startswith(("XRE2_", "XRC2_")) else name[:5])
+        lines.append(" ".join(fields))
+    missing = {"XQ2", "XRE1", "XRC1", "XRE2_", "XRC2_"} - found
+    if missing:
+        raise SolverError(f"the cell has no place for the routes at {', '.join(sorted(missing))}")
+    end = next(index for index, line in enumerate(lines) if line.startswith(".ends"))
+    return "\n".join(lines[:end] + extra + lines[end:]) + "\n"
 
 
 def step_tail(spec, kit: Kit, sizing: dict, folder: Path) -> float:
@@ -446,8 +539,8 @@ def step_tail(spec, kit: Kit, sizing: dict, folder: Path) -> float:
     context = netlist.bench_context(spec, sizing, device_list)
     deck = benches.render_benches(context, folder / "decks")[2].read_text()
     title, rest = deck.split("\n", 1)
-    text = "\n".join([title] + kit.lib_lines() + [netlist.render_cell(device_list, "the solver's working values"),
-                                                  rest.replace("{vdd}", f"{spec.supply.nominal_v:g}")])
+    cell = with_routes(netlist.render_cell(device_list, "the solver's working values"), sizing["figures"])
+    text = "\n".join([title] + kit.lib_lines() + [cell, rest.replace("{vdd}", f"{spec.supply.nominal_v:g}")])
     ngspice_run(text, folder, [], kit.root)
     try:
         return measure.measure_tail(folder)["tail_pct"]

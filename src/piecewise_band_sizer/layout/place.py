@@ -774,7 +774,8 @@ def place(design, pins, devices_gds, out_gds):
     # arrays of the smallest bounding box no more than 3.5:1, with a C_E row level with the nce landing
     lane_ncc = column.width + LANE_SPACE
     left = lane_ncc + LANE + LANE_SPACE + LANE
-    y_nce = (landings["nce"][1] + landings["nce"][3]) / 2
+    # the nce strap hangs from the top of its landing and the ncc strap stands on its own, to keep them apart
+    y_nce = landings["nce"][3] - NCE_STRAP / 2
     units = sum(1 for d in design["devices"] if d["group"] == "mim")
     best = None
     for count in range(1, units + 1):
@@ -801,7 +802,7 @@ def place(design, pins, devices_gds, out_gds):
                           NCE_STRAP)
 
     # ncc: up a lane beside the arrays into the lowest C_C row
-    y_ncc = (landings["ncc"][1] + landings["ncc"][3]) / 2
+    y_ncc = landings["ncc"][1] + STRAP / 2
     target = None
     for unit in banks.arrays["ncc"]:
         row_plate = moved(banks.plates[unit.name][TM1], unit.origin)
