@@ -139,3 +139,29 @@ Cases of the second review
    * - 5
      - A replica at the gain transistor's density uses up the sensor's 300 uA.
      - Held for the plan. The rule is in ``tsensor:supply_current``.
+
+Findings of the review of the signed-off amplifier
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 60
+
+   * - #
+     - Case
+     - Status
+   * - 13
+     - The first sign-off extracted capacitance only. The same layout extracted with wire
+       resistance lost 1.5 dB of gain at dc, 2.4 GHz of bandwidth and had a step tail of 9.5 %
+       at typ and 27 C, because its 0.5 um channel tracks and single vias put tens of ohms on
+       e2, c2 and e1 and up to 259 ohm between R_E1 and the C_E units.
+     - Held. ``parasitics = "rc"`` is set for ``embedded_amp``. The gain core is wired directly
+       on wide metal, the crossover arrays are joined on their own plates and reached over the top
+       metals, every HBT net is labelled on an HBT pin, and the solver counts six route
+       resistances from ``specs/embedded_amp_parasitics.yaml`` (1.13 ohm from Q2's emitter to
+       R_E1, 2.01 ohm from R_E1 through C_E to vss). ``make stubs`` bounds the HBT terminal wires
+       that Magic leaves out. Covering run: ``signoff run signoff/embedded_amp.toml`` on the RC
+       netlist of commit 1f0392a met every row at every corner and temperature, with
+       gain at dc 7.02 dB at worst (hbt_slow_res_low, 125 C), bandwidth 4.57 GHz at worst (slow,
+       125 C), step tail 1.45 % and 1.43 % under mismatch. ``doc/layout.md`` gives each net's
+       route resistance before and after.

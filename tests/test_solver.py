@@ -17,7 +17,9 @@ from piecewise_band_sizer.spec import load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "embedded_amp.yaml"
-PARASITICS = {"c_d_f": 0.15e-12, "c_a_f": 0.25e-12}
+SIZING = ROOT / "sizing" / "embedded_amp.yaml"
+PARASITICS = {"c_d_f": 0.15e-12, "c_a_f": 0.25e-12, "r_e2_ohm": 1.1, "r_c2_ohm": 0.9, "r_e_hf_ohm": 2.0,
+              "r_c_hf_ohm": 4.1, "r_e_dc_ohm": 17.9, "r_c_dc_ohm": 36.6}
 
 
 @pytest.fixture(scope="module")
@@ -71,8 +73,8 @@ def test_missing_device_parameter_fails(spec, devices):
 def test_sizing_holds_the_relations(spec, sizing):
     figures = sizing["figures"]
     print(figures)
-    assert figures["rc1_ohm"] / figures["whole_re1_ohm"] == pytest.approx(figures["rc2_ohm"] / figures["re2_ohm"],
-                                                                          rel=1e-3)
+    assert figures["whole_rc1_ohm"] / figures["whole_re1_ohm"] == pytest.approx(
+        figures["rc2_ohm"] / figures["re2_ohm"], rel=1e-3)
     assert figures["tau_c_s"] == pytest.approx(figures["tau_e_s"], rel=1e-3)
     assert figures["whole_re1_ohm"] == pytest.approx(figures["rs_ohm"], rel=2e-3)
     assert 10e-9 <= figures["tau_c_s"] <= 50e-9
@@ -85,6 +87,7 @@ def test_whole_re1_by_hand(sizing, devices):
     main = eq.rppd_resistance(resistors["re1"]["w_um"] * 1e-6, resistors["re1"]["l_um"] * 1e-6)
     branch = eq.rppd_resistance(resistors["rt2"]["w_um"] * 1e-6, resistors["rt2"]["l_um"] * 1e-6) + devices["ron"]
     own = 1 / devices["q2_gm"] + devices["q2_re"] + figures["rs_ohm"] / (devices["q2_beta"] + 1)
+    own += PARASITICS["r_e2_ohm"] + PARASITICS["r_e_hf_ohm"]
     by_hand = main * branch / (main + branch) + own
     print(f"R_E1 by hand {by_hand:.3f} ohm, solver {figures['whole_re1_ohm']:.3f} ohm")
     assert by_hand == pytest.approx(figures["whole_re1_ohm"], rel=1e-4)
@@ -148,7 +151,8 @@ def test_bias_matches_an_operating_point_of_the_cell(kit, tmp_path):
     sizing = yaml.safe_load((ROOT / "sizing" / "embedded_amp.yaml").read_text())
     deck = (ROOT / "benches" / "op.sp").read_text().replace("{vdd}", "3.3")
     title, rest = deck.split("\n", 1)
-    cell = (ROOT / "cells" / "embedded_amp.spice").read_text()
+    # the solver places its bias with the layout's routes, so they are lumped into the cell here too
+    cell = solver.with_routes((ROOT / "cells" / "embedded_amp.spice").read_text(), sizing["figures"])
     figures = ngspice_run("\n".join([title] + kit.lib_lines() + [cell, rest]), tmp_path, [], kit.root).figures
     print(figures)
     bias = sizing["bias"]
@@ -156,3 +160,43 @@ def test_bias_matches_an_operating_point_of_the_cell(kit, tmp_path):
     assert figures["ic_xq2_ma"] * 1e-3 == pytest.approx(bias["i_gain_a"], rel=0.03)
     assert figures["ic_xq1_ma"] * 1e-3 == pytest.approx(bias["i_follower_a"], rel=0.03)
     assert figures["vce_xq1_v"] == pytest.approx(bias["vce_follower_v"], rel=0.05)
+
+
+def test_routes_missing_or_out_of_order_are_refused():
+    with pytest.raises(solver.SolverError, match="r_e2_ohm"):
+        solver.routes_of({"c_d_f": 1e-13, "c_a_f": 1e-13})
+    for side in ("e", "c"):
+        swapped = dict(PARASITICS)
+        swapped[f"r_{side}_dc_ohm"] = PARASITICS[f"r_{side}_hf_ohm"] - 0.01
+        with pytest.raises(solver.SolverError, match=f"r_{side}_dc_ohm"):
+            solver.routes_of(swapped)
+    print("routes refused when missing or when a slow path carries less than its fast path")
+
+
+def test_routes_lumped_into_the_working_cell():
+    from piecewise_band_sizer import netlist
+    sizing = netlist.load_sizing(SIZING)
+    cell = netlist.render_cell(netlist.devices(sizing), "test")
+    routed = solver.with_routes(cell, sizing["figures"])
+    lines = {line.split()[0]: line.split() for line in routed.splitlines() if line.strip()}
+    figures = sizing["figures"]
+    print("\n".join(line for line in routed.splitlines() if line.startswith("Rroute")))
+    assert lines["XQ2"][1:4] == ["c2_route", "e1", "e2_route"]
+    assert float(lines["Rroute_e2"][3]) == pytest.approx(figures["r_e2_ohm"], rel=1e-5)
+    assert float(lines["Rroute_vss"][3]) == pytest.approx(figures["r_e_dc_ohm"] - figures["r_e_hf_ohm"], rel=1e-5)
+    assert float(lines["Rroute_vcc"][3]) == pytest.approx(figures["r_c_dc_ohm"] - figures["r_c_hf_ohm"], rel=1e-5)
+    assert routed.rstrip().endswith(".ends embedded_amp")
+    with pytest.raises(solver.SolverError, match="XRC1"):
+        solver.with_routes(cell.replace("XRC1 ", "XRCX "), figures)
+
+
+def test_gain_equality_with_routes_by_hand():
+    # whole R_C1 / whole R_E1 = (R_C2 + slow collector routes) / (R_E2 + slow emitter routes)
+    figures = __import__("yaml").safe_load(SIZING.read_text())["figures"]
+    rc2 = figures["rc2_drawn_ohm"] + figures["r_c_dc_ohm"] - figures["r_c_hf_ohm"]
+    re2 = figures["re2_drawn_ohm"] + figures["r_e_dc_ohm"] - figures["r_e_hf_ohm"]
+    whole_rc1 = figures["rc1_relation_ohm"] + figures["r_c2_ohm"] + figures["r_c_hf_ohm"]
+    print("R_C1/R_E1 %.5f, R_C2/R_E2 %.5f" % (whole_rc1 / figures["whole_re1_ohm"], rc2 / re2))
+    assert figures["rc2_ohm"] == pytest.approx(rc2, abs=2e-4)
+    assert figures["re2_ohm"] == pytest.approx(re2, abs=2e-4)
+    assert whole_rc1 / figures["whole_re1_ohm"] == pytest.approx(rc2 / re2, rel=1e-3)

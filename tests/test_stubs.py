@@ -211,7 +211,7 @@ def test_missing_label_fails(tmp_path):
 
 
 def test_far_label_fails(tmp_path):
-    shapes, labels = all_strips({"c": 5.0, "b": 5.0, "e": 70.0})
+    shapes, labels = all_strips({"c": 5.0, "b": 5.0, "e": 170.0})
     rows = run(make_case(tmp_path, shapes, labels))
     assert not rows["e"]["passed"] and "too far" in rows["e"]["note"]
 
@@ -285,7 +285,7 @@ def test_worst_picks_the_greater_share():
 
 def test_cli_exit_codes(tmp_path):
     good = make_case(tmp_path, *all_strips({"c": 5.0, "b": 5.0, "e": 5.0}), name="good")
-    bad = make_case(tmp_path, *all_strips({"c": 5.0, "b": 5.0, "e": 70.0}), name="bad")
+    bad = make_case(tmp_path, *all_strips({"c": 5.0, "b": 5.0, "e": 170.0}), name="bad")
     command = [sys.executable, "-m", "piecewise_band_sizer.layout.stubs"]
     env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
     passed = subprocess.run(command + list(good), capture_output=True, text=True, env=env)

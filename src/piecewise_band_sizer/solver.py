@@ -405,7 +405,7 @@ def follower_current_for(devices: Devices, whole_re1: float, source_ohm: float) 
 
 def check(spec, sizing: dict) -> None:
     figures = sizing["figures"]
-    collector_fast = figures["whole_rc1_ohm"] - figures["rc1_ohm"]
+    collector_fast = figures["r_c2_ohm"] + figures["r_c_hf_ohm"]
     invariants.gain_equality(figures.get("rc1_relation_ohm", figures["rc1_ohm"]) + collector_fast,
                              figures["whole_re1_ohm"], figures["rc2_ohm"], figures["re2_ohm"])
     invariants.flat_crossover(figures["cc_f"], figures["cd_f"], figures["rc2_ohm"], figures["ce_f"],

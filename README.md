@@ -40,6 +40,16 @@ The flow needs these tools on `PATH` or in place:
 | `signoff` | The sign-off command (`signoff help`) |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/embedded_amp.toml` counts as signed off.
+Sign-off simulates every row on an RC extraction (`parasitics = "rc"`), so the route resistance of the
+layout is part of every figure, and the solver counts the routes in the paths of R_E1, R_C1, R_E2 and
+R_C2 from `specs/embedded_amp_parasitics.yaml`.
+
+The extraction has two limits. Magic extracts no resistance in the wires to an npn13G2: it attaches
+each HBT terminal to its net's label. Every such net is therefore labelled on an HBT's own pin, and
+`make stubs` computes the resistance from every npn13G2 terminal to its label from the layout's
+geometry and the kit's sheet and via resistances, and holds it below a bound derived from the
+gain-equality budget (`doc/layout.md` gives the bounds). The extraction is also made at the typical
+metal corner only, so the spread of the route resistances is not simulated at the corners.
 Figures that are not met yet are listed one a row in `signoff/pending`, which CI prints after every run.
 
 ## Source tree
@@ -65,7 +75,8 @@ Figures that are not met yet are listed one a row in `signoff/pending`, which CI
 
 Other targets are `make size`, `make netlist`, `make layout`, `make lef` (copies the abstract that `layout` writes into `lef/`), `make views`, `make rebuilt` (sizes and
 netlists again under `build/rebuilt` for the `rebuilt` check), `make guard-ring`, `make signoff`,
-`make unit`, `make parasitics` (refreshes `specs/embedded_amp_parasitics.yaml` from `signoff extract`),
+`make unit`, `make stubs` (the HBT terminal wires), `make parasitics` (refreshes the crossover capacitances and route
+resistances in `specs/embedded_amp_parasitics.yaml` from `signoff extract`),
 `make parasitics-check` (fails when that file is stale) and `make clean`. Every package the project needs could be had, so none is
 replaced.
 
