@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import benches, measure, netlist, report
+from . import benches, measure, netlist, parasitics, report, solver
 from .kit import Kit
 from .ngspice import run as ngspice_run
 
@@ -57,7 +57,7 @@ def run_case(case: Case, spec, sizing: dict, kit: Kit, folder: Path) -> dict[str
         context["trim_code"] = context["trim_code"] + case.code
     deck = benches.render_benches(context, folder / "decks")[2].read_text()
     title, rest = deck.split("\n", 1)
-    cell = netlist.render_cell(device_list, "sizing/embedded_amp.yaml")
+    cell = solver.with_routes(netlist.render_cell(device_list, "sizing/embedded_amp.yaml"), sizing["figures"])
     if not case.self_heating:
         cell = without_self_heating(cell)
     text = "\n".join([title] + kit.lib_lines(**case.corner) + [f".temp {case.temp:g}", cell,
@@ -71,6 +71,13 @@ def run_case(case: Case, spec, sizing: dict, kit: Kit, folder: Path) -> dict[str
     return figures
 
 
+def route_spread(sizing: dict, spread: float = 0.2) -> float:
+    """Tail, in % of the step, of every route resistance moved together by the given share."""
+    committed = {key: sizing["figures"][key] for key in parasitics.ROUTES}
+    return max(parasitics.route_share_pct(committed, {key: value * scale for key, value in committed.items()},
+                                          sizing["figures"]) for scale in (1 - spread, 1 + spread))
+
+
 def render(results: dict[str, dict[str, float]], sizing: dict, source: str) -> str:
     typical = results["typical"]
     lines = [
@@ -79,8 +86,8 @@ def render(results: dict[str, dict[str, float]], sizing: dict, source: str) -> s
         "",
         "The step tail is the largest departure from the final value, 1 ns to 10 us after a step, as a share "
         f"of the step. The limit is {LIMIT_PCT:g} %. Each case below is one ngspice run of the `tail` "
-        "testbench (its full-swing and 20 mVpp transients) on the schematic (`cells/embedded_amp.spice`), "
-        "one thread, trim code "
+        "testbench (its full-swing and 20 mVpp transients) on the schematic (`cells/embedded_amp.spice`) "
+        "with the layout's six route resistances lumped in, as the solver sizes it, one thread, trim code "
         f"{sizing['trim']['code']} unless the case says otherwise. The runs were made on {source} with "
         "`piecewise-band-sizer tail-budget specs/embedded_amp.yaml`.",
         "",
@@ -119,7 +126,10 @@ def render(results: dict[str, dict[str, float]], sizing: dict, source: str) -> s
     ]
     lines += [f"| {name} | {value:.3f} | {origin} |" for name, value, origin in terms]
     lines += [
-        "| Crossover parasitics | at most 0.25 | the limit of `make parasitics-check` |",
+        "| Parasitics against the committed extraction | at most 0.25 | the limit of `make parasitics-check` |",
+        f"| Route resistance 20 % off the typical extraction | {route_spread(sizing):.3f} | gain equality with "
+        "every route of `specs/embedded_amp_parasitics.yaml` scaled by 0.8 and 1.2 (metal and contact corners, "
+        "which the typical extraction does not simulate) |",
         "| Mismatch | see the `step_tail_mc` row | 40 fixed-seed samples in `signoff run` |",
         "",
         f"The centring of R_C1 in the sizing view left {sizing['figures']['centred_tail_pct']:.3f} % at the "

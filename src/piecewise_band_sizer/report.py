@@ -94,8 +94,8 @@ def render(sizing: dict, values: dict, table: list[str], source: str) -> str:
         "",
         "## Specification",
         "",
-        "Every row is taken on the extracted netlist at the seven locked corners and the temperatures of "
-        f"the row, from {source}.",
+        "Every row is taken on the RC-extracted netlist (wire resistance and capacitance) at the seven locked "
+        f"corners and the temperatures of the row, from {source}.",
         "",
     ]
     lines += table
@@ -119,9 +119,11 @@ def render(sizing: dict, values: dict, table: list[str], source: str) -> str:
         f"| Output follower current | {bias['i_output_a'] * 1e3:.3f} mA |",
         f"| V(vref_in) | {bias['v_in_v']:.3f} V |",
         f"| Whole R_E1 (code {sizing['trim']['code']}) | {figures['whole_re1_ohm']:.2f} ohm |",
-        f"| R_C1 | {figures['rc1_ohm']:.2f} ohm |",
-        f"| R_C2 / R_E2 | {figures['rc2_ohm']:.2f} ohm / {figures['re2_ohm']:.2f} ohm "
+        f"| R_C1, drawn and whole | {figures['rc1_ohm']:.2f} ohm, {figures['whole_rc1_ohm']:.2f} ohm |",
+        f"| R_C2 / R_E2, whole | {figures['rc2_ohm']:.2f} ohm / {figures['re2_ohm']:.2f} ohm "
         f"({resistors['rc2_units']} and {resistors['re2_units']} units) |",
+        f"| Routes to R_E1 and through C_E | {figures['r_e2_ohm']:.2f} ohm and {figures['r_e_hf_ohm']:.2f} ohm |",
+        f"| Routes to R_C1 and through C_C | {figures['r_c2_ohm']:.2f} ohm and {figures['r_c_hf_ohm']:.2f} ohm |",
         f"| C_C / C_E | {figures['cc_f'] * 1e12:.2f} pF / {figures['ce_f'] * 1e12:.2f} pF "
         f"({capacitors['cc_units']} and {capacitors['ce_units']} units) |",
         f"| tau_C = tau_E | {figures['tau_c_s'] * 1e9:.2f} ns |",
