@@ -634,6 +634,89 @@ def orient_resistors(rows):
             used |= best[2]
 
 
+class Banks:
+    """C_E and C_C as unit arrays, C_E at the bottom, plates joined on TopMetal1 and Metal5."""
+
+    def __init__(self, design, items, library, count):
+        self.arrays = {"nce": [], "ncc": []}
+        for device in design["devices"]:
+            if device["group"] == "mim":
+                plus = device["nets"]["PLUS"]
+                if plus not in self.arrays:
+                    raise SystemExit("place: MIM unit %s has its top plate on %s, not nce or ncc" % (
+                        device["name"], plus))
+                self.arrays[plus].append(items[device["name"]])
+        for net, units in self.arrays.items():
+            if not units:
+                raise SystemExit("place: no MIM unit on %s" % net)
+        self.count = count
+        self.plates = {}
+        for unit in self.arrays["nce"] + self.arrays["ncc"]:
+            self.plates[unit.name] = {layer: largest(unit.cell, layer) for layer in (M5, TM1)}
+        self.pitch_x = max(u.width() for u in self.all()) + BANK_GAP
+        self.pitch_y = max(u.height() for u in self.all()) + BANK_GAP
+        self.rows = {net: -(-len(units) // count) for net, units in self.arrays.items()}
+        self.bar = 20.0
+        self.base = {"nce": self.bar, "ncc": self.bar + self.rows["nce"] * self.pitch_y - BANK_GAP + BANK_SPACE}
+        self.width = count * self.pitch_x - BANK_GAP
+        self.height = self.base["ncc"] + self.rows["ncc"] * self.pitch_y - BANK_GAP + self.bar
+
+    def all(self):
+        return self.arrays["nce"] + self.arrays["ncc"]
+
+    def slot(self, net, index):
+        return index // self.count, index % self.count
+
+    def draw(self, top_cell, layout, left, bottom):
+        self.left, self.bottom = left, bottom
+        where = {}
+        for net, units in self.arrays.items():
+            for index, unit in enumerate(units):
+                row, column = self.slot(net, index)
+                x = left + column * self.pitch_x - unit.bbox[0]
+                y = bottom + self.base[net] + row * self.pitch_y - unit.bbox[1]
+                unit.origin = (snap(x), snap(y))
+                top_cell.add(gdstk.Reference(unit.cell, unit.origin))
+                layout.register(unit.cell, unit.origin)
+                where[(net, row, column)] = unit
+
+        # join neighbouring plates across the gaps
+        for (net, row, column), unit in where.items():
+            for step in ((0, 1), (1, 0)):
+                other = where.get((net, row + step[0], column + step[1]))
+                if other is None:
+                    continue
+                for layer, half in ((TM1, 15.0), (M5, 25.0)):
+                    a = moved(self.plates[unit.name][layer], unit.origin)
+                    b = moved(self.plates[other.name][layer], other.origin)
+                    if step == (0, 1):
+                        middle = (a[1] + a[3]) / 2
+                        layout.rect(layer, a[2] - 1.0, middle - half, b[0] + 1.0, middle + half)
+                    else:
+                        middle = (a[0] + a[2]) / 2
+                        layout.rect(layer, middle - half, a[3] - 1.0, middle + half, b[1] + 1.0)
+
+        # bottom plates of C_E to a vss bar below, of C_C to a vcc bar above
+        x0, x1 = left, left + self.width
+        low = min(moved(self.plates[u.name][M5], u.origin)[1] for u in self.arrays["nce"])
+        high = max(moved(self.plates[u.name][M5], u.origin)[3] for u in self.arrays["ncc"])
+        layout.rect(M5, x0, low - self.bar, x1, low)
+        self.vss_bar = (x0, low - self.bar, x1, low - 3.0)
+        layout.stack(*self.vss_bar, M5, TM1)
+        layout.rect(M5, x0, high, x1, high + self.bar)
+        self.vcc_bar = (x0, high + 3.0, x1, high + self.bar)
+        layout.stack(*self.vcc_bar, M5, TM2)
+        return where
+
+    def entry(self, net, y, half):
+        """The first unit's top plate of the row of the array on net that holds a strap at height y."""
+        for unit in self.arrays[net]:
+            plate = moved(self.plates[unit.name][TM1], unit.origin)
+            if plate[1] + half + 1.0 <= y <= plate[3] - half - 1.0 and plate[0] < self.left + self.pitch_x:
+                return plate
+        return None
+
+
 def largest(cell, layer):
     boxes = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer]
     if not boxes:
