@@ -161,7 +161,7 @@ Findings of the review of the signed-off amplifier
        resistances from ``specs/embedded_amp_parasitics.yaml`` (1.13 ohm from Q2's emitter to
        R_E1, 2.01 ohm from R_E1 through C_E to vss). ``make stubs`` bounds the HBT terminal wires
        that Magic leaves out. Covering run: ``signoff run signoff/embedded_amp.toml`` on the RC
-       netlist of commit 1f0392a met every row at every corner and temperature, with
+       netlists of commits 1f0392a and 96eeacc met every row at every corner and temperature, with
        gain at dc 7.02 dB at worst (hbt_slow_res_low, 125 C), bandwidth 4.57 GHz at worst (slow,
        125 C), step tail 1.45 % and 1.43 % under mismatch. ``doc/layout.md`` gives each net's
        route resistance before and after.
