@@ -117,13 +117,13 @@ def devices(sizing: dict) -> list[dict]:
     totals = {"C": pattern.count("C"), "E": pattern.count("E")}
     for slot, kind in enumerate(["D"] + pattern + ["D"]):
         if kind == "D":
-            r(f"RDUM{slot}", "unit", "vss", "vss", "ladder")
+            r(f"RDUM{slot}", "unit_e", "vss", "vss", "ladder")
             continue
         top, bottom, inner = chains[kind]
         index = placed[kind]
         a = top if index == 0 else f"{inner}{index}"
         b = bottom if index == totals[kind] - 1 else f"{inner}{index + 1}"
-        r(f"R{kind}2_{index}", "unit", a, b, "ladder")
+        r(f"R{kind}2_{index}", "unit_" + kind.lower(), a, b, "ladder")
         placed[kind] += 1
 
     # C_C and C_E: arrays of equal units

@@ -26,7 +26,8 @@ OUTPUT_CURRENT_A = 1.0e-3
 NOMINAL_VBE_V = 0.85
 FOLLOWER_VCE_V = 1.0
 WIDE_UM = 10.0
-# the kit's rppd PCell draws no body shorter than 0.5 um (Rppd.e)
+# the kit's rppd PCell draws no body shorter than 0.5 um (Rppd.e); ngspice met a singular matrix
+# in a 0.51 um unit, so the ladder keeps 0.1 um above that
 UNIT_MIN_LENGTH_UM = 0.6
 BIAS_UM = 1.0
 TRIM_UM = 0.5
@@ -166,17 +167,15 @@ def rppd(ohm: float, width_um: float) -> dict:
 
 
 def ladder_unit(ohm: float) -> dict:
-    """A unit of the R_C2 and R_E2 ladder, narrowed where a wide one would fall under the kit's shortest rppd."""
+    """A unit of the R_C2 and R_E2 ladder, widened where a 10 um one would fall under the kit's shortest rppd."""
     width = WIDE_UM
-    while width > BIAS_UM:
-        try:
-            unit = rppd(ohm, width)
-        except ValueError:
-            unit = None
-        if unit is not None and unit["l_um"] >= UNIT_MIN_LENGTH_UM:
+    while width <= 2 * WIDE_UM:
+        unit = rppd(ohm, width)
+        if unit["l_um"] >= UNIT_MIN_LENGTH_UM:
             return unit
-        width = round(width - 0.5, 3)
-    raise SolverError(f"a ladder unit of {ohm:.2f} ohm is shorter than {UNIT_MIN_LENGTH_UM:g} um at every width")
+        width = round(width + 0.5, 3)
+    raise SolverError(f"a ladder unit of {ohm:.2f} ohm is shorter than {UNIT_MIN_LENGTH_UM:g} um up to "
+                      f"{2 * WIDE_UM:g} um wide")
 
 
 def drawn(entry: dict) -> float:
@@ -252,22 +251,22 @@ def size(spec, devices: Devices, parasitics: dict) -> dict:
     emitter_slow = route["r_e_dc_ohm"] - route["r_e_hf_ohm"]
     collector_slow = route["r_c_dc_ohm"] - route["r_c_hf_ohm"]
 
-    # drawn R_E2 from the gain transistor's headroom, with R_C1 from gain equality at each trial
-    def headroom(re2_drawn: float) -> float:
-        re2_whole = re2_drawn + emitter_slow
-        rc2_whole = ratio * re2_drawn + collector_slow
-        rc1_whole = rc2_whole * whole_re1 / re2_whole
-        v_c2 = vcc - i2 * (rc1_whole + rc2_whole)
+    # whole R_E2 from the gain transistor's headroom; each ladder's drawn units make up what its routes do
+    # not, so that the whole ratio of R_C2 to R_E2 stays the unit ratio
+    def headroom(re2_whole: float) -> float:
+        v_c2 = vcc - i2 * ratio * (whole_re1 + re2_whole)
         v_e2 = ie2 * (whole_re1 - fixed + re2_whole)
         return v_c2 - v_e2 - vce2
 
-    if headroom(1.0) <= 0:
+    low = max(emitter_slow, collector_slow / ratio) + 1.0
+    if headroom(low) <= 0:
         raise SolverError(f"the bias cannot carry {spec.output_swing_vpp:g} Vpp: {vcc:g} V has no room for "
                           f"R_E1 = {whole_re1:.1f} ohm at {i2 * 1e3:.2f} mA with VCE {vce2:g} V")
-    re2_drawn = brentq(headroom, 1.0, 5000.0, xtol=1e-9)
-    unit = ladder_unit(re2_drawn / emitter_units)
-    re2_drawn = drawn(unit) * emitter_units
-    rc2_drawn = drawn(unit) * collector_units
+    re2_whole = brentq(headroom, low, 5000.0, xtol=1e-9)
+    unit_e = ladder_unit((re2_whole - emitter_slow) / emitter_units)
+    unit_c = ladder_unit((ratio * re2_whole - collector_slow) / collector_units)
+    re2_drawn = drawn(unit_e) * emitter_units
+    rc2_drawn = drawn(unit_c) * collector_units
     re2 = re2_drawn + emitter_slow
     rc2 = rc2_drawn + collector_slow
 
@@ -323,7 +322,8 @@ def size(spec, devices: Devices, parasitics: dict) -> dict:
     resistors["rrep"] = rppd((v_in - 2 * devices["qr_vbe"]) / i_reference, BIAS_UM)
     resistors["rref"] = rppd((vcc - devices["vsg"]) / (i_reference / devices["mirror_ratio"]), TRIM_UM)
     resistors["rb3"] = rppd(v_out / OUTPUT_CURRENT_A, OUTPUT_BIAS_UM)
-    resistors["unit"] = unit
+    resistors["unit_e"] = unit_e
+    resistors["unit_c"] = unit_c
     resistors["rc2_units"] = collector_units
     resistors["re2_units"] = emitter_units
 
