@@ -200,3 +200,26 @@ def test_gain_equality_with_routes_by_hand():
     assert figures["rc2_ohm"] == pytest.approx(rc2, abs=2e-4)
     assert figures["re2_ohm"] == pytest.approx(re2, abs=2e-4)
     assert whole_rc1 / figures["whole_re1_ohm"] == pytest.approx(rc2 / re2, rel=1e-3)
+
+
+def test_whole_ladder_ratio_is_the_unit_ratio():
+    sizing = yaml.safe_load(SIZING.read_text())
+    figures, resistors = sizing["figures"], sizing["resistors"]
+    whole = figures["rc2_ohm"] / figures["re2_ohm"]
+    units = resistors["rc2_units"] / resistors["re2_units"]
+    print(f"whole R_C2/R_E2 {whole:.5f}, unit ratio {units:.5f}")
+    assert whole == pytest.approx(units, rel=5e-3)
+
+
+@pytest.mark.parametrize("ohm", [20.0, 25.0, 60.0])
+def test_ladder_unit_keeps_its_shortest_length(ohm):
+    unit = solver.ladder_unit(ohm)
+    print(ohm, unit)
+    assert unit["l_um"] >= solver.UNIT_MIN_LENGTH_UM
+    assert unit["ohm"] == pytest.approx(ohm, abs=0.1)
+    assert unit["w_um"] == solver.WIDE_UM or solver.rppd(ohm, unit["w_um"] - 0.5)["l_um"] < solver.UNIT_MIN_LENGTH_UM
+
+
+def test_ladder_unit_too_short_at_every_width_is_refused():
+    with pytest.raises(solver.SolverError, match="shorter than"):
+        solver.ladder_unit(9.0)

@@ -31,22 +31,22 @@ Every net that an npn13G2 terminal touches is labelled on the kit pin of its fir
 
 ## Route resistance
 
-The figures below are from `python -m piecewise_band_sizer.parasitics routes build/signoff/embedded_amp/netlists/embedded_amp.spice` on the RC extraction of `signoff run signoff/embedded_amp.toml`, from each net's label to every device terminal on the net, each terminal alone. The first layout's figures are from the same command on the RC extraction of that layout (commit c453a67).
+The figures below are from `python -m piecewise_band_sizer.parasitics routes build/signoff/embedded_amp/netlists/embedded_amp.spice` on the RC extraction of `signoff run signoff/embedded_amp.toml` at commit 33604f8, from each net's label to every device terminal on the net, each terminal alone. The first layout's figures are from the same command on the RC extraction of that layout (commit c453a67).
 
 | Net | Terminals | First layout, median and greatest (ohm) | This layout, median and greatest (ohm) |
 |---|---|---|---|
 | e2 | 5 | 79.0, 83.4 | 33.4, 34.1 (to the trim branches RT0 to RT2; R_E1 itself is 1.13) |
 | c2 | 3 | 0, 43.9 | 0, 0.89 |
 | e1 | 3 | 0, 52.2 | 0, 24.9 (to RB1) |
-| nce | 38 | 166.2, 259.2 | 0.31, 30.4 (to a trim switch) |
-| ncc | 11 | 70.3, 167.3 | 0.59, 4.83 (to the R_C2 ladder) |
+| nce | 38 | 166.2, 259.2 | 0.32, 30.4 (to a trim switch) |
+| ncc | 11 | 70.3, 167.3 | 0.61, 4.63 (to the R_C2 ladder) |
 | out | 2 | 10.5, 20.9 | 3.6, 7.3 |
-| vcc | 93 | 29.4, 55.8 | 18.6, 41.8 |
-| vss | 77 | 39.2, 1977 (substrate) | 4.9, 6504 (substrate) |
+| vcc | 93 | 29.4, 55.8 | 18.7, 41.8 |
+| vss | 77 | 39.2, 1977 (substrate) | 4.3, 2951 (substrate) |
 
-The solver reads six route resistances from `specs/embedded_amp_parasitics.yaml`, written by `make parasitics` from the same extraction: 1.13 ohm from Q2's emitter to R_E1, 0.89 ohm from Q2's collector to R_C1, 2.01 ohm and 4.13 ohm from the far ends of R_E1 and R_C1 through the arrays to vss and vcc, and 17.9 ohm and 36.6 ohm of routes and rppd contacts in the dc paths through the R_E2 and R_C2 ladders. The ladder figures are dominated by the contacts of its 13 short units, about 1 ohm a terminal in Magic's extraction.
+The solver reads six route resistances from `specs/embedded_amp_parasitics.yaml`, written by `make parasitics` from the same extraction: 1.13 ohm from Q2's emitter to R_E1, 0.89 ohm from Q2's collector to R_C1, 2.04 ohm and 4.17 ohm from the far ends of R_E1 and R_C1 through the arrays to vss and vcc, and 17.7 ohm and 35.8 ohm of routes and rppd contacts in the dc paths through the R_E2 and R_C2 ladders. The ladder figures are dominated by the contacts of its 13 short units, about 1 ohm a terminal in Magic's extraction. The solver draws each ladder's units so that they make up what its routes do not, so the whole R_C2/R_E2 stays the unit ratio (8/3), and the R_C2 and R_E2 units differ slightly in width and length.
 
-The cell is 594.6 um x 448.5 um (266,680 um2), against 238,730 um2 for the first layout, which routed every net through the channels.
+The cell is 623.2 um x 448.8 um (279,690 um2), against 238,730 um2 for the first layout, which routed every net through the channels.
 
 ## Running it
 
@@ -59,7 +59,7 @@ You build the GDS from the project root with `make layout`, or from Python with 
 | Terminal | Bound | Reason |
 |---|---|---|
 | Q2 emitter (e2) | a quarter of the trim step (0.37 ohm) | adds straight to the whole R_E1 |
-| Q2 collector (c2) | the same share of R_C1 (0.94 ohm) | the same relative change of R_C1 |
+| Q2 collector (c2) | the same share of R_C1 (0.93 ohm) | the same relative change of R_C1 |
 | Q1 emitter, Q2 base (e1) | 1 % of R_s (1.36 ohm) | adds to R_s |
 | every other terminal | 10 ohm | at the output follower's 1 mA, 10 mV moves 1/gm of Q2 by about 0.14 ohm |
 
