@@ -159,9 +159,10 @@ Findings of the review of the signed-off amplifier
        on wide metal, the crossover arrays are joined on their own plates and reached over the top
        metals, every HBT net is labelled on an HBT pin, and the solver counts six route
        resistances from ``specs/embedded_amp_parasitics.yaml`` (1.13 ohm from Q2's emitter to
-       R_E1, 2.01 ohm from R_E1 through C_E to vss). ``make stubs`` bounds the HBT terminal wires
-       that Magic leaves out. Covering run: ``signoff run signoff/embedded_amp.toml`` on the RC
-       netlists of commits 1f0392a and 96eeacc met every row at every corner and temperature, with
-       gain at dc 7.02 dB at worst (hbt_slow_res_low, 125 C), bandwidth 4.57 GHz at worst (slow,
-       125 C), step tail 1.45 % and 1.43 % under mismatch. ``doc/layout.md`` gives each net's
+       R_E1, 2.04 ohm from R_E1 through C_E to vss). Each ladder's units make up what its routes
+       do not, so the whole R_C2/R_E2 stays the unit ratio. ``make stubs`` bounds the HBT terminal
+       wires that Magic leaves out. Covering run: ``signoff run signoff/embedded_amp.toml`` on the
+       RC netlist of commit 36070b4 met every row at every corner and temperature, with gain at dc
+       7.39 dB at worst (hbt_slow_res_low, 125 C), bandwidth 4.40 GHz at worst (slow, 125 C),
+       step tail 1.32 % and 1.27 % under mismatch. ``doc/layout.md`` gives each net's
        route resistance before and after.
