@@ -166,3 +166,27 @@ Findings of the review of the signed-off amplifier
        7.39 dB at worst (hbt_slow_res_low, 125 C), bandwidth 4.40 GHz at worst (slow, 125 C),
        step tail 1.32 % and 1.27 % under mismatch. ``doc/layout.md`` gives each net's
        route resistance before and after.
+   * - 14
+     - A clean-clone CI run on two cores at commit 36070b4 failed ``step_tail_mc``: at typ,
+       125 C, mismatch sample 31, ngspice found no operating point for the 20 mVpp transient of
+       the tail bench, so the run gave no value. The same sample had passed in the run on eight
+       cores of the same commit.
+     - Mended in part. Two causes were found by runs, not by reading the tools' source. Magic
+       names the nodes of the RC netlist differently from run to run on the same GDS (six runs
+       of ``signoff run signoff/embedded_amp.toml --only pex`` gave five different netlists with
+       the same route resistances), so the order of ngspice's matrix changes between runs. And
+       the kit's npn13G2 in ngspice 45 fails direct Newton iteration above about 65 C, even as
+       one diode-connected device fed through 3 kohm from 3.3 V, so every run at 85 C and 125 C
+       rests on gmin stepping. Over seven extractions, 1 of 658 operating points of the tail
+       bench at 125 C (47 runs, two transients each) failed dynamic gmin stepping, true gmin
+       stepping, source stepping and ngspice's default last resort, a transient from rest to
+       10 us; it was the one the CI run met. Source stepping failed wherever it was tried. Every
+       bench now sets that last resort to ramp the sources over 2 us and run to 100 us
+       (``optran 1 1 1 100n 100u 2u``). It is reached only where the three Newton methods fail.
+       On the failing case it found the operating point, and the tail figures came within
+       1.2e-5 % of the same sample's run on another extraction (0.375161 % against 0.375149 %
+       for the 20 mVpp tail). That is the only failed case that was run through it. Run alone
+       (``optran 0 0 0``) on the 47 runs at 125 C of one extraction, the ramped transient failed
+       in all 47 (a singular matrix at time zero) and the unramped one completed both transients
+       in 18 of 47, so how often the ramped last resort rescues a failed operating point is not
+       known, and a CI run can still fail this way.

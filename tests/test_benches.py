@@ -87,6 +87,21 @@ def test_decks_share_the_drive_and_load(tmp_path):
         assert lines[-1] == ".end", name
 
 
+def test_decks_ramp_the_last_resort_operating_point(tmp_path):
+    # ngspice's default last resort (no ramp, 10 us) found no operating point for one 125 C
+    # mismatch sample of the tail bench on an RC extraction; the ramped one did.
+    for name, text in rendered(tmp_path).items():
+        lines = text.splitlines()
+        control = lines.index(".control")
+        first_analysis = min(index for index, line in enumerate(lines)
+                             if line.split()[:1] and line.split()[0] in ("op", "ac", "tran"))
+        optran = [index for index, line in enumerate(lines) if line.startswith("optran ")]
+        print(name, optran, first_analysis)
+        assert len(optran) == 1, name
+        assert lines[optran[0]].split() == ["optran", "1", "1", "1", "100n", "100u", "2u"], name
+        assert control < optran[0] < first_analysis, name
+
+
 def test_decks_carry_no_models_cells_or_supply_value(tmp_path):
     for name, text in rendered(tmp_path).items():
         for line in text.lower().splitlines():

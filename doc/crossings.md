@@ -3,26 +3,28 @@
 The locked corners hold the supply at 3.3 V. The shortest testbenches were therefore also run once
 outside CI, at both ends of the supply range (3.135 V and 3.465 V) and at both ends of the temperature
 range (-40 C and 125 C). The runs covered all seven corners, so every pairing appears: slow and cold,
-fast and hot, and resistors against transistors. They used the extracted netlist of commit 95ea3c3, with
-trim code 4 and no mismatch:
+fast and hot, and resistors against transistors. They used the RC-extracted netlist (wire resistance
+and capacitance) of commit 36070b4, with trim code 4 and no mismatch:
 
 ```
 signoff sim signoff/embedded_amp.toml ac step tail --samples 0 --at vdd=3.135,3.465 --at temp=-40,125
 signoff sim signoff/embedded_amp.toml op --at vdd=3.135,3.465 --at temp=-40,125
 ```
 
-Every bench ran 28 times. Every row held, so no row was added and nothing was mended.
+Every bench ran 28 times and every row held. The same runs on the RC netlist of commit 96eeacc
+missed gain_dc with 6.95 dB at hbt_slow_res_low, 125 C, 3.135 V; commit 33604f8 mended that by
+drawing each ladder's units so that the whole R_C2/R_E2 stays the unit ratio with its routes.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | gain_dc | 7 dB to 9 dB | 7.32 dB | hbt_slow_res_low, 125 C, 3.135 V |
-| gain_deviation | at most 1.5 dB | 0.35 dB | hbt_slow_res_low, 125 C, 3.135 V |
-| bandwidth | at least 4 GHz | 4.64 GHz | slow, 125 C, 3.135 V |
+| gain_deviation | at most 1.5 dB | 0.43 dB | hbt_slow_res_low, 125 C, 3.135 V |
+| bandwidth | at least 4 GHz | 4.32 GHz | slow, 125 C, 3.135 V |
 | supply_current | at most 8 mA | 6.69 mA | fast, 125 C, 3.465 V |
-| vce_max | at most 1.5 V | 1.41 V | slow, -40 C, 3.465 V |
-| step_tail | at most 2 % | 1.67 % | hbt_slow_res_low, 125 C, 3.135 V |
-| rise_time (stretch) | at most 100 ps | 67.8 ps | slow, 125 C, 3.135 V |
-| gain_vce_static (project row) | 0.8 V to 1.2 V | 0.89 V to 1.12 V | highest at slow, -40 C, 3.465 V |
+| vce_max | at most 1.5 V | 1.42 V | fast, 125 C, 3.465 V |
+| step_tail | at most 2 % | 1.64 % | hbt_slow_res_low, 125 C, 3.135 V |
+| rise_time (stretch) | at most 100 ps | 73.8 ps | slow, 125 C, 3.135 V |
+| gain_vce_static (project row) | 0.8 V to 1.2 V | 0.85 V to 1.07 V | lowest at fast, 125 C, 3.135 V |
 
-The low supply at 125 C is the hardest place for gain, bandwidth and the tail. The high supply at
--40 C gives the largest VCE.
+The low supply at 125 C is the hardest place for gain, bandwidth and the tail, and the smallest margin
+is the gain at dc (0.32 dB). The high supply at 125 C gives the largest VCE.
