@@ -192,7 +192,7 @@ def test_routes_lumped_into_the_working_cell():
 
 def test_gain_equality_with_routes_by_hand():
     # whole R_C1 / whole R_E1 = (R_C2 + slow collector routes) / (R_E2 + slow emitter routes)
-    figures = __import__("yaml").safe_load(SIZING.read_text())["figures"]
+    figures = yaml.safe_load(SIZING.read_text())["figures"]
     rc2 = figures["rc2_drawn_ohm"] + figures["r_c_dc_ohm"] - figures["r_c_hf_ohm"]
     re2 = figures["re2_drawn_ohm"] + figures["r_e_dc_ohm"] - figures["r_e_hf_ohm"]
     whole_rc1 = figures["rc1_relation_ohm"] + figures["r_c2_ohm"] + figures["r_c_hf_ohm"]

@@ -14,6 +14,7 @@ from . import equations as eq
 from . import invariants
 from .kit import Kit
 from .ngspice import run as ngspice_run
+from .parasitics import ROUTES
 
 GRID_UM = 0.005
 NOMINAL_TEMP_C = 27.0
@@ -307,7 +308,7 @@ def size(spec, devices: Devices, parasitics: dict) -> dict:
     rc1 = drawn(resistors["rc1"])
 
     # bias voltages
-    v_e2 = ie2 * (network_at(code) + route["r_e2_ohm"] + route["r_e_hf_ohm"] + re2)
+    v_e2 = ie2 * (network_at(code) + emitter_fast + re2)
     v_e1 = devices["q2_vbe"] + v_e2
     v_in = v_e1 + devices["q1_vbe"]
     v_c2 = vcc - (i2 + OUTPUT_CURRENT_A / devices["q3_beta"]) * (rc1 + collector_fast + rc2)
@@ -374,9 +375,6 @@ def size(spec, devices: Devices, parasitics: dict) -> dict:
             "step_v": round(step_v, 5),
         },
     }
-
-
-ROUTES = ("r_e2_ohm", "r_c2_ohm", "r_e_hf_ohm", "r_c_hf_ohm", "r_e_dc_ohm", "r_c_dc_ohm")
 
 
 def routes_of(parasitics: dict) -> dict:
