@@ -16,9 +16,9 @@ SHELL := /bin/bash
 # Targets run one after another in the order they are listed
 .NOTPARALLEL:
 
-.PHONY: all views size netlist rebuilt layout lef guard-ring stubs signoff unit test parasitics parasitics-check clean
+.PHONY: all views size netlist rebuilt layout lef guard-ring stubs signoff datasheet crosscheck unit test parasitics parasitics-check clean
 
-all: views rebuilt guard-ring stubs parasitics-check signoff
+all: views rebuilt guard-ring stubs parasitics-check signoff datasheet
 
 # Python environment
 $(STAMP): pyproject.toml
@@ -59,9 +59,9 @@ stubs: $(STAMP)
 
 # Views rebuilt from source beside the committed ones, which signoff compares
 rebuilt: $(STAMP)
-	@echo "== rebuilding the sizing view, cell and benches under build/rebuilt"
+	@echo "== rebuilding the sizing view under build/rebuilt, and the cell and benches from it"
 	$(TOOL) size $(SPEC) --out build/rebuilt/sizing/embedded_amp.yaml
-	$(TOOL) netlist $(SPEC) --root build/rebuilt
+	$(TOOL) netlist $(SPEC) --sizing build/rebuilt/sizing/embedded_amp.yaml --root build/rebuilt
 
 parasitics: $(STAMP)
 	@echo "== refreshing parasitics from a fresh extraction"
@@ -76,6 +76,17 @@ signoff:
 	@echo "== signoff run signoff/embedded_amp.toml"
 	mkdir -p build
 	signoff run signoff/embedded_amp.toml 2>&1 | tee build/signoff.txt
+
+# Datasheet from the last sign-off run
+# A SIGNOFF FAIL exits 1, so make stops before this target and no datasheet is written from it
+datasheet: $(STAMP)
+	@echo "== writing doc/embedded_amp_datasheet.md from build/signoff/embedded_amp"
+	$(TOOL) report $(SPEC)
+
+# Second method for each bench figure on the last sign-off run's netlist
+crosscheck: $(STAMP)
+	@echo "== checking the bench figures with a second method, doc/crosscheck.md"
+	$(TOOL) crosscheck $(SPEC)
 
 # Tests
 unit: $(STAMP)

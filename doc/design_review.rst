@@ -190,3 +190,165 @@ Findings of the review of the signed-off amplifier
        in all 47 (a singular matrix at time zero) and the unramped one completed both transients
        in 18 of 47, so how often the ramped last resort rescues a failed operating point is not
        known, and a CI run can still fail this way.
+
+Survivors of the random fault draw
+----------------------------------
+
+A random draw took 10 value faults from a catalogue of 89 with seed 20261222 on commit c453a67. Each
+fault was built with ``make netlist layout`` and judged with ``signoff run signoff/embedded_amp.toml
+--only drc,lvs,pex,spec``. Five were caught. The issue does not name them, so they are not listed
+here. Five survived, and the issue gives their worst figures against a baseline of 1.34 % step tail
+and 7.39 dB gain at dc. The draw itself was not run again.
+
+Commit c453a67 predates the RC sign-off. Its sign-off extracted capacitance only, and its sizing view
+had other values of R_C1, R_E1, the trim branches and the ladder units. C_E (24 units), Q3 (Nx = 4)
+and CD3 (26 um by 26 um) are the same as at 29d753d, whose sizing view and cell are those of the RC
+sign-off of 36070b4 (finding 13). Every run below was made on a copy of 29d753d. The fault was
+written into the copy's sizing view, ``make netlist`` rewrote its cell, and ``signoff sim
+signoff/embedded_amp.toml ac step tail --schematic --samples 0 -j 2`` ran the benches. A copy without
+the fault ran the same.
+
+The schematic of each copy was run twice. As written, it ran at typ and hbt_slow_res_low at 27 C and
+125 C. With the sizing view's six route resistances lumped in, as the solver and the tail budget run
+it, it ran at the seven locked corners and every temperature of the rows. The figures below come from
+the second. The plain schematic leaves out the routes that the ladders were sized to make up, so even
+the copy without a fault misses the tail row there (2.33 % at hbt_slow_res_low, 125 C). Without the
+routes, tau_E (8.71 ns from the drawn R_E2 and C_E) lies 5.9 % below tau_C (9.26 ns), so added C_E
+units brought the plain schematic's tail down at all four points. The gain at dc, the bandwidth, the
+supply current and the tail under the other faults moved the same way on both. With the routes, the
+copy without a fault gives a tail of 1.25 % and a gain at dc of 7.38 dB at hbt_slow_res_low, 125 C,
+against the 1.32 % and 7.39 dB of the RC sign-off of 36070b4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 54 30
+
+   * - #
+     - Fault
+     - Runs and figures
+     - Conclusion
+   * - 17
+     - ``ce_units`` 24 to 25, and 24 to 22
+     - C_E sets the emitter side's crossover time constant tau_E = R_E2 (C_E + C_A) against the
+       collector side's tau_C = R_C2 (C_C + C_D), and one unit is 4.17 % of C_E. With gain equality
+       held, a relative mismatch delta of tau_E against tau_C leaves the doublet
+       G_dc delta (exp(-t/tau) - exp(-t/(a tau))) in the step response, where
+       a = R_E1/(R_E1 + R_E2) = 0.64 from the whole 136.3 ohm and 76.7 ohm. Its largest value is
+       0.163 delta, near 0.8 tau (9 ns). The 20 mVpp tail at typ, 27 C follows this. It moves by
+       0.167 % of the step for each % of C_E from 22 to 26 units and stays within 0.023 % of a
+       straight line. The full-swing tail at hbt_slow_res_low, 125 C went from 1.25 % to 1.07 % with
+       25 units and to 1.68 % with 22 units, a change of 0.43 points against the 0.44 of the issue.
+       At typ, 27 C the same faults give 0.86 % and 1.33 % against 0.43 %, so the worst corner
+       understates the sensitivity. The table below gives the whole sweep.
+     - Tolerated within the specification. The tail row measures the change and is met from 22 to
+       26 units and missed at 21 and 27, so this is no blind spot and no fault entry is added. The
+       step tail budget carries the sensitivity as its crossover mismatch term. Its generator gave
+       0.325 % of the step for each % of C_E from its own full-swing runs with 22 and 25 units, in a
+       copy of 29d753d. The committed budget was not regenerated.
+   * - 18
+     - ``rt1`` length doubled (trim branch of bit 1)
+     - Every bench sets trim code 4, so only the switch of bit 2 conducts. R_T1 hangs from e2 on a
+       switch that is off in every bench, so no row can see its value. No run was made.
+     - A real blind spot, because the trim table that would select the other codes is not built.
+       The row ``trim_network`` and the fixed fault ``rt1_doubled``, which must fail it, were added
+       for it. They were not run here.
+   * - 19
+     - ``q3`` Nx 4 to 2
+     - Q3 is the output follower from c2 to out, with about 1 mA into RB3 (812.7 ohm) and the
+       100 fF load. Operating points at typ, 27 C (``show`` in the step bench's deck) give 1/g_m
+       29.3 ohm, an ohmic r_E of 7.13 ohm and r_b of 28.9 ohm at Nx = 4, and 32.4, 14.26 and
+       55.9 ohm at Nx = 2, where its thermal resistance rises from 3260 to 6083 K/W. The follower's
+       output resistance goes from 36.9 to 47.2 ohm, so the divider into RB3 loses 0.104 dB more.
+       The runs give a gain at dc of 7.816 dB before and 7.710 dB after at typ, 27 C, and 7.379 dB
+       and 7.236 dB at hbt_slow_res_low, 125 C, the worst point. Q3's junction capacitance on c2
+       about halves (C_be from 17.8 to 12.0 fF), so the bandwidth rises from 8.48 to 8.89 GHz at
+       typ, 27 C, and from 6.09 to 6.35 GHz at its worst point (slow, 125 C). Q3's VCE rises by
+       32 mV at typ, 125 C, and the worst of the vce_max row (1.396 V at slow, -40 C) does not move.
+       The tail went from 1.25 % to 1.28 %. With Nx = 1 the gain at dc is 6.97 dB at
+       hbt_slow_res_low, 125 C, which misses its row at that one point of 35.
+     - Tolerated within the specification. The gain at dc keeps 0.24 dB to its 7 dB limit, and the
+       row catches a follower of a quarter of the size. No fault entry is added.
+   * - 20
+     - ``cd3`` area doubled
+     - CD3 bypasses c3, the follower's collector, which D3A and D3B (npn13G2, Nx = 4) hold two VBE
+       below vcc. The stack is about 73 ohm at 1 mA, and CD3 is 1.018 pF before and 2.034 pF after
+       (from the operating point), so c3 is bypassed above about 2.1 GHz before and 1.1 GHz after,
+       well below the bandwidth. c3 reaches the output only through Q3's C_bc and output
+       conductance. The runs moved the bandwidth by 0.6 % (8.476 to 8.531 GHz at typ, 27 C, and
+       6.092 to 6.126 GHz at slow, 125 C) and left the gain at dc, the tail (1.251 % and 1.250 % at
+       hbt_slow_res_low, 125 C) and vce_max unchanged to three digits. The supply current's peak at
+       the step's edge rose by 0.17 mA (6.32 to 6.49 mA at fast, 125 C, against 8 mA), because the
+       stack's current follows c3 with the time constant of its own resistance and CD3.
+     - Tolerated within the specification, and a larger bypass is no defect. No fault entry is
+       added.
+
+The sweep of C_E below was run as described above. The 20 mVpp tail is signed and taken on the rising
+edge at typ, 27 C. The tail row's worst is taken over the seven locked corners at -40, 0, 27, 85 and
+125 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 16 14 18 30
+
+   * - C_E units
+     - Change of C_E %
+     - 20 mVpp tail, rising % (typ, 27 C)
+     - Tail % (typ, 27 C)
+     - Tail % (hbt_slow_res_low, 125 C)
+     - Tail row, worst %
+   * - 20
+     - -16.7
+     - -2.810
+     - 2.855
+     - 3.077
+     - 3.077 (hbt_slow_res_low, 125 C), missed at 35 of 35
+   * - 21
+     - -12.5
+     - -2.033
+     - 2.075
+     - 2.300
+     - 2.324 (slow, 125 C), missed at 29 of 35
+   * - 22
+     - -8.3
+     - -1.278
+     - 1.334
+     - 1.679
+     - 1.679 (hbt_slow_res_low, 125 C)
+   * - 23
+     - -4.2
+     - -0.547
+     - 0.632
+     - 1.445
+     - 1.445 (hbt_slow_res_low, 125 C)
+   * - 24
+     - 0
+     - +0.161
+     - 0.432
+     - 1.251
+     - 1.251 (hbt_slow_res_low, 125 C)
+   * - 25
+     - +4.2
+     - +0.845
+     - 0.863
+     - 1.072
+     - 1.252 (fast, -40 C)
+   * - 26
+     - +8.3
+     - +1.508
+     - 1.522
+     - 1.400
+     - 1.855 (fast, -40 C)
+   * - 27
+     - +12.5
+     - +2.148
+     - 2.160
+     - 2.023
+     - 2.512 (fast, -40 C), missed at 29 of 35
+
+The tail budget's generator ran ngspice at its default tolerance for these runs, while the sign-off
+configuration sets ``reltol=1e-4``. The generator's deck for the typical case gave a falling-edge tail
+of -0.505 % as generated and -0.432 % with ``reltol=1e-4`` added, which is the figure of the
+``signoff sim`` run above. Its runs with 22 and 25 units differed from the ``signoff sim`` runs on the
+rising edge by 0.15 % and 0.11 % of the step. The solver's characterisation and centring runs, the
+tail budget and the second-method check have since run with the sign-off configuration's options
+(finding 15), and ``doc/tail_budget.md`` was regenerated with them.

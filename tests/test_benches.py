@@ -1,5 +1,6 @@
 """Testbench rendering tests"""
 
+import math
 import os
 import re
 import shutil
@@ -11,6 +12,7 @@ from pathlib import Path
 import jinja2
 import pytest
 
+from piecewise_band_sizer import measure, netlist
 from piecewise_band_sizer.benches import render_benches
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,6 +21,7 @@ MEASURE = ROOT / "src" / "piecewise_band_sizer" / "measure.py"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 PORTS = ["in", "out", "vref_in", "vcc", "vss", "t0", "t1", "t2"]
+SINE_FIGURES = {"tau_c_s": 11e-9, "tau_e_s": 11e-9, "tau_th_min_s": 5.2e-9, "tau_th_max_s": 11.35e-9}
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
 
 
@@ -42,6 +45,13 @@ def sample_context(**changes) -> dict:
         "small_step_v": 0.008,
         "trim_code": 5,
         "npn": committed_npn(),
+        "trim_network_ohm": [124.8393, 123.3918, 121.9774, 120.5951, 119.2464, 117.925, 116.6325, 115.3681],
+        "trim_step_ohm": 1.4649,
+        "tail_pwl": netlist.tail_breakpoints(),
+        "tail_stop": "2.02e-05",
+        "dc_step_v": 0.002,
+        "sine_v": 0.001,
+        "sines": netlist.sine_runs(SINE_FIGURES),
     }
     context.update(changes)
     return context
@@ -65,9 +75,9 @@ def rendered(tmp_path, **changes) -> dict[str, str]:
 
 # Rendering
 
-def test_four_decks_with_generator_titles(tmp_path):
+def test_five_decks_with_generator_titles(tmp_path):
     paths = render_benches(sample_context(), tmp_path)
-    assert [path.name for path in paths] == ["ac.sp", "step.sp", "tail.sp", "op.sp"]
+    assert [path.name for path in paths] == ["ac.sp", "step.sp", "tail.sp", "op.sp", "trim.sp"]
     for path in paths:
         title = path.read_text().splitlines()[0]
         print(f"{path.name}: {title}")
@@ -94,7 +104,7 @@ def test_decks_ramp_the_last_resort_operating_point(tmp_path):
         lines = text.splitlines()
         control = lines.index(".control")
         first_analysis = min(index for index, line in enumerate(lines)
-                             if line.split()[:1] and line.split()[0] in ("op", "ac", "tran"))
+                             if line.split()[:1] and line.split()[0] in ("op", "dc", "ac", "tran"))
         optran = [index for index, line in enumerate(lines) if line.startswith("optran ")]
         print(name, optran, first_analysis)
         assert len(optran) == 1, name
@@ -195,27 +205,96 @@ def test_step_edges_and_amplitudes(tmp_path):
     assert full[2][0] - full[1][0] <= 1.001e-12 and full[4][0] - full[3][0] <= 1.001e-12
     assert full[3][0] - full[2][0] >= 199.9e-9 and full[5][0] - full[4][0] >= 199.9e-9
 
-    # small step: 8 mV with an edge of 1 ps, held past the rise time's 1 ns
+    # small step: 8 mV, rising then falling with edges of 1 ps, each held past the rise time's 1 ns
     assert {value for _, value in small} == {-0.004, 0.004}
-    assert small[2][0] - small[1][0] <= 1e-12 + 1e-18
-    assert small[3][0] - small[2][0] >= 1e-9
+    assert small[2][0] - small[1][0] <= 1e-12 + 1e-18 and small[4][0] - small[3][0] <= 1e-12 + 1e-18
+    assert small[3][0] - small[2][0] >= 1e-9 and small[5][0] - small[4][0] >= 1e-9
+    assert small[2][1] > small[1][1] and small[4][1] < small[3][1]
 
 
-def test_tail_windows_reach_10_us(tmp_path):
+def tail_source(text: str) -> list[tuple[float, float]]:
+    lines = text.splitlines()
+    start = lines.index("vunit unit 0 pwl(")
+    fields = []
+    for line in lines[start + 1:]:
+        assert line.startswith("+"), line
+        if line.strip() == "+ )":
+            break
+        fields += line[1:].split()
+    return pwl_points(" ".join(fields))
+
+
+def test_tail_windows_reach_10_us_at_the_density_bound(tmp_path):
     text = rendered(tmp_path)["tail"]
-    for points in (pwl_points(re.search(r"pwl\(([^)]*)\)", text).group(1)),
-                   pwl_points(re.search(r"alter @vsig\[pwl\] = \[([^]]*)\]", text).group(1))):
-        rise, fall, end = points[1][0], points[3][0], points[5][0]
-        assert fall - rise > 10e-6 and end - fall > 10e-6
+    points = tail_source(text)
+    times = [time for time, _ in points]
+    assert times == sorted(times) and len(set(times)) == len(times)
+
+    # edges 1 ps long, the second more than 10 us after the first, and 10 us after it to the end
+    edges = [index for index in range(1, len(points)) if points[index][1] != points[index - 1][1]]
+    assert len(edges) == 2
+    rise, fall = points[edges[0] - 1][0], points[edges[1] - 1][0]
+    assert points[edges[0]][0] - rise <= 1.001e-12 and points[edges[1]][0] - fall <= 1.001e-12
+    assert fall - rise > 10e-6 and spice_number(text.split("tran 10n ")[1].split()[0]) - fall > 10e-6
+
+    # breakpoints through each window no coarser than the measurement accepts
+    for edge in (rise, fall):
+        after = [time - edge for time in times if edge + 0.999e-9 < time <= edge + 10.001e-6]
+        assert after[0] == pytest.approx(1e-9) and after[-1] == pytest.approx(10e-6)
+        widest = max(math.log10(b / a) for a, b in zip(after, after[1:]))
+        print(f"edge at {edge:g} s: {len(after)} breakpoints, widest {widest:.5f} decade")
+        assert widest <= 1 / 50 * (1 + 1e-5)
+
+    # the full step, then the 8 mV step by the same source
+    assert "esig sig 0 unit 0 0.08" in text.splitlines()
+    assert "alter esig gain = 0.004" in text.splitlines()
     assert "save v(sig) v(out)" in text.splitlines()
 
 
+def test_ac_bench_takes_the_dc_slope_and_the_sines(tmp_path):
+    lines = rendered(tmp_path)["ac"].splitlines()
+    assert "dc vsig -0.002 0.002 0.002" in lines
+    alters = [line for line in lines if line.startswith("alter @vsig[sin]")]
+    trans = [line for line in lines if line.startswith("tran ")]
+    assert len(alters) == len(trans) == len(netlist.sine_runs(SINE_FIGURES)) >= 3
+    for alter, tran in zip(alters, trans):
+        hz = spice_number(alter.split()[6])
+        step, stop = (spice_number(field) for field in tran.split()[1:3])
+        assert step <= 1 / hz / 100 and stop - measure.SINE_SETTLE_S >= 2 / hz
+
+
+def test_sines_span_the_crossover_and_thermal_corners():
+    runs = netlist.sine_runs(SINE_FIGURES)
+    hz = [float(run["hz"]) for run in runs]
+    print(hz)
+    assert hz == sorted(hz)
+    assert hz[0] == pytest.approx(0.1 / (2 * math.pi * 11.35e-9), rel=1e-3)
+    assert hz[-1] == pytest.approx(3.5 / (2 * math.pi * 5.2e-9), rel=1e-3)
+    assert len(hz) - 1 == math.ceil(5 * math.log10(hz[-1] / hz[0]))
+
+
+def test_sines_refuse_a_time_constant_that_does_not_settle():
+    slow = dict(SINE_FIGURES, tau_th_max_s=12.6e-9)
+    with pytest.raises(netlist.NetlistError, match="does not settle"):
+        netlist.sine_runs(slow)
+    netlist.sine_runs(dict(SINE_FIGURES, tau_th_max_s=12.4e-9))
+
+
+def test_full_step_swings_0_4_vpp_at_the_lowest_gain():
+    class Spec:
+        gain_dc_db, gain_dc_tolerance_db, output_swing_vpp = 8.0, 1.0, 0.4
+    step = netlist.full_step_v(Spec)
+    assert step * 10 ** (7 / 20) == pytest.approx(0.4, rel=1e-5)
+
+
 def wrdata_lines(text: str) -> dict[str, list[str]]:
+    """Files and vectors written, with the sine runs' numbered files taken as one."""
     lines = {}
     for line in text.splitlines():
         if line.startswith("wrdata "):
             fields = line.split()
-            lines[fields[1]] = [field for field in fields[2:] if not field.startswith("vce_")]
+            name = re.sub(r"^ac_sine[0-9]+\.dat$", "ac_sineN.dat", fields[1])
+            lines[name] = [field for field in fields[2:] if not field.startswith("vce_")]
     return lines
 
 

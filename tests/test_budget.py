@@ -54,3 +54,83 @@ def test_route_spread_by_hand():
     print(f"route spread {spread:.4f} %, by hand {100 * abs(d):.4f} %")
     assert spread == pytest.approx(100 * abs(d), rel=1e-9)
     assert budget.route_spread({"figures": figures}, 0.4) == pytest.approx(2 * spread, rel=1e-9)
+
+
+def view(units=24):
+    sizing = yaml.safe_load((ROOT / "sizing" / "embedded_amp.yaml").read_text())
+    return dict(sizing, capacitors=dict(sizing["capacitors"], ce_units=units))
+
+
+def test_ce_units_down_to_one_unit_and_not_past_it():
+    sizing = view(units=2)
+    assert budget.with_ce_units(sizing, -1)["capacitors"]["ce_units"] == 1
+    with pytest.raises(budget.BudgetError, match="leaves none"):
+        budget.with_ce_units(sizing, -2)
+    assert sizing["capacitors"]["ce_units"] == 2
+    assert budget.with_ce_units(sizing, +1)["capacitors"]["ce_units"] == 3
+
+
+@pytest.mark.parametrize("capacitors", [
+    {"ce_units": "24"}, {"ce_units": 24.0}, {"ce_units": True}, {"ce_units": 0}, {"ce_units": None}, {}, None, [24],
+])
+def test_garbled_ce_units_are_refused(capacitors):
+    with pytest.raises(budget.BudgetError, match="ce_units"):
+        budget.with_ce_units({"capacitors": capacitors}, -2)
+
+
+# ce_minus_two moves 8.33 % of 24 units and ce_plus_one 4.17 %, so the larger shift need not give the larger slope
+@pytest.mark.parametrize("minus_two, plus_one, expected, steepest", [
+    ({"rise_signed": 1.3}, {"fall_signed": -1.0}, 0.12, "ce_plus_one"),
+    ({"fall_signed": -1.7}, {"rise_signed": 0.8}, 0.144, "ce_minus_two"),
+])
+def test_crossover_term_takes_the_larger_slope(minus_two, plus_one, expected, steepest):
+    table = results(ce_minus_two=minus_two, ce_plus_one=plus_one)
+    slope, name = budget.crossover_slope(table, view())
+    text = budget.render(table, view(), "a test")
+    row = next(line for line in text.splitlines() if line.startswith("| Crossover mismatch"))
+    print(row)
+    assert (slope, name) == (pytest.approx(expected), steepest)
+    assert float(row.split("|")[2]) == pytest.approx(expected, abs=5e-4)
+    assert steepest in row.split("|")[3]
+
+
+@pytest.mark.parametrize("name, figures", [
+    ("ce_plus_one", {"rise_signed": float("nan")}),
+    ("ce_minus_two", {"fall_signed": None}),
+    ("ce_minus_two", {"rise_signed": "0.5"}),
+    ("typical", {"fall_signed": float("inf")}),
+])
+def test_garbled_tail_is_refused(name, figures):
+    with pytest.raises(budget.BudgetError, match=name):
+        budget.render(results(**{name: figures}), view(), "a test")
+
+
+def test_missing_ce_case_is_refused():
+    table = results()
+    del table["ce_plus_one"]
+    with pytest.raises(budget.BudgetError, match="ce_plus_one"):
+        budget.render(table, view(), "a test")
+
+
+def test_ce_case_reaches_the_deck(tmp_path, monkeypatch):
+    from piecewise_band_sizer.kit import Kit
+    from piecewise_band_sizer.spec import load_spec
+
+    decks = []
+
+    def capture(text, folder, *arguments):
+        decks.append(text)
+        raise budget.BudgetError("captured")
+
+    monkeypatch.setattr(budget, "ngspice_run", capture)
+    spec = load_spec(ROOT / "specs" / "embedded_amp.yaml")
+    sizing = yaml.safe_load((ROOT / "sizing" / "embedded_amp.yaml").read_text())
+    units = sizing["capacitors"]["ce_units"]
+    cases = {case.name: case for case in budget.CASES}
+    for name in ("typical", "ce_minus_two", "ce_plus_one"):
+        with pytest.raises(budget.BudgetError, match="captured"):
+            budget.run_case(cases[name], spec, sizing, Kit(name=spec.kit), tmp_path / name)
+    counts = [sum(line.startswith("XCE") for line in deck.splitlines()) for deck in decks]
+    print(f"C_E units in the decks: {counts}, sizing view {units}")
+    assert counts == [units, units - 2, units + 1]
+    assert sizing["capacitors"]["ce_units"] == units

@@ -4,10 +4,12 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
+from piecewise_band_sizer.ngspice import SIGNOFF_OPTIONS
 from piecewise_band_sizer.kit import KIT_NAME, Kit, KitError
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
@@ -255,3 +257,8 @@ def test_missing_osdi_named_by_spiceinit(tmp_path):
     )
     with pytest.raises(KitError, match="nokit.osdi is missing"):
         Kit(root)
+
+
+def test_own_runs_use_the_signoff_spice_options():
+    config = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff" / "embedded_amp.toml").read_text())
+    assert config["spice"]["options"] == SIGNOFF_OPTIONS

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from piecewise_band_sizer import measure
+from piecewise_band_sizer import measure, netlist
 from piecewise_band_sizer.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,7 +32,7 @@ def step_wave(edges, tau=5e-9, end=20.2e-6):
     for edge_time, _, _, _ in edges:
         times.add(edge_time)
         times.add(edge_time + 1e-12)
-        times.update(edge_time + 1e-12 * 10 ** (k / 20) for k in range(0, 141))
+        times.update(edge_time + 1e-12 * 10 ** (k / 60) for k in range(0, 421))
     time = sorted(t for t in times if t <= end)
 
     signal, output = [], []
@@ -50,7 +50,10 @@ def step_wave(edges, tau=5e-9, end=20.2e-6):
 
 
 def run_deck(deck_name: str, folder: Path) -> None:
-    shutil.copy(CASES / deck_name, folder / deck_name)
+    # fill in the tail bench's breakpoints where a deck asks for them
+    text = (CASES / deck_name).read_text()
+    points = " ".join(f"{time:.12g} {level}" for time, level in netlist.tail_breakpoints())
+    (folder / deck_name).write_text(text.replace("{breakpoints}", points))
     print(f"running ngspice on {deck_name}")
     result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -262,6 +265,197 @@ def test_bandwidth_just_past_3_db_is_found():
 
 # Edges
 
+# Gain at dc, sines and the join
+
+def dc_table(low, high, out_low, out_high):
+    return {"v-sweep": [low, 0.0, high], "v(sig)": [low, 0.0, high],
+            "v(out)": [out_low, 0.5 * (out_low + out_high), out_high]}
+
+
+def test_dc_slope_of_an_inverting_stage():
+    assert measure.dc_slope(dc_table(-0.002, 0.002, 0.805, 0.795)) == pytest.approx(-2.5)
+
+
+def test_dc_slope_off_centre_fails():
+    with pytest.raises(MeasureError, match="not centred"):
+        measure.dc_slope(dc_table(-0.002, 0.003, 0.805, 0.795))
+
+
+def test_dc_slope_flat_output_fails():
+    with pytest.raises(MeasureError, match="does not move"):
+        measure.dc_slope(dc_table(-0.002, 0.002, 0.8, 0.8))
+
+
+def test_dc_slope_without_output_fails():
+    table = dc_table(-0.002, 0.002, 0.805, 0.795)
+    del table["v(out)"]
+    with pytest.raises(MeasureError, match="no vector v\\(out\\)"):
+        measure.dc_slope(table)
+
+
+def sine_table(hz, gain, phase=0.3, drift=0.0, periods=3, per_period=200, settle=measure.SINE_SETTLE_S):
+    stop = settle + periods / hz
+    count = round(stop * hz * per_period)
+    time = [stop * k / count for k in range(count + 1)]
+    signal = [1e-3 * math.sin(2 * math.pi * hz * t) for t in time]
+    output = [0.8 + drift * t + gain * 1e-3 * math.sin(2 * math.pi * hz * t + phase) for t in time]
+    return {"time": time, "v(sig)": signal, "v(out)": output, "freq_hz": [hz] * len(time)}
+
+
+@pytest.mark.parametrize("hz", [1.4e6, 3.1e7, 1.16e8])
+def test_sine_gain_of_a_known_sine(hz):
+    found, gain_db = measure.sine_gain_db(sine_table(hz, 2.4, drift=2e3))
+    assert found == hz
+    assert gain_db == pytest.approx(20 * math.log10(2.4), abs=1e-4)
+
+
+def test_sine_gain_just_dense_enough_passes():
+    measure.sine_gain_db(sine_table(1e7, 2.4, per_period=measure.SINE_POINTS_PER_PERIOD))
+
+
+def test_sine_gain_just_too_coarse_fails():
+    with pytest.raises(MeasureError, match="wider than"):
+        measure.sine_gain_db(sine_table(1e7, 2.4, per_period=measure.SINE_POINTS_PER_PERIOD - 1))
+
+
+def test_sine_gain_with_one_period_fails():
+    with pytest.raises(MeasureError, match="whole periods"):
+        measure.sine_gain_db(sine_table(1e7, 2.4, periods=1.9))
+
+
+def test_sine_gain_with_two_frequencies_fails():
+    table = sine_table(1e7, 2.4)
+    table["freq_hz"][-1] = 2e7
+    with pytest.raises(MeasureError, match="one positive value"):
+        measure.sine_gain_db(table)
+
+
+def flat_sweep(level_db=8.0):
+    frequency = log_sweep(10, 1e12)
+    return frequency, [level_db] * len(frequency)
+
+
+def test_join_corrects_below_the_last_sine():
+    frequency, gain = flat_sweep()
+    sines = [(1e6, 7.8), (1e7, 7.9), (1e8, 8.005)]
+    joined = measure.joined_gain(frequency, gain, 7.8, sines)
+    assert measure.gain_dc(frequency, joined) == pytest.approx(7.8)
+    assert measure.interpolate([math.log10(f) for f in frequency], joined, 7.0) == pytest.approx(7.9)
+    assert joined[-1] == 8.0
+    assert measure.gain_deviation(frequency, joined) == pytest.approx(0.205, abs=1e-6)
+
+
+@pytest.mark.parametrize("gap", [measure.JOIN_TOLERANCE_DB * 0.99, -measure.JOIN_TOLERANCE_DB * 0.99])
+def test_join_just_inside_the_tolerance_passes(gap):
+    frequency, gain = flat_sweep()
+    measure.joined_gain(frequency, gain, 7.8, [(1e6, 7.8), (1e7, 7.9), (1e8, 8.0 + gap)])
+
+
+@pytest.mark.parametrize("gap", [measure.JOIN_TOLERANCE_DB * 1.01, -measure.JOIN_TOLERANCE_DB * 1.01])
+def test_join_just_past_the_tolerance_fails(gap):
+    frequency, gain = flat_sweep()
+    with pytest.raises(MeasureError, match="cannot be joined"):
+        measure.joined_gain(frequency, gain, 7.8, [(1e6, 7.8), (1e7, 7.9), (1e8, 8.0 + gap)])
+
+
+def test_join_with_two_sines_fails():
+    frequency, gain = flat_sweep()
+    with pytest.raises(MeasureError, match="fewer than 3"):
+        measure.joined_gain(frequency, gain, 7.8, [(1e6, 7.8), (1e8, 8.0)])
+
+
+def test_join_with_falling_frequencies_fails():
+    frequency, gain = flat_sweep()
+    with pytest.raises(MeasureError, match="must rise"):
+        measure.joined_gain(frequency, gain, 7.8, [(1e7, 7.8), (1e6, 7.9), (1e8, 8.0)])
+
+
+@pytest.mark.parametrize("dip_first", [True, False])
+def test_joined_deviation_in_both_orders(dip_first):
+    frequency, gain = flat_sweep()
+    low, high = (7.7, 8.3) if dip_first else (8.3, 7.7)
+    sines = [(1e6, low), (1e7, high), (1e8, 8.0)]
+    joined = measure.joined_gain(frequency, gain, 8.0, sines)
+    assert measure.gain_deviation(frequency, joined) == pytest.approx(0.6, abs=1e-6)
+
+
+def write_ac_files(folder, dc_db=7.8, sines=((1e6, 7.8), (1e7, 7.9), (1e8, 8.0))):
+    # one pole at 8 GHz below a flat 8 dB
+    frequency = log_sweep(10, 1e12)
+    rows = []
+    for f in frequency:
+        response = -10 ** (8.0 / 20) / complex(1, f / 8e9)
+        rows.append((f, response.real, response.imag))
+    write_table(folder / "ac.dat", ["frequency", "gain_re", "gain_im"], rows)
+    slope = 10 ** (dc_db / 20)
+    write_table(folder / "ac_dc.dat", ["v-sweep", "v(sig)", "v(out)"],
+                [(-0.002, -0.002, 0.8 + 0.002 * slope), (0.0, 0.0, 0.8), (0.002, 0.002, 0.8 - 0.002 * slope)])
+    for index, (hz, sine_db) in enumerate(sines):
+        table = sine_table(hz, 10 ** (sine_db / 20))
+        write_table(folder / f"ac_sine{index}.dat", list(table), zip(*table.values()))
+
+
+def test_ac_bench_takes_the_dc_slope(tmp_path):
+    write_ac_files(tmp_path)
+    figures = measure.measure_ac(tmp_path)
+    assert figures["gain_dc_db"] == pytest.approx(7.8, abs=1e-6)
+    assert figures["gain_ac_db"] == pytest.approx(8.0, abs=1e-6)
+    assert figures["gain_dev_db"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["gain_dev_ac_db"] == pytest.approx(10 * math.log10(1 + (1e9 / 8e9) ** 2), rel=1e-3)
+
+    # 3 dB below the dc slope's 7.8 dB, not below the .ac reading's 8 dB
+    assert figures["bw_ghz"] == pytest.approx(8 * math.sqrt(10 ** ((3 + 0.2) / 10) - 1), rel=1e-3)
+
+
+def test_ac_bench_without_dc_sweep_fails(tmp_path):
+    write_ac_files(tmp_path)
+    (tmp_path / "ac_dc.dat").unlink()
+    with pytest.raises(MeasureError, match="ac_dc.dat: no such file"):
+        measure.measure_ac(tmp_path)
+
+
+def test_ac_bench_without_sines_fails(tmp_path):
+    write_ac_files(tmp_path, sines=())
+    with pytest.raises(MeasureError, match="0 sine runs"):
+        measure.measure_ac(tmp_path)
+
+
+def test_ac_bench_with_a_garbled_sine_fails(tmp_path):
+    write_ac_files(tmp_path)
+    (tmp_path / "ac_sine1.dat").write_text("time v(sig) v(out) freq_hz\n0 0 0.8 1e7\n1e-9 x 0.8 1e7\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.measure_ac(tmp_path)
+
+
+# Tail density
+
+def log_times(edge, per_decade, start=1e-9, end=10e-6):
+    count = round(per_decade * math.log10(end / start))
+    return [edge + start * 10 ** (k / per_decade) for k in range(count + 1)]
+
+
+def test_tail_density_at_the_bound_passes():
+    time = [0.0, 1e-9] + log_times(1e-9, measure.TAIL_POINTS_PER_DECADE) + [20e-6]
+    measure.check_tail_density(time, 1e-9)
+
+
+def test_tail_density_just_past_the_bound_fails():
+    time = [0.0, 1e-9] + log_times(1e-9, measure.TAIL_POINTS_PER_DECADE - 1) + [20e-6]
+    with pytest.raises(MeasureError, match="coarser than"):
+        measure.check_tail_density(time, 1e-9)
+
+
+def test_tail_density_of_a_10_ns_step_fails():
+    time = [0.0, 1e-9, 1.001e-9, 2e-9, 3e-9] + [3e-9 + 10e-9 * k for k in range(1, 1100)]
+    with pytest.raises(MeasureError, match="coarser than"):
+        measure.check_tail_density(time, 1e-9)
+
+
+def test_tail_bench_prints_the_swing(tmp_path):
+    write_tail_files(tmp_path, 0.04, 0.02)
+    assert measure.measure_tail(tmp_path)["swing_vpp"] == pytest.approx(0.4, rel=1e-6)
+
+
 def test_constant_input_has_no_edge():
     with pytest.raises(MeasureError, match="never changes"):
         measure.find_edges([0.0, 1.0, 2.0], [0.1, 0.1, 0.1])
@@ -291,6 +485,20 @@ def test_single_edge_fails():
 def exponential_step(tau, sign=1.0, edge=1e-9, end=2.5e-9, points=4000):
     time = [end * k / points for k in range(points + 1)]
     output = [1.0 + sign * 0.02 * (1 - math.exp(-(t - edge) / tau)) if t > edge else 1.0 for t in time]
+    return time, output
+
+
+def two_edges(first_tau, second_tau, sign=1.0, end=4e-9, points=8000):
+    """Output moving by 0.02 V after an edge at 1 ns, and back after one at 2.5 ns."""
+    time = [end * k / points for k in range(points + 1)]
+    output = []
+    for t in time:
+        value = 1.0
+        if t > 1e-9:
+            value += sign * 0.02 * (1 - math.exp(-(t - 1e-9) / first_tau))
+        if t > 2.5e-9:
+            value -= sign * 0.02 * (1 - math.exp(-(t - 2.5e-9) / second_tau))
+        output.append(value)
     return time, output
 
 
@@ -395,7 +603,8 @@ def test_tail_bench_missing_small_step_fails(tmp_path):
         measure.measure_tail(tmp_path)
 
 
-def write_step_files(folder, static, during, static_current=5e-3, peak_current=6e-3, small_end=2.5e-9):
+def write_step_files(folder, static, during, static_current=5e-3, peak_current=6e-3, small_end=4e-9,
+                     fall_tau=20e-12):
     devices = sorted(static)
     write_table(folder / "step_op.dat", ["vcc", "isupply"] + [f"vce_{d}" for d in devices],
                 [[3.3, static_current] + [static[d] for d in devices]])
@@ -411,8 +620,8 @@ def write_step_files(folder, static, during, static_current=5e-3, peak_current=6
     write_table(folder / "step_full.dat", ["time", "v(sig)", "v(out)", "isupply"] + [f"vce_{d}" for d in devices],
                 rows)
 
-    small_time, small_output = exponential_step(20e-12, end=small_end)
-    small_signal = [-0.004 if t <= 1e-9 else 0.004 for t in small_time]
+    small_time, small_output = two_edges(20e-12, fall_tau, end=small_end)
+    small_signal = [-0.004 if t <= 1e-9 or t > 2.5e-9 else 0.004 for t in small_time]
     write_table(folder / "step_small.dat", ["time", "v(sig)", "v(out)"],
                 zip(small_time, small_signal, small_output))
 
@@ -455,9 +664,61 @@ def test_step_bench_without_devices_fails(tmp_path):
 
 
 def test_step_bench_short_small_step_fails(tmp_path):
-    write_step_files(tmp_path, {"qa": 1.1}, {"qa": 1.3}, small_end=1.9e-9)
+    write_step_files(tmp_path, {"qa": 1.1}, {"qa": 1.3}, small_end=3.4e-9)
     with pytest.raises(MeasureError, match="settled point"):
         measure.measure_step(tmp_path)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_step_bench_second_edge_slower(tmp_path, sign):
+    write_step_files(tmp_path, {"qa": 1.1}, {"qa": 1.3}, fall_tau=30e-12)
+    if sign < 0:
+        time, output = two_edges(20e-12, 30e-12, sign=-1.0)
+        table = measure.read_table(tmp_path / "step_small.dat")
+        write_table(tmp_path / "step_small.dat", ["time", "v(sig)", "v(out)"], zip(time, table["v(sig)"], output))
+    figures = measure.measure_step(tmp_path)
+    print(f"output {'rising' if sign > 0 else 'falling'} first: {figures}")
+    assert figures["rise_ps"] == pytest.approx(math.log(9) * 30, rel=0.01)
+    first, second = ("out_rise_ps", "out_fall_ps") if sign > 0 else ("out_fall_ps", "out_rise_ps")
+    assert figures[first] == pytest.approx(math.log(9) * 20, rel=0.01)
+    assert figures[second] == pytest.approx(math.log(9) * 30, rel=0.01)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_step_bench_first_edge_slower(tmp_path, sign):
+    write_step_files(tmp_path, {"qa": 1.1}, {"qa": 1.3})
+    time, output = two_edges(30e-12, 20e-12, sign=sign)
+    table = measure.read_table(tmp_path / "step_small.dat")
+    write_table(tmp_path / "step_small.dat", ["time", "v(sig)", "v(out)"], zip(time, table["v(sig)"], output))
+    figures = measure.measure_step(tmp_path)
+    assert figures["rise_ps"] == pytest.approx(math.log(9) * 30, rel=0.01)
+    slower = "out_rise_ps" if sign > 0 else "out_fall_ps"
+    assert figures[slower] == pytest.approx(math.log(9) * 30, rel=0.01)
+
+
+def test_step_bench_small_step_without_falling_edge_fails(tmp_path):
+    write_step_files(tmp_path, {"qa": 1.1}, {"qa": 1.3})
+    table = measure.read_table(tmp_path / "step_small.dat")
+    signal = [-0.004 if t <= 1e-9 else 0.004 for t in table["time"]]
+    write_table(tmp_path / "step_small.dat", ["time", "v(sig)", "v(out)"], zip(table["time"], signal, table["v(out)"]))
+    with pytest.raises(MeasureError, match="rising then a falling"):
+        measure.measure_step(tmp_path)
+
+
+def test_step_bench_prints_the_output_swing(tmp_path):
+    write_step_files(tmp_path, {"qa": 1.1}, {"qa": 1.3})
+    table = measure.read_table(tmp_path / "step_full.dat")
+    output = [1.0 + (0.2 if 1.001e-9 <= t <= 2.01e-7 else -0.2) for t in table["time"]]
+    table["v(out)"] = output
+    write_table(tmp_path / "step_full.dat", list(table), zip(*table.values()))
+    assert measure.measure_step(tmp_path)["swing_vpp"] == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("first, second", [(0.40, 0.39), (0.39, 0.40)])
+def test_output_swing_takes_the_smaller_edge(first, second):
+    time = [0.0, 1e-9, 2e-9, 10e-9, 11e-9, 20e-9]
+    output = [0.0, 0.0, first, first, first - second, first - second]
+    assert measure.output_swing(time, output, (1e-9, 10e-9, 20e-9)) == pytest.approx(0.39)
 
 
 # Command line

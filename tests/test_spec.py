@@ -59,6 +59,7 @@ def test_real_spec_values():
         block="embedded_amp",
         kit="ihp-sg13g2",
         gain_dc_db=8.0,
+        gain_dc_tolerance_db=1.0,
         source_resistance_ohm=50.0,
         load_capacitance_f=100.0e-15,
         supply=Supply(nominal_v=3.3, min_v=3.135, max_v=3.465, current_max_a=8.0e-3),
@@ -90,7 +91,8 @@ def test_plain_numbers_load_as_numbers():
 # Missing, garbled and unknown
 @pytest.mark.parametrize(
     "field",
-    ["block", "kit", "supply", "supply.min_v", "gain_transistor.vce_max_v", "crossover", "trim.bits"],
+    ["block", "kit", "gain_dc_tolerance_db", "supply", "supply.min_v", "gain_transistor.vce_max_v", "crossover",
+     "trim.bits"],
 )
 def test_missing_field(tmp_path, field):
     assert refused_field(write_variant(tmp_path, {field: DELETE})) == field
@@ -106,7 +108,9 @@ def test_missing_file(tmp_path):
     [
         ("spec_not_yaml.yaml", "not valid YAML"),
         ("spec_list.yaml", "must hold a mapping, got list"),
-        ("spec_empty.yaml", "must hold a mapping, got NoneType"),
+        ("spec_empty.yaml", "the file is empty"),
+        ("spec_zero_bytes.yaml", "the file is empty"),
+        ("spec_null.yaml", "must hold a mapping, got NoneType"),
         ("spec_scalar.yaml", "must hold a mapping, got str"),
         ("spec_duplicate_key.yaml", "duplicate key 'min_v'"),
         ("spec_not_utf8.yaml", "not UTF-8"),
@@ -129,6 +133,7 @@ def test_unknown_key(tmp_path, field):
     [
         ("supply.min_v", "3.135"),
         ("gain_dc_db", True),
+        ("gain_dc_tolerance_db", "1.0"),
         ("vce_limit_v", None),
         ("gain_transistor.nx_min", 8.5),
         ("gain_transistor.nx_min", 8.0),
@@ -144,14 +149,18 @@ def test_wrong_type(tmp_path, field, value):
     assert refused_field(write_variant(tmp_path, {field: value})) == field
 
 
+@pytest.mark.parametrize("field", ["gain_dc_db", "gain_dc_tolerance_db"])
 @pytest.mark.parametrize("value", [float("nan"), float("inf"), float("-inf")])
-def test_not_finite(tmp_path, value):
-    assert refused_field(write_variant(tmp_path, {"gain_dc_db": value})) == "gain_dc_db"
+def test_not_finite(tmp_path, field, value):
+    assert refused_field(write_variant(tmp_path, {field: value})) == field
 
 
 # Range rules, each just inside and just past its boundary
 RANGE_CASES = [
-    ("gain_dc_db", {"gain_dc_db": 1e-3}, {"gain_dc_db": 0.0}),
+    ("gain_dc_db", {"gain_dc_db": 1.5e-3, "gain_dc_tolerance_db": 1e-3}, {"gain_dc_db": 0.0}),
+    ("gain_dc_db", {"gain_dc_db": 40.0}, {"gain_dc_db": 40.001}),
+    ("gain_dc_tolerance_db", {"gain_dc_tolerance_db": 1e-3}, {"gain_dc_tolerance_db": 0.0}),
+    ("gain_dc_tolerance_db", {"gain_dc_tolerance_db": 7.999}, {"gain_dc_tolerance_db": 8.0}),
     ("source_resistance_ohm", {"source_resistance_ohm": 1e-3}, {"source_resistance_ohm": 0.0}),
     ("load_capacitance_f", {"load_capacitance_f": 0.0}, {"load_capacitance_f": -1e-18}),
     (
@@ -202,6 +211,8 @@ def test_range_boundary(tmp_path, field, inside, past):
     "field, value",
     [
         ("source_resistance_ohm", -50.0),
+        ("gain_dc_tolerance_db", -1.0),
+        ("gain_dc_db", 80.0),
         ("output_swing_vpp", -0.4),
         ("gain_transistor.vce_min_v", -0.1),
         ("crossover.tau_min_s", 60.0e-9),
@@ -212,6 +223,26 @@ def test_range_boundary(tmp_path, field, inside, past):
 )
 def test_out_of_range(tmp_path, field, value):
     assert refused_field(write_variant(tmp_path, {field: value})) == field
+
+
+def test_absurd_gain_is_refused_by_the_loader():
+    case = CASES / "spec_gain_8000_db.yaml"
+    with pytest.raises(SpecError) as caught:
+        load_spec(case)
+    message = str(caught.value)
+    print(f"refused: {message}")
+    assert caught.value.field == "gain_dc_db"
+    assert str(case) in message and "gain_dc_db" in message
+    assert "40 dB" in message and "8000 dB" in message
+
+
+@pytest.mark.parametrize("gain, tolerance, refused", [(9.0, 8.0, False), (8.0, 9.0, True)])
+def test_tolerance_against_gain_in_both_orders(tmp_path, gain, tolerance, refused):
+    path = write_variant(tmp_path, {"gain_dc_db": gain, "gain_dc_tolerance_db": tolerance})
+    if refused:
+        assert refused_field(path) == "gain_dc_tolerance_db"
+    else:
+        assert load_spec(path).gain_dc_tolerance_db == tolerance
 
 
 @pytest.mark.parametrize(

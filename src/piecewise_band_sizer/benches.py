@@ -6,7 +6,7 @@ from pathlib import Path
 import jinja2
 
 TEMPLATES = Path(__file__).parent / "templates"
-BENCHES = ("ac", "step", "tail", "op")
+BENCHES = ("ac", "step", "tail", "op", "trim")
 DRIVEN_NETS = ("in", "out", "vref_in", "vcc", "vss", "t0", "t1", "t2")
 DEVICE_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 NODE_NAME = re.compile(r"^[A-Za-z0-9_.#]+$")

@@ -2,13 +2,17 @@
 from __future__ import annotations
 
 import argparse
+import contextlib
+import errno
+import os
 import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
 
-from . import budget, netlist, parasitics, report, solver
+from . import benches, budget, crosscheck, netlist, parasitics, report, solver
 from .kit import Kit, KitError
 from .ngspice import NgspiceError
 from .spec import SpecError, load_spec
@@ -21,10 +25,113 @@ EXTRACTED = Path("build/extracted/embedded_amp.spice")
 DATASHEET = Path("doc/embedded_amp_datasheet.md")
 LEF = Path("build/lef/embedded_amp.lef")
 TAIL_BUDGET = Path("doc/tail_budget.md")
+CROSSCHECK = Path("doc/crosscheck.md")
+SIGNED_NETLIST = Path("build/signoff/embedded_amp/netlists/embedded_amp.spice")
 
 
 def progress(text: str) -> None:
     print(text, flush=True)
+
+
+# Outputs
+def netlist_outputs(root: Path) -> list[tuple[Path, bool]]:
+    root = Path(root)
+    files = [root / "cells" / f"{netlist.CELL}.spice", root / DEVICES]
+    files += [root / "benches" / f"{name}.sp" for name in benches.BENCHES]
+    return [(path, False) for path in files]
+
+
+def layout_outputs() -> list[tuple[Path, bool]]:
+    made = [] if DEVICES.is_file() else netlist_outputs(Path("."))
+    return made + [(DEVICES.parent, True), (GDS, False), (LEF, False)]
+
+
+def outputs(arguments) -> list[tuple[Path, bool]]:
+    """Every file (False) and work folder (True) that the command will write."""
+    command = arguments.command
+    if command == "size":
+        return [(arguments.out or SIZING, False), (Path("build/size"), True)]
+    if command == "netlist":
+        return netlist_outputs(arguments.root or Path("."))
+    if command == "layout":
+        return layout_outputs()
+    if command == "all":
+        return [(SIZING, False), (Path("build/size"), True)] + netlist_outputs(Path(".")) + layout_outputs()
+    if command == "parasitics":
+        made = [] if GDS.is_file() else layout_outputs()
+        return made if arguments.check else made + [(PARASITICS, False)]
+    if command == "report":
+        return [(DATASHEET, False)]
+    if command == "tail-budget":
+        return [(TAIL_BUDGET, False), (Path("build/budget"), True)]
+    if command == "crosscheck":
+        return [(CROSSCHECK, False), (Path("build/crosscheck"), True)]
+    return []
+
+
+def require_writable(path: Path, folder: bool) -> None:
+    """Refuse an output that cannot be written, before any work is done for it."""
+    path = Path(path)
+    if path.exists() and path.is_dir() != folder:
+        code = errno.ENOTDIR if folder else errno.EISDIR
+        raise OSError(code, "is a folder" if not folder else "is not a folder", str(path))
+
+    # Find the folder that a new file or folder would be made in
+    existing = path if folder and path.is_dir() else path.parent
+    while not existing.exists():
+        existing = existing.parent
+    if not existing.is_dir():
+        raise OSError(errno.ENOTDIR, f"cannot be made, because {existing} is a file", str(path))
+
+    # Probe with a real file, because os.access answers yes to root on a read-only folder
+    try:
+        descriptor, probe = tempfile.mkstemp(dir=existing, prefix=".write-check.")
+    except OSError as error:
+        raise OSError(error.errno, f"cannot be written, because the folder {existing} takes no new file "
+                                   f"({error.strerror})", str(path)) from None
+    os.close(descriptor)
+    os.unlink(probe)
+    if path.is_file():
+        try:
+            os.close(os.open(path, os.O_WRONLY | os.O_APPEND))
+        except OSError as error:
+            raise OSError(error.errno, f"cannot be written ({error.strerror})", str(path)) from None
+
+
+@contextlib.contextmanager
+def replaced(path: Path):
+    """A temporary file beside the view, renamed over it only when the block ends without an error."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        descriptor, name = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+    except OSError as error:
+        raise OSError(error.errno, error.strerror, str(path)) from error
+    os.close(descriptor)
+    temporary = Path(name)
+    try:
+        yield temporary
+        if path.exists():
+            mode = path.stat().st_mode & 0o7777
+        else:
+            mask = os.umask(0)
+            os.umask(mask)
+            mode = 0o666 & ~mask
+        os.chmod(temporary, mode)
+        os.replace(temporary, path)
+    except OSError as error:
+        # Name the view rather than its temporary file
+        if error.filename != str(temporary):
+            raise
+        raise OSError(error.errno, error.strerror, str(path)) from error
+    finally:
+        temporary.unlink(missing_ok=True)
+
+
+def one_line(error: OSError) -> str:
+    names = " -> ".join(str(name) for name in (error.filename, error.filename2) if name is not None)
+    text = f"{names}: {error.strerror}" if names and error.strerror else str(error)
+    return " ".join(text.split())
 
 
 def command_size(arguments) -> int:
@@ -45,7 +152,9 @@ def command_size(arguments) -> int:
 
 def command_netlist(arguments) -> int:
     spec = load_spec(arguments.spec)
-    for path in netlist.write_all(SIZING, spec, Path(getattr(arguments, "root", None) or ".")):
+    sizing = getattr(arguments, "sizing", None) or SIZING
+    progress(f"netlist: {arguments.spec}, sizing from {sizing}")
+    for path in netlist.write_all(sizing, spec, Path(getattr(arguments, "root", None) or ".")):
         progress(f"netlist: wrote {path}")
     return 0
 
@@ -54,9 +163,12 @@ def command_layout(arguments) -> int:
     if not DEVICES.is_file():
         command_netlist(arguments)
     from .layout import lef, place
-    place.build(str(DEVICES), str(GDS))
+    with replaced(GDS) as temporary:
+        place.build(str(DEVICES), str(temporary))
     progress(f"layout: wrote {GDS}")
-    progress(f"layout: wrote {lef.write(str(GDS), netlist.PORTS, str(LEF))}")
+    with replaced(LEF) as temporary:
+        lef.write(str(GDS), netlist.PORTS, str(temporary))
+    progress(f"layout: wrote {LEF}")
     return 0
 
 
@@ -86,22 +198,36 @@ def command_parasitics(arguments) -> int:
             return 1
         return 0
     run = f"signoff extract signoff/embedded_amp.toml on the layout of {SIZING}, {time.strftime('%Y-%m-%d')}"
-    parasitics.write(PARASITICS, fresh, run)
+    with replaced(PARASITICS) as temporary:
+        parasitics.write(temporary, fresh, run)
     progress(f"parasitics: wrote {PARASITICS}")
     return 0
 
 
 def command_report(arguments) -> int:
-    out = report.write(SIZING, Path("build/signoff/embedded_amp/spec"), DATASHEET)
-    progress(f"report: wrote {out}")
+    with replaced(DATASHEET) as temporary:
+        report.write(SIZING, Path("build/signoff/embedded_amp/spec"), temporary)
+    progress(f"report: wrote {DATASHEET}")
     return 0
 
 
 def command_tail_budget(arguments) -> int:
     spec = load_spec(arguments.spec)
-    out = budget.write(spec, netlist.load_sizing(SIZING), Kit(name=spec.kit), Path("build/budget"), TAIL_BUDGET,
-                       progress)
-    progress(f"tail-budget: wrote {out}")
+    with replaced(TAIL_BUDGET) as temporary:
+        budget.write(spec, netlist.load_sizing(SIZING), Kit(name=spec.kit), Path("build/budget"), temporary,
+                     progress)
+    progress(f"tail-budget: wrote {TAIL_BUDGET}")
+    return 0
+
+
+def command_crosscheck(arguments) -> int:
+    spec = load_spec(arguments.spec)
+    with replaced(CROSSCHECK) as temporary:
+        _, agree = crosscheck.write(spec, netlist.load_sizing(SIZING), Kit(name=spec.kit), SIGNED_NETLIST,
+                                    Path("build/crosscheck"), temporary, arguments.jobs, progress)
+    if not agree:
+        print(f"error: a bench figure disagrees with its second method; see {CROSSCHECK}", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -117,8 +243,10 @@ def command_unbuilt(arguments) -> int:
 
 
 COMMANDS = {
-    "size": (command_size, "solve the sizing at the typical corner and write sizing/embedded_amp.yaml"),
-    "netlist": (command_netlist, "write cells/embedded_amp.spice, the device list and benches/*.sp"),
+    "size": (command_size, "solve the sizing at the typical corner and write it; without --out this "
+                           "rewrites the committed view sizing/embedded_amp.yaml"),
+    "netlist": (command_netlist, "write cells/embedded_amp.spice, the device list and benches/*.sp from a "
+                                 "sizing view"),
     "layout": (command_layout, "lay out build/gds/embedded_amp.gds from the device list"),
     "all": (command_all, "size, netlist and lay out"),
     "parasitics": (command_parasitics, "refresh specs/embedded_amp_parasitics.yaml from an extraction"),
@@ -126,6 +254,8 @@ COMMANDS = {
     "trim": (command_unbuilt, "write the trim table from the sensor's readings"),
     "qcheck": (command_unbuilt, "compare predicted poles and Q with a fit of the dense sweep"),
     "report": (command_report, "write doc/embedded_amp_datasheet.md from the last sign-off run"),
+    "crosscheck": (command_crosscheck, "compare the bench figures at the typical corner with a second method, "
+                                       "on the last sign-off run's extracted netlist, and write doc/crosscheck.md"),
 }
 
 
@@ -137,19 +267,28 @@ def main(argv=None) -> int:
         sub = commands.add_parser(name, help=text, description=text)
         sub.add_argument("spec", type=Path, help="specification YAML, e.g. specs/embedded_amp.yaml")
         if name == "size":
-            sub.add_argument("--out", type=Path, help=f"sizing view to write (default {SIZING})")
+            sub.add_argument("--out", type=Path, help=f"sizing view to write (default {SIZING}, the committed "
+                                                      f"view, which is rewritten)")
         if name == "parasitics":
             sub.add_argument("--check", action="store_true",
                              help="only compare the committed file with a fresh extraction")
         if name == "netlist":
             sub.add_argument("--root", type=Path, help="folder to write cells/, benches/ and build/ under "
                                                        "(default the project's root)")
+            sub.add_argument("--sizing", type=Path, help=f"sizing view to read (default {SIZING})")
+        if name == "crosscheck":
+            sub.add_argument("--jobs", type=int, default=4, help="ngspice runs at a time (default 4)")
     arguments = parser.parse_args(argv)
     try:
+        for path, folder in outputs(arguments):
+            require_writable(path, folder)
         return COMMANDS[arguments.command][0](arguments)
     except (SpecError, KitError, NgspiceError, solver.SolverError, netlist.NetlistError,
-            parasitics.ParasiticsError, report.ReportError, budget.BudgetError) as error:
+            parasitics.ParasiticsError, report.ReportError, budget.BudgetError, crosscheck.CrosscheckError) as error:
         print(f"error: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"error: {one_line(error)}", file=sys.stderr)
         return 1
 
 

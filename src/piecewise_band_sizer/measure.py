@@ -14,6 +14,16 @@ BANDWIDTH_DROP_DB = 3.0
 RISE_SETTLE_S = 1e-9
 TAIL_WINDOW_S = (1e-9, 10e-6)
 
+# tail samples at least this dense in log time after the edge, so the early peak is resolved
+TAIL_POINTS_PER_DECADE = 50
+
+# sines: settling before the fitted window, samples a period, and the largest gap to .ac at the join
+SINE_SETTLE_S = 50e-9
+SINE_POINTS_PER_PERIOD = 100
+SINE_FEWEST_PERIODS = 2
+SINE_FEWEST_RUNS = 3
+JOIN_TOLERANCE_DB = 0.01
+
 # Smallest output step that a rise time or a tail is taken from
 SMALLEST_STEP_V = 1e-9
 
@@ -170,6 +180,114 @@ def bandwidth(frequency, gain, reference_db: float, drop_db: float = BANDWIDTH_D
         f"(ends at {frequency[-1]:g} Hz, lowest gain {min(gain):.4g} dB)")
 
 
+def dc_slope(table: dict, source="dc sweep") -> float:
+    """Gain at dc from the end points of a symmetric dc sweep of the source."""
+    signal, output = column(table, "v(sig)", source), column(table, "v(out)", source)
+    if len(signal) < 2:
+        raise MeasureError(f"{source}: {len(signal)} point, a slope needs two")
+    span = signal[-1] - signal[0]
+    if not span > 0:
+        raise MeasureError(f"{source}: the source does not rise across the sweep ({signal[0]:g} to {signal[-1]:g} V)")
+    if abs(signal[-1] + signal[0]) > 1e-6 * span:
+        raise MeasureError(f"{source}: the sweep is not centred on the input level ({signal[0]:g} to {signal[-1]:g} V)")
+    slope = (output[-1] - output[0]) / span
+    if slope == 0.0:
+        raise MeasureError(f"{source}: the output does not move across the sweep")
+    return slope
+
+
+def _solve(matrix, vector):
+    size = len(vector)
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for column_index in range(size):
+        pivot = max(range(column_index, size), key=lambda row: abs(rows[row][column_index]))
+        if rows[pivot][column_index] == 0.0:
+            raise MeasureError("the sine fit is singular")
+        rows[column_index], rows[pivot] = rows[pivot], rows[column_index]
+        for row in range(size):
+            if row != column_index:
+                share = rows[row][column_index] / rows[column_index][column_index]
+                rows[row] = [a - share * b for a, b in zip(rows[row], rows[column_index])]
+    return [rows[index][size] / rows[index][index] for index in range(size)]
+
+
+def sine_amplitude(time, values, hz: float, start: float, end: float) -> float:
+    """Amplitude at hz over [start, end], with an offset and a drift fitted beside it."""
+    inside = [(t, v) for t, v in zip(time, values) if start < t < end]
+    points = [(start, interpolate(time, values, start, "sine window start (s)"))] + inside
+    points.append((end, interpolate(time, values, end, "sine window end (s)")))
+    middle = 0.5 * (start + end)
+
+    # weight each point by its share of the window, as a trapezoid rule does
+    normal = [[0.0] * 4 for _ in range(4)]
+    right = [0.0] * 4
+    for index, (t, v) in enumerate(points):
+        before = points[index - 1][0] if index else t
+        after = points[index + 1][0] if index + 1 < len(points) else t
+        weight = 0.5 * (after - before)
+        angle = 2 * math.pi * hz * t
+        basis = (1.0, (t - middle) * hz, math.cos(angle), math.sin(angle))
+        for row in range(4):
+            right[row] += weight * basis[row] * v
+            for col in range(4):
+                normal[row][col] += weight * basis[row] * basis[col]
+    coefficients = _solve(normal, right)
+    return math.hypot(coefficients[2], coefficients[3])
+
+
+def sine_gain_db(table: dict, source="sine run") -> tuple[float, float]:
+    """Frequency and gain of one sine run, fitted over its whole periods after the settling time."""
+    time = scale(table)
+    check_increasing(time, f"{source} time")
+    frequencies = column(table, "freq_hz", source)
+    hz = frequencies[0]
+    if not hz > 0 or any(f != hz for f in frequencies):
+        raise MeasureError(f"{source}: freq_hz must be one positive value")
+    period = 1.0 / hz
+    periods = math.floor((time[-1] - SINE_SETTLE_S) / period + 1e-6)
+    if periods < SINE_FEWEST_PERIODS:
+        raise MeasureError(f"{source}: {periods} whole periods after {SINE_SETTLE_S:g} s, fewer than "
+                           f"{SINE_FEWEST_PERIODS}")
+    start, end = time[-1] - periods * period, time[-1]
+
+    # refuse a window sampled too coarsely for the fit
+    widest = period / SINE_POINTS_PER_PERIOD * (1 + 1e-6)
+    for index in range(1, len(time)):
+        if time[index] > start and time[index - 1] < end and time[index] - time[index - 1] > widest:
+            raise MeasureError(f"{source}: a step of {time[index] - time[index - 1]:g} s at {time[index - 1]:g} s "
+                               f"is wider than a {SINE_POINTS_PER_PERIOD}th of the {period:g} s period")
+
+    signal = sine_amplitude(time, column(table, "v(sig)", source), hz, start, end)
+    output = sine_amplitude(time, column(table, "v(out)", source), hz, start, end)
+    if signal == 0.0 or output == 0.0:
+        raise MeasureError(f"{source}: no sine at {hz:g} Hz")
+    return hz, 20.0 * math.log10(output / signal)
+
+
+def joined_gain(frequency, gain, dc_db: float, sines: list[tuple[float, float]],
+                tolerance_db: float = JOIN_TOLERANCE_DB) -> list[float]:
+    """The .ac gain corrected by the dc slope and the sines, which see self-heating, up to the last sine."""
+    if len(sines) < SINE_FEWEST_RUNS:
+        raise MeasureError(f"{len(sines)} sine runs, fewer than {SINE_FEWEST_RUNS}")
+    logs = [math.log10(f) for f in frequency]
+    anchors = [(logs[0], dc_db - gain[0])]
+    for hz, sine_db in sines:
+        if not math.log10(hz) > anchors[-1][0]:
+            raise MeasureError(f"sine frequencies must rise above the sweep's start, got {hz:g} Hz after "
+                               f"{10 ** anchors[-1][0]:g} Hz")
+        anchors.append((math.log10(hz), sine_db - interpolate(logs, gain, math.log10(hz), "sine frequency (log10 Hz)")))
+
+    # .ac must meet the last sine, or the join leaves self-heating out
+    join_log, join_gap = anchors[-1]
+    if abs(join_gap) > tolerance_db:
+        raise MeasureError(f"the sine at {10 ** join_log:g} Hz differs from .ac by {join_gap:+.4f} dB, more than "
+                           f"{tolerance_db:g} dB, so .ac cannot be joined there")
+
+    positions = [anchor[0] for anchor in anchors]
+    gaps = [anchor[1] for anchor in anchors]
+    return [g + (interpolate(positions, gaps, x) if x <= join_log else 0.0) for x, g in zip(logs, gain)]
+
+
 # Step response
 
 def find_edges(time, signal) -> list[Edge]:
@@ -252,12 +370,69 @@ def measure_ac(folder: Path) -> dict[str, float]:
     gain = gain_db(column(table, "gain_re", path), column(table, "gain_im", path))
     _progress("ac", f"{len(frequency)} points from {frequency[0]:g} to {frequency[-1]:g} Hz")
 
-    dc = gain_dc(frequency, gain)
+    # gain at dc from the slope
+    dc_path = folder / "ac_dc.dat"
+    dc = 20.0 * math.log10(abs(dc_slope(read_table(dc_path), dc_path)))
+    _progress("ac", f"gain at dc {dc:.4f} dB from the slope, {gain_dc(frequency, gain):.4f} dB from .ac at "
+                    f"{GAIN_DC_HZ:g} Hz")
+
+    # sines in the order the bench ran them
+    sine_paths = sorted(folder.glob("ac_sine*.dat"), key=lambda sine: _run_index(sine, "ac_sine"))
+    sines = []
+    for sine_path in sine_paths:
+        hz, sine_db = sine_gain_db(read_table(sine_path), sine_path)
+        sines.append((hz, sine_db))
+        _progress("ac", f"sine at {hz:.4g} Hz: {sine_db:.4f} dB")
+    joined = joined_gain(frequency, gain, dc, sines)
+
     return {
         "gain_dc_db": dc,
-        "gain_dev_db": gain_deviation(frequency, gain),
-        "bw_ghz": bandwidth(frequency, gain, dc) / 1e9,
+        "gain_dev_db": gain_deviation(frequency, joined),
+        "bw_ghz": bandwidth(frequency, joined, dc) / 1e9,
+        "gain_ac_db": gain_dc(frequency, gain),
+        "gain_dev_ac_db": gain_deviation(frequency, gain),
     }
+
+
+def _run_index(path: Path, stem: str) -> int:
+    suffix = path.stem[len(stem):]
+    if not suffix.isdigit():
+        raise MeasureError(f"{path}: not a numbered {stem} file")
+    return int(suffix)
+
+
+def output_edges(output, time, rising_input: float, after_rising: float, after_falling: float) -> tuple[float, float]:
+    """Rise and fall times of the output, from the times after the rising and the falling input edge."""
+    before = interpolate(time, output, rising_input, "rising input edge (s)")
+    after = interpolate(time, output, rising_input + RISE_SETTLE_S, "rising edge settled point (s)")
+    if after < before:
+        return after_falling, after_rising
+    return after_rising, after_falling
+
+
+def output_swing(time, output, edges) -> float:
+    """Smaller output step of the full-swing edges, each settled just before the next edge."""
+    steps = []
+    for edge, next_edge in zip(edges, edges[1:]):
+        before = interpolate(time, output, edge, "swing edge (s)")
+        settled = interpolate(time, output, next_edge, "swing settled point (s)")
+        steps.append(abs(settled - before))
+    return min(steps)
+
+
+def small_step_edges(path: Path, table: dict | None = None) -> dict[str, float]:
+    """10-90 % times of the output's rise and fall in a small step, rising then falling at the input."""
+    table = read_table(path) if table is None else table
+    time = scale(table)
+    check_increasing(time, f"{path} time")
+    rising, falling = rising_then_falling(time, column(table, "v(sig)", path), str(path))
+    output = column(table, "v(out)", path)
+    after_rising = rise_time(time, output, rising.time)
+    after_falling = rise_time(time, output, falling.time)
+    _progress("step", f"10-90 % times {after_rising * 1e12:.2f} ps after the rising input edge and "
+                      f"{after_falling * 1e12:.2f} ps after the falling one")
+    output_rise, output_fall = output_edges(output, time, rising.time, after_rising, after_falling)
+    return {"out_rise_ps": 1e12 * output_rise, "out_fall_ps": 1e12 * output_fall}
 
 
 def measure_step(folder: Path) -> dict[str, float]:
@@ -284,45 +459,123 @@ def measure_step(folder: Path) -> dict[str, float]:
     vce = {name[len("vce_"):]: max(static[name] + full[name]) for name in static_devices}
     worst_device, worst_vce = largest(vce)
 
-    # small-step rise time
-    small_time = scale(small)
-    check_increasing(small_time, f"{small_path} time")
-    small_edges = find_edges(small_time, column(small, "v(sig)", small_path))
-    if not small_edges or not small_edges[0].rising:
-        raise MeasureError(f"{small_path}: the small step has no rising input edge")
-    rise = rise_time(small_time, column(small, "v(out)", small_path), small_edges[0].time)
+    # output swing of both full edges
+    output = column(full, "v(out)", full_path)
+    swing = output_swing(time, output, (rising.time, falling.time, time[-1]))
+    _progress("step", f"output swings {swing:.4f} Vpp")
+
+    # small-step rise time of both output edges
+    edges = small_step_edges(small_path, small)
     _progress("step", f"largest VCE on {worst_device}")
 
-    figures = {"isupply_ma": 1e3 * max(current), "vce_max_v": worst_vce, "rise_ps": 1e12 * rise}
+    figures = {"isupply_ma": 1e3 * max(current), "vce_max_v": worst_vce,
+               "rise_ps": max(edges["out_rise_ps"], edges["out_fall_ps"]), **edges, "swing_vpp": swing}
     figures.update({f"vce_{device}_v": value for device, value in vce.items()})
     return figures
 
 
-def edge_tails(path: Path) -> tuple[float, float]:
-    """Signed tails of the rising and the falling edge of one step run."""
+def check_tail_density(time, edge_time: float, window_s=TAIL_WINDOW_S,
+                       per_decade: int = TAIL_POINTS_PER_DECADE) -> None:
+    """Refuse a tail window whose steps are wider than 1/per_decade of a decade of the time since the edge."""
+    start, end = edge_time + window_s[0], edge_time + window_s[1]
+    growth = 10 ** (1.0 / per_decade) - 1.0
+    for index in range(1, len(time)):
+        earlier, later = time[index - 1], time[index]
+        if later <= start or earlier >= end:
+            continue
+        widest = (max(earlier, start) - edge_time) * growth * (1 + 1e-6)
+        if later - earlier > widest:
+            raise MeasureError(f"a step of {later - earlier:g} s at {earlier - edge_time:g} s after the edge is "
+                               f"coarser than {per_decade} points a decade of the tail window")
+
+
+def tail_run(path: Path) -> tuple[tuple[float, float], float]:
+    """Signed tails of the rising and the falling edge of one step run, and its output swing."""
     table = read_table(path)
     time = scale(table)
     check_increasing(time, f"{path} time")
     rising, falling = rising_then_falling(time, column(table, "v(sig)", path), str(path))
     output = column(table, "v(out)", path)
+    for edge in (rising, falling):
+        try:
+            check_tail_density(time, edge.time)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
     tails = (tail_pct(time, output, rising.time), tail_pct(time, output, falling.time))
-    _progress("tail", f"{path.name}, {len(time)} points, tails {tails[0]:+.4g} % and {tails[1]:+.4g} %")
-    return tails
+    swing = output_swing(time, output, (rising.time, falling.time, time[-1]))
+    _progress("tail", f"{path.name}, {len(time)} points, tails {tails[0]:+.4g} % and {tails[1]:+.4g} %, "
+                      f"swing {swing:.4f} Vpp")
+    return tails, swing
+
+
+def edge_tails(path: Path) -> tuple[float, float]:
+    return tail_run(path)[0]
 
 
 def measure_tail(folder: Path) -> dict[str, float]:
-    tails = {name: edge_tails(folder / f"tail_{name}.dat") for name in ("full", "small")}
-
-    rise_full, fall_full = tails["full"]
+    (rise_full, fall_full), swing = tail_run(folder / "tail_full.dat")
+    small = edge_tails(folder / "tail_small.dat")
     return {
         "tail_pct": worse_edge(rise_full, fall_full),
         "tail_rise_pct": abs(rise_full),
         "tail_fall_pct": abs(fall_full),
-        "tail_small_pct": worse_edge(*tails["small"]),
+        "tail_small_pct": worse_edge(*small),
+        "swing_vpp": swing,
     }
 
 
-MEASUREMENTS = {"ac": measure_ac, "step": measure_step, "tail": measure_tail}
+# Trim network
+
+TRIM_CODES = 8
+DESIGN_CODE = 4
+
+
+def trim_errors(table: dict, source="trim table") -> list[float]:
+    """Signed error of each code's R_E1 network in trim steps, scaled to the sizing view at the design code."""
+    codes = scale(table)
+    views = column(table, "network_view_ohm", source)
+    steps = column(table, "step_ohm", source)
+    network = column(table, "v_network", source)
+    ladder = column(table, "v_ladder", source)
+
+    # require one row for every code, in order
+    if codes != [float(code) for code in range(TRIM_CODES)]:
+        listed = " ".join(f"{code:g}" for code in codes)
+        missing = " ".join(str(code) for code in range(TRIM_CODES) if code not in codes)
+        raise MeasureError(f"{source}: codes {listed} are not 0 to {TRIM_CODES - 1} in order"
+                           + (f", {missing} missing" if missing else ""))
+
+    # require one positive step, and positive views and drops
+    if not steps[0] > 0 or any(step != steps[0] for step in steps):
+        listed = " ".join(f"{step:g}" for step in steps)
+        raise MeasureError(f"{source}: step_ohm must be one positive value, got {listed}")
+    for code in range(TRIM_CODES):
+        if not views[code] > 0:
+            raise MeasureError(f"{source}: code {code}: network_view_ohm is {views[code]:g}")
+        if not network[code] > 0 or not ladder[code] > 0:
+            raise MeasureError(f"{source}: code {code}: drops of {network[code]:g} V across the network and "
+                               f"{ladder[code]:g} V across R_E2 give no ratio (an operating point missing?)")
+
+    # scale the network over R_E2 so that the design code sits on its view
+    ratios = [network[code] / ladder[code] for code in range(TRIM_CODES)]
+    ohm_per_ratio = views[DESIGN_CODE] / ratios[DESIGN_CODE]
+    return [(ratios[code] * ohm_per_ratio - views[code]) / steps[0] for code in range(TRIM_CODES)]
+
+
+def measure_trim(folder: Path) -> dict[str, float]:
+    path = folder / "trim.dat"
+    errors = trim_errors(read_table(path), path)
+    for code, error in enumerate(errors):
+        _progress("trim", f"code {code}: {error:+.4f} steps from the sizing view")
+
+    worst_code, worst_error = largest({code: abs(error) for code, error in enumerate(errors)})
+    _progress("trim", f"worst code {worst_code}")
+    figures = {"trim_error_steps": worst_error, "trim_worst_code": float(worst_code)}
+    figures.update({f"trim_error_c{code}_steps": error for code, error in enumerate(errors)})
+    return figures
+
+
+MEASUREMENTS = {"ac": measure_ac, "step": measure_step, "tail": measure_tail, "trim": measure_trim}
 
 
 def _progress(bench: str, text: str) -> None:

@@ -2,17 +2,41 @@
 from __future__ import annotations
 
 import json
+import math
+import os
+import shutil
+import tempfile
 from pathlib import Path
 
 import jinja2
 import yaml
 
-from . import benches
+from . import benches, measure
 
 TEMPLATES = Path(__file__).parent / "templates"
 CELL = "embedded_amp"
 PORTS = ["in", "out", "vref_in", "vcc", "vss", "t0", "t1", "t2"]
 TRIM_BITS = 3
+
+# input levels of the benches: the small step, the dc slope's half-span and the sine amplitude
+SMALL_STEP_V = 0.02
+DC_STEP_V = 0.002
+SINE_V = 0.001
+
+# tail bench edges, 10.1 us apart from 1 ns
+TAIL_FIRST_EDGE_S = 1e-9
+TAIL_EDGE_SPACING_S = 10.1e-6
+TAIL_RAMP_S = 1e-12
+
+# sines from a decade below the slowest corner to where .ac meets the transient again
+SINE_LOW_SHARE = 0.1
+SINE_HIGH_FACTOR = 3.5
+SINES_PER_DECADE = 5
+SINE_POINTS_PER_PERIOD = 150
+SINE_SHORTEST_PERIODS = 2
+SINE_SHORTEST_WINDOW_S = 20e-9
+# settling before the fitted window, in the slowest time constant; the fit takes out what drift is left
+SINE_SETTLE_TAUS = 4
 
 
 class NetlistError(ValueError):
@@ -51,6 +75,8 @@ def load_sizing(path: Path) -> dict:
         sizing = yaml.safe_load(path.read_text())
     except yaml.YAMLError as error:
         raise NetlistError(f"sizing view {path} is not YAML: {error}") from None
+    if sizing is None:
+        raise NetlistError(f"sizing view {path} is empty")
     if not isinstance(sizing, dict):
         raise NetlistError(f"sizing view {path} is not a mapping")
     return sizing
@@ -172,20 +198,52 @@ def write_all(sizing_path: Path, spec, root: Path) -> list[Path]:
     sizing = load_sizing(sizing_path)
     device_list = devices(sizing)
     root = Path(root)
-    written = []
 
-    cell_path = root / "cells" / f"{CELL}.spice"
-    cell_path.parent.mkdir(parents=True, exist_ok=True)
-    cell_path.write_text(render_cell(device_list, str(sizing_path)))
-    written.append(cell_path)
+    # Name the sizing view as seen from the root, so that a rebuild under another root gives the same cell
+    source = Path(sizing_path)
+    try:
+        source = source.resolve().relative_to(root.resolve())
+    except ValueError:
+        pass
+    texts = {
+        root / "cells" / f"{CELL}.spice": render_cell(device_list, source.as_posix()),
+        root / "build" / "layout" / f"{CELL}_devices.json":
+            json.dumps({"cell": CELL, "ports": PORTS, "devices": device_list}, indent=1) + "\n",
+    }
+    context = bench_context(spec, sizing, device_list)
+    bench_folder = root / "benches"
 
-    json_path = root / "build" / "layout" / f"{CELL}_devices.json"
-    json_path.parent.mkdir(parents=True, exist_ok=True)
-    json_path.write_text(json.dumps({"cell": CELL, "ports": PORTS, "devices": device_list}, indent=1) + "\n")
-    written.append(json_path)
+    # Stage every file beside its view and rename them only when all are written, so that a failed
+    # write leaves the old views whole
+    mask = os.umask(0)
+    os.umask(mask)
+    staged, scratch = [], None
+    target = bench_folder
+    try:
+        for target, text in texts.items():
+            target.parent.mkdir(parents=True, exist_ok=True)
+            handle = tempfile.NamedTemporaryFile("w", dir=target.parent, prefix=f".{target.name}.",
+                                                 suffix=".tmp", delete=False, encoding="utf-8")
+            staged.append((Path(handle.name), target))
+            with handle:
+                handle.write(text)
+        target = bench_folder
+        bench_folder.mkdir(parents=True, exist_ok=True)
+        scratch = Path(tempfile.mkdtemp(dir=bench_folder, prefix=".staging."))
+        staged += [(path, bench_folder / path.name) for path in benches.render_benches(context, scratch)]
 
-    written += benches.render_benches(bench_context(spec, sizing, device_list), root / "benches")
-    return written
+        # Rename into place, keeping the mode of a view already there
+        for temporary, target in staged:
+            os.chmod(temporary, target.stat().st_mode & 0o7777 if target.exists() else 0o666 & ~mask)
+            os.replace(temporary, target)
+    except OSError as error:
+        raise OSError(error.errno, error.strerror, str(target)) from error
+    finally:
+        for temporary, _ in staged:
+            temporary.unlink(missing_ok=True)
+        if scratch is not None:
+            shutil.rmtree(scratch, ignore_errors=True)
+    return [target for _, target in staged]
 
 
 def bench_context(spec, sizing: dict, device_list: list[dict]) -> dict:
@@ -195,9 +253,78 @@ def bench_context(spec, sizing: dict, device_list: list[dict]) -> dict:
         "ports": PORTS,
         "source_resistance_ohm": spec.source_resistance_ohm,
         "load_capacitance_f": spec.load_capacitance_f,
-        "step_v": round(spec.output_swing_vpp / _positive(_field(sizing, "figures", "sizing"),
-                                                          "gain_dc", "figures"), 6),
-        "small_step_v": 0.02,
+        "step_v": full_step_v(spec),
+        "small_step_v": SMALL_STEP_V,
+        "tail_pwl": tail_breakpoints(),
+        "tail_stop": f"{2 * TAIL_EDGE_SPACING_S:.12g}",
+        "dc_step_v": DC_STEP_V,
+        "sine_v": SINE_V,
+        "sines": sine_runs(_field(sizing, "figures", "sizing")),
         "trim_code": _field(trim, "code", "trim"),
         "npn": npn_probes(device_list),
+        "trim_network_ohm": trim_network_views(sizing),
+        "trim_step_ohm": _positive(trim, "step_ohm", "trim"),
     }
+
+
+def trim_network_views(sizing: dict) -> list[float]:
+    """Drawn R_E1 network (main resistor and switched branches) of every trim code, as sized."""
+    trim = _field(sizing, "trim", "sizing")
+    figures = _field(sizing, "figures", "sizing")
+    wholes = _field(trim, "whole_re1_ohm", "trim")
+    if not isinstance(wholes, list) or len(wholes) != 2 ** TRIM_BITS:
+        raise NetlistError(f"sizing view: trim.whole_re1_ohm must list {2 ** TRIM_BITS} values, got {wholes!r}")
+
+    # subtract what is not drawn: the transistor's share and the fast emitter routes
+    outside = _positive(figures, "fixed_re1_ohm", "figures")
+    for key in ("r_e2_ohm", "r_e_hf_ohm"):
+        route = _field(figures, key, "figures")
+        if isinstance(route, bool) or not isinstance(route, (int, float)) or not route >= 0:
+            raise NetlistError(f"sizing view: figures.{key} must be a number of at least 0, got {route!r}")
+        outside += route
+    networks = []
+    for code, whole in enumerate(wholes):
+        network = _positive({code: whole}, code, "trim.whole_re1_ohm") - outside
+        if network <= 0:
+            raise NetlistError(f"sizing view: trim.whole_re1_ohm[{code}] = {whole} leaves no drawn network "
+                               f"beside {outside:.4f} ohm")
+        networks.append(round(network, 4))
+    return networks
+
+
+def full_step_v(spec) -> float:
+    """Input step whose output swings the full swing at the lowest gain the specification allows."""
+    lowest = 10 ** ((spec.gain_dc_db - spec.gain_dc_tolerance_db) / 20)
+    return round(spec.output_swing_vpp / lowest, 6)
+
+
+def tail_breakpoints() -> list[tuple[float, int]]:
+    """A unit step, rising then falling, with points spaced evenly in log time through each tail window."""
+    start, end = measure.TAIL_WINDOW_S
+    count = round(measure.TAIL_POINTS_PER_DECADE * math.log10(end / start))
+    points = [(0.0, -1)]
+    for index, level in enumerate((1, -1)):
+        edge = TAIL_FIRST_EDGE_S + index * TAIL_EDGE_SPACING_S
+        points += [(edge, -level), (edge + TAIL_RAMP_S, level)]
+        points += [(edge + start * 10 ** (k / measure.TAIL_POINTS_PER_DECADE), level) for k in range(count + 1)]
+    points.append((2 * TAIL_EDGE_SPACING_S, -1))
+    return points
+
+
+def sine_runs(figures: dict) -> list[dict]:
+    """Sine frequencies from a decade below the slowest crossover or thermal corner to 3.5 times the fastest."""
+    taus = [_positive(figures, key, "figures") for key in ("tau_c_s", "tau_e_s", "tau_th_min_s", "tau_th_max_s")]
+    if SINE_SETTLE_TAUS * max(taus) > measure.SINE_SETTLE_S:
+        raise NetlistError(f"a time constant of {max(taus) * 1e9:.3g} ns does not settle within the sines' "
+                           f"{measure.SINE_SETTLE_S * 1e9:g} ns")
+    low = SINE_LOW_SHARE / (2 * math.pi * max(taus))
+    high = SINE_HIGH_FACTOR / (2 * math.pi * min(taus))
+    count = math.ceil(SINES_PER_DECADE * math.log10(high / low))
+    runs = []
+    for k in range(count + 1):
+        hz = float(f"{low * (high / low) ** (k / count):.4g}")
+        period = 1 / hz
+        periods = max(SINE_SHORTEST_PERIODS, math.ceil(SINE_SHORTEST_WINDOW_S / period))
+        stop = (math.ceil(measure.SINE_SETTLE_S / period) + periods) * period
+        runs.append({"hz": f"{hz:.4g}", "step": f"{period / SINE_POINTS_PER_PERIOD:.4g}", "stop": f"{stop:.6g}"})
+    return runs

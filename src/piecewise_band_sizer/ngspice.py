@@ -10,6 +10,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 SEED = 20261222
+
+# The sign-off configuration's [spice] options, so that the tool's own runs solve as sign-off's do
+SIGNOFF_OPTIONS = "reltol=1e-4"
+
+# lines after a singular-matrix warning within which ngspice must report its retry completed
+RECOVERY_LINES = 4
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 
@@ -70,8 +76,26 @@ def run(deck: str, folder: Path, wanted: list[str], kit_root: Path | None = None
     (folder / "deck.log").write_text(log)
     if result.returncode != 0:
         raise NgspiceError(f"ngspice exited {result.returncode} in {folder}")
-    for marker in ("Error:", "error:", "doAnalyses:", "Timestep too small", "singular matrix"):
+    for marker in ("Error:", "error:", "doAnalyses:", "Timestep too small"):
         if marker in log:
             line = next(l for l in log.splitlines() if marker in l)
             raise NgspiceError(f"ngspice reported '{line.strip()}' in {folder}")
+    unrecovered = singular_without_recovery(log)
+    if unrecovered:
+        raise NgspiceError(f"ngspice reported '{unrecovered}' in {folder}")
     return Run(folder, parse_figures(log, wanted), log)
+
+
+def singular_without_recovery(log: str) -> str | None:
+    """The first singular-matrix warning that no completed gmin or source stepping follows."""
+    lines = [line.strip() for line in log.splitlines() if line.strip()]
+    for index, line in enumerate(lines):
+        if "singular matrix" not in line:
+            continue
+
+        # ngspice retries the operating point at once; only a completed retry clears the warning
+        following = lines[index + 1:index + 1 + RECOVERY_LINES]
+        started = [text for text in following if text.startswith("Note: Starting")]
+        if not started or not any("stepping completed" in text for text in following):
+            return line
+    return None

@@ -2,7 +2,10 @@
 from __future__ import annotations
 
 import csv
+import hashlib
+import json
 import subprocess
+import time
 from pathlib import Path
 
 import yaml
@@ -18,6 +21,9 @@ PORTS = [
     ("t1", "input", "Trim bit 1"),
     ("t2", "input", "Trim bit 2 (most significant)"),
 ]
+VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL")
+UNKNOWN_COMMIT = "an unknown commit"
+CROSSCHECK = Path("doc/crosscheck.md")
 
 
 class ReportError(ValueError):
@@ -57,10 +63,55 @@ def read_table(path: Path) -> list[str]:
 
 def commit() -> str:
     result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    return result.stdout.strip() if result.returncode == 0 else "an unknown commit"
+    return result.stdout.strip() if result.returncode == 0 else UNKNOWN_COMMIT
 
 
-def render(sizing: dict, values: dict, table: list[str], source: str) -> str:
+def read_run(path: Path) -> dict:
+    """The report.json of a sign-off run, with the verdict that signoff recorded in it."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} does not exist; run signoff first")
+    try:
+        run = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ReportError(f"{path} is not JSON ({error}); verdict not read") from None
+    if not isinstance(run, dict):
+        raise ReportError(f"{path} holds no report; verdict not read")
+    if run.get("name") != path.parent.name:
+        raise ReportError(f"{path} is a run of {run.get('name')!r}, not of {path.parent.name}")
+    if run.get("verdict") not in VERDICTS:
+        raise ReportError(f"{path}: verdict {run.get('verdict')!r} not read")
+    return run
+
+
+def check_inputs(run: dict, path: Path, root: Path) -> None:
+    """Every file the run read is unchanged, so the commit named now is the run's."""
+    inputs = run.get("inputs")
+    if not isinstance(inputs, dict) or not inputs:
+        raise ReportError(f"{path} lists no inputs, so the commit of its run is not known; run signoff again")
+    for name, digest in inputs.items():
+        file = Path(root) / name
+        if not file.is_file():
+            raise ReportError(f"{name}, an input of the run in {path}, is missing; run signoff again")
+        if hashlib.sha256(file.read_bytes()).hexdigest() != digest:
+            raise ReportError(f"{name} changed after the run in {path}; run signoff again")
+
+
+def run_source(path: Path, root: Path = Path(".")) -> str:
+    """The run a datasheet is written from: commit, end time and verdict line."""
+    path = Path(path)
+    run = read_run(path)
+    check_inputs(run, path, root)
+    revision = commit()
+    if revision == UNKNOWN_COMMIT:
+        raise ReportError("git describe gave no commit, so the datasheet can't name its run")
+
+    # Date the run by report.json, which signoff writes last
+    ended = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(path.stat().st_mtime))
+    return f"`signoff run signoff/embedded_amp.toml` on {revision}, ended {ended} with the verdict SIGNOFF {run['verdict']}"
+
+
+def render(sizing: dict, values: dict, table: list[str], source: str, crosscheck: list[str]) -> str:
     figures, bias, resistors = sizing["figures"], sizing["bias"], sizing["resistors"]
     capacitors = sizing["capacitors"]
     lines = [
@@ -129,15 +180,55 @@ def render(sizing: dict, values: dict, table: list[str], source: str) -> str:
         f"| tau_C = tau_E | {figures['tau_c_s'] * 1e9:.2f} ns |",
         f"| Trim step | {sizing['trim']['step_ohm']:.2f} ohm of R_E1 |",
         "",
+        "## Notes on the measurements",
+        "",
+        "The gain at dc is the slope of two operating points 2 mV either side of the input level. The kit's "
+        "npn13G2 heats itself, and its small-signal model in .ac does not follow that, so .ac at 10 Hz reads "
+        "about 0.2 dB high. The gain deviation is taken on the .ac sweep corrected below about 100 MHz by the "
+        "dc slope and by transient sines spread from a decade below the crossover and thermal corners to 3.5 "
+        "times the fastest of them, and the bandwidth is measured 3 dB below the dc slope. The rise time is "
+        "the worse of the output's rise and fall for a 20 mVpp input step. The full-swing step is sized for "
+        "0.4 Vpp at the output at the lowest gain the specification allows (7 dB), so the output swings more "
+        "at every corner with more gain. The rows full_swing and full_swing_step hold the swing of the tail "
+        "and the step benches at 0.4 Vpp or more.",
+        "",
     ]
+    lines += crosscheck
     return "\n".join(lines)
 
 
-def write(sizing_path: Path, spec_folder: Path, out: Path) -> Path:
+def crosscheck_notes(path: Path) -> list[str]:
+    """The comparison table of the second-method check, with the run it names."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} does not exist; run piecewise-band-sizer crosscheck first")
+    lines = path.read_text().splitlines()
+    if not lines or "generated by piecewise-band-sizer crosscheck" not in lines[0] or " on " not in lines[0]:
+        raise ReportError(f"{path}: the first line does not name the crosscheck run")
+    revision = lines[0].rsplit(" on ", 1)[1].removesuffix("-->").strip()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.startswith("| Figure |"))
+    except StopIteration:
+        raise ReportError(f"{path} holds no comparison table") from None
+    table = []
+    for line in lines[start:]:
+        if not line.startswith("|"):
+            break
+        table.append(line)
+    if len(table) < 3:
+        raise ReportError(f"{path}: the comparison table has no rows")
+    if any(line.rstrip(" |").endswith("no") for line in table[2:]):
+        raise ReportError(f"{path}: a figure disagrees with its second method")
+    return [f"A second method was run for each of these figures at the typical corner and 27 C on {revision} "
+            f"(`{path}`):", ""] + table + [""]
+
+
+def write(sizing_path: Path, spec_folder: Path, out: Path, root: Path = Path(".")) -> Path:
+    source = run_source(Path(spec_folder).parent / "report.json", root)
     sizing = yaml.safe_load(Path(sizing_path).read_text())
     values = read_values(Path(spec_folder) / "values.csv")
     table = read_table(Path(spec_folder) / "table.md")
-    source = f"`signoff run signoff/embedded_amp.toml` on {commit()}"
+    crosscheck = crosscheck_notes(Path(root) / CROSSCHECK)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text(render(sizing, values, table, source))
+    Path(out).write_text(render(sizing, values, table, source, crosscheck))
     return Path(out)

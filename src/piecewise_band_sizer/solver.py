@@ -3,7 +3,9 @@ from __future__ import annotations
 
 import copy
 import math
+import os
 import re
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -13,6 +15,7 @@ from scipy.optimize import brentq, minimize_scalar
 from . import equations as eq
 from . import invariants
 from .kit import Kit
+from .ngspice import SIGNOFF_OPTIONS
 from .ngspice import run as ngspice_run
 from .parasitics import ROUTES
 
@@ -76,14 +79,15 @@ class Devices:
 
 # Device characterisation
 
-SHOWMOD = re.compile(r"^\s*(re|rbx|rbi)\s+([-+0-9.eE]+)\s*$")
+SHOWMOD = re.compile(r"^\s*(re|rbx|rbi|rth|cth)\s+([-+0-9.eE]+)\s*$")
+SHOWMOD_KEYS = ("re", "rbx", "rbi", "rth", "cth")
 
 
 def characterise(kit: Kit, folder: Path, supply_v: float, i_gain: float, nx_gain: int, i_follower: float,
                  i_reference: float, v_in: float, v_nce: float) -> Devices:
     """One operating-point run of every device at its bias in the amplifier."""
     lines = [f"characterisation of the embedded amplifier's devices at {NOMINAL_TEMP_C:g} C"]
-    lines += kit.lib_lines()
+    lines += kit.lib_lines() + [f".option {SIGNOFF_OPTIONS}"]
     circuits = {
         "q2": (nx_gain, i_gain, 1.0),
         "q1": (FOLLOWER_NX, i_follower, FOLLOWER_VCE_V),
@@ -133,7 +137,7 @@ def characterise(kit: Kit, folder: Path, supply_v: float, i_gain: float, nx_gain
                 "let mirror_ratio = i(vdm) / " + f"{i_reference:.6g}", "print mirror_ratio",
                 "let ron = 0.01 / i(vds) * -1", "print ron"]
     for name in circuits:
-        control.append(f"showmod q.x{name}.qnpn13g2 : re rbx rbi")
+        control.append(f"showmod q.x{name}.qnpn13g2 : {' '.join(SHOWMOD_KEYS)}")
     deck = "\n".join(lines + [".control"] + control + [".endc", ".end", ""])
 
     wanted = [f"{name}_{q}" for name in circuits for q in ("gm", "gx", "vbe", "cbe", "cbc", "beta", "ic")]
@@ -143,11 +147,16 @@ def characterise(kit: Kit, folder: Path, supply_v: float, i_gain: float, nx_gain
 
     # ohmic resistances from the model cards, in the order the devices were listed
     found = [(m.group(1), float(m.group(2))) for m in map(SHOWMOD.match, result.log.splitlines()) if m]
-    expected = len(circuits) * 3
+    keys = len(SHOWMOD_KEYS)
+    expected = len(circuits) * keys
     if len(found) != expected:
-        raise SolverError(f"showmod printed {len(found)} of {expected} model resistances in {folder}")
+        raise SolverError(f"showmod printed {len(found)} of {expected} model parameters in {folder}")
     for index, name in enumerate(circuits):
-        for key, value in found[3 * index:3 * index + 3]:
+        listed = found[keys * index:keys * index + keys]
+        if tuple(key for key, _ in listed) != SHOWMOD_KEYS:
+            raise SolverError(f"showmod printed {' '.join(key for key, _ in listed)} for {name} in {folder}, "
+                              f"not {' '.join(SHOWMOD_KEYS)}")
+        for key, value in listed:
             values[f"{name}_{key}"] = value
     for key, value in values.items():
         if not math.isfinite(value):
@@ -227,11 +236,15 @@ def size(spec, devices: Devices, parasitics: dict) -> dict:
     rs = drive + rb2
     reflected = rs / (beta2 + 1.0)
 
+    # thermal time constants of the model cards
+    thermal = [devices[f"{name}_rth"] * devices[f"{name}_cth"] for name in ("q1", "q2", "qr", "q3", "qd")]
+
     # follower losses and the unit ratio of R_C2 to R_E2
     out_load = vcc * OUTPUT_LEVEL_SHARE / OUTPUT_CURRENT_A
     loss = eq.follower_gain(1.0 / devices["q3_gm"] + devices["q3_re"], out_load) * INPUT_FOLLOWER_LOSS
     collector_units, emitter_units = choose_ratio(10 ** (spec.gain_dc_db / 20), loss)
     ratio = collector_units / emitter_units
+    require_gain_window(spec, ratio * loss, "the nearest unit ratio")
 
     # whole R_E1 from the compression budget on the worse edge
     step_v = spec.output_swing_vpp / (ratio * loss)
@@ -373,6 +386,7 @@ def size(spec, devices: Devices, parasitics: dict) -> dict:
             "cc_f": cc, "ce_f": ce, "cd_f": cd, "ca_f": ca,
             "tau_c_s": (cc + cd) * rc2, "tau_e_s": (ce + ca) * re2,
             "step_v": round(step_v, 5),
+            "tau_th_min_s": min(thermal), "tau_th_max_s": max(thermal),
         },
     }
 
@@ -401,8 +415,19 @@ def follower_current_for(devices: Devices, whole_re1: float, source_ohm: float) 
     return devices["q1_ic"] * (1.0 / devices["q1_gm"]) / rest
 
 
+def require_gain_window(spec, gain: float, source: str) -> None:
+    if isinstance(gain, bool) or not isinstance(gain, (int, float)) or not math.isfinite(gain) or gain <= 0:
+        raise SolverError(f"gain_dc_db: {source} gives no positive gain at dc, got {gain!r}")
+    gain_db = eq.db(gain)
+    low, high = spec.gain_dc_db - spec.gain_dc_tolerance_db, spec.gain_dc_db + spec.gain_dc_tolerance_db
+    if not low <= gain_db <= high:
+        raise SolverError(f"gain_dc_db: {source} gives {gain_db:.3f} dB at dc, outside the specification's "
+                          f"{spec.gain_dc_db:g} dB +/- {spec.gain_dc_tolerance_db:g} dB")
+
+
 def check(spec, sizing: dict) -> None:
     figures = sizing["figures"]
+    require_gain_window(spec, figures.get("gain_dc"), "the sizing")
     collector_fast = figures["r_c2_ohm"] + figures["r_c_hf_ohm"]
     invariants.gain_equality(figures.get("rc1_relation_ohm", figures["rc1_ohm"]) + collector_fast,
                              figures["whole_re1_ohm"], figures["rc2_ohm"], figures["re2_ohm"])
@@ -538,7 +563,8 @@ def step_tail(spec, kit: Kit, sizing: dict, folder: Path) -> float:
     deck = benches.render_benches(context, folder / "decks")[2].read_text()
     title, rest = deck.split("\n", 1)
     cell = with_routes(netlist.render_cell(device_list, "the solver's working values"), sizing["figures"])
-    text = "\n".join([title] + kit.lib_lines() + [cell, rest.replace("{vdd}", f"{spec.supply.nominal_v:g}")])
+    text = "\n".join([title] + kit.lib_lines() + [f".option {SIGNOFF_OPTIONS}", cell,
+                                                   rest.replace("{vdd}", f"{spec.supply.nominal_v:g}")])
     ngspice_run(text, folder, [], kit.root)
     try:
         return measure.measure_tail(folder)["tail_pct"]
@@ -550,5 +576,27 @@ def write(sizing: dict, path: Path, spec_path: str, parasitics_path: str) -> Non
     header = (f"# generated by piecewise-band-sizer size (src/piecewise_band_sizer/solver.py) from {spec_path} "
               f"and {parasitics_path}\n")
     body = {"block": "embedded_amp", "grid_um": GRID_UM, **sizing}
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(header + yaml.safe_dump(body, sort_keys=False, width=100))
+    text = header + yaml.safe_dump(body, sort_keys=False, width=100)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+
+    # Write beside the view and rename over it, so a failed write leaves the old view whole
+    temporary = None
+    try:
+        with tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=f".{path.name}.", suffix=".tmp",
+                                         delete=False, encoding="utf-8") as handle:
+            temporary = Path(handle.name)
+            handle.write(text)
+        if path.exists():
+            mode = path.stat().st_mode & 0o7777
+        else:
+            mask = os.umask(0)
+            os.umask(mask)
+            mode = 0o666 & ~mask
+        os.chmod(temporary, mode)
+        os.replace(temporary, path)
+    except OSError as error:
+        raise OSError(error.errno, error.strerror, str(path)) from error
+    finally:
+        if temporary is not None:
+            temporary.unlink(missing_ok=True)

@@ -14,6 +14,10 @@ import yaml
 KIT_NAME = "ihp-sg13g2"
 INPUT_DC_LEVEL = "vref_in"
 
+# A resistively loaded gain cell gives less than its collector drop over V_T, about 42 dB on
+# 3.3 V before any degeneration, and its follower only loses, so 40 dB bounds the field
+GAIN_DC_MAX_DB = 40.0
+
 
 class SpecError(ValueError):
     def __init__(self, field: str, message: str, source: str | Path | None = None):
@@ -63,6 +67,7 @@ class Spec:
     block: str
     kit: str
     gain_dc_db: float
+    gain_dc_tolerance_db: float
     source_resistance_ohm: float
     load_capacitance_f: float
     supply: Supply
@@ -174,6 +179,22 @@ def _check(spec: Spec) -> None:
     require(spec.kit == KIT_NAME, "kit", f"must be {KIT_NAME!r}, got {spec.kit!r}")
     require(spec.gain_dc_db > 0, "gain_dc_db", f"must be above 0 dB, got {spec.gain_dc_db}")
     require(
+        spec.gain_dc_db <= GAIN_DC_MAX_DB,
+        "gain_dc_db",
+        f"must be at most {GAIN_DC_MAX_DB:g} dB, the most a single embedded gain cell with its "
+        f"follower can give on a few volts of supply, got {spec.gain_dc_db:g} dB",
+    )
+    require(
+        spec.gain_dc_tolerance_db > 0,
+        "gain_dc_tolerance_db",
+        f"must be above 0 dB, got {spec.gain_dc_tolerance_db:g}",
+    )
+    require(
+        spec.gain_dc_tolerance_db < spec.gain_dc_db,
+        "gain_dc_tolerance_db",
+        f"{spec.gain_dc_tolerance_db:g} dB is not below gain_dc_db ({spec.gain_dc_db:g} dB)",
+    )
+    require(
         spec.source_resistance_ohm > 0,
         "source_resistance_ohm",
         f"must be above 0, got {spec.source_resistance_ohm}",
@@ -269,6 +290,12 @@ def _check(spec: Spec) -> None:
     require(spec.trim.bits >= 1, "trim.bits", f"must be at least 1, got {spec.trim.bits}")
 
 
+def _holds_nothing(text: str) -> bool:
+    # Tell blank, comment-only and bare "---" files from an explicit null
+    node = yaml.compose(text, Loader=_Loader)
+    return node is None or node.value == ""
+
+
 def load_spec(path: str | Path) -> Spec:
     path = Path(path)
 
@@ -285,6 +312,8 @@ def load_spec(path: str | Path) -> Spec:
         data = yaml.load(text, Loader=_Loader)
     except yaml.YAMLError as error:
         raise SpecError("", f"not valid YAML: {error}", path) from error
+    if data is None and _holds_nothing(text):
+        raise SpecError("", "the file is empty, with no specification in it", path)
     if not isinstance(data, dict):
         raise SpecError("", f"must hold a mapping, got {type(data).__name__}", path)
 

@@ -27,8 +27,8 @@ let vce_qa = v(half) - v(vss)
 let vce_qb = v(vcc) - v(sig)
 wrdata step_full.dat v(sig) v(out) isupply vce_qa vce_qb
 
-alter @vsig[pwl] = [ 0 -0.004 1n -0.004 1.001n 0.004 2.5n 0.004 ]
-tran 1p 2.5n
+alter @vsig[pwl] = [ 0 -0.004 1n -0.004 1.001n 0.004 2.5n 0.004 2.501n -0.004 4n -0.004 ]
+tran 1p 4n
 wrdata step_small.dat v(sig) v(out)
 .endc
 .end

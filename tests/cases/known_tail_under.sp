@@ -1,5 +1,6 @@
-known answer: 1k || 4.5p over 1k || 5.5p divider, step response 1 - 0.1 exp(-t/5n), as written by the tail bench
-vsig sig 0 dc 0 pwl(0 -0.08 1n -0.08 1.001n 0.08 10.1u 0.08 10.100001u -0.08 20.2u -0.08)
+known answer: 1k || 4.5p over 1k || 5.5p divider, step response 1 - 0.1 exp(-t/5n), as written by the tail bench; the test fills in the tail bench's own breakpoints
+vunit unit 0 pwl({breakpoints})
+esig sig 0 unit 0 0.08
 rupper sig out 1k
 cupper sig out 4.5p
 rlower out 0 1k
@@ -15,7 +16,7 @@ save v(sig) v(out)
 tran 10n 20.2u
 wrdata tail_full.dat v(sig) v(out)
 
-alter @vsig[pwl] = [ 0 -0.004 1n -0.004 1.001n 0.004 10.1u 0.004 10.100001u -0.004 20.2u -0.004 ]
+alter esig gain = 0.004
 tran 10n 20.2u
 wrdata tail_small.dat v(sig) v(out)
 .endc

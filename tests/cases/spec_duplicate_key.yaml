@@ -2,6 +2,7 @@
 block: embedded_amp
 kit: ihp-sg13g2
 gain_dc_db: 8.0
+gain_dc_tolerance_db: 1.0
 source_resistance_ohm: 50.0
 load_capacitance_f: 100.0e-15
 supply:

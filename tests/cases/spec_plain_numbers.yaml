@@ -2,6 +2,7 @@
 block: embedded_amp
 kit: ihp-sg13g2
 gain_dc_db: 8
+gain_dc_tolerance_db: 1
 source_resistance_ohm: 50
 load_capacitance_f: 1e-13
 supply:

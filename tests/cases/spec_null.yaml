@@ -1,0 +1,2 @@
+# An explicit null, not an empty file
+null

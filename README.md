@@ -1,28 +1,35 @@
 # piecewise_band_sizer
 
-`embedded_amp` is a split-band amplifier on the IHP SG13G2 open PDK, built after "A DC-to-2.3-GHz
-Amplifier Using an 'Embedding' Scheme". Its gain cell embeds the high-frequency pair R_C1 and R_E1 in
-the low-frequency pair R_C2 and R_E2, which C_C and C_E bypass, so that the gain stays flat from dc
-through the crossover. The block contains its own input reference (`vref_in`), input and output
-emitter followers and a 3-bit rppd trim of R_E1. The gain transistor is an npn13G2 with Nx = 8 at
-3 mA, and the crossover time constant is 11 ns. This tool sizes the amplifier from
-`specs/embedded_amp.yaml` at the typical corner, from operating points that ngspice gives for the
-kit's devices, writes its netlists and layout, and the result is extracted and signed off at every
-locked corner and temperature. The sensor that picks the trim code is not built yet, so every
-testbench sets code 4.
+`embedded_amp` is a split-band amplifier on the IHP SG13G2 open PDK, built after the embedding
+technique of "A DC-to-2.3-GHz Amplifier Using an 'Embedding' Scheme", sections II and III. Its gain
+cell embeds the high-frequency pair R_C1 and R_E1 in the low-frequency pair R_C2 and R_E2, which C_C
+and C_E bypass, so that the gain stays flat from dc through the crossover. The block contains its own
+input reference (`vref_in`), input and output emitter followers and a 3-bit rppd trim of R_E1. The
+specification asks for an npn13G2 gain transistor with Nx of at least 8 at 3 mA. The sizing view
+committed at 33604f8 (written by `piecewise-band-sizer size`) uses Nx = 8 and gives a crossover time
+constant of 11.0 ns.
 
-The trim of R_E1 is three binary-weighted rppd branches in parallel with its main resistor, each
-switched by an sg13_hv_nmos from t0, t1 or t2 at the C_E end. Series segments switched to short would
-need steps of about 1.5 ohm, which is below an rppd's contact heads, and a switch's own resistance is
-hundreds of ohms, so the branches are shunts and the switch resistance is part of each branch.
+This tool sizes the amplifier from `specs/embedded_amp.yaml` at the typical corner, from operating
+points that ngspice gives for the kit's devices. It writes the netlists and the layout, and sign-off
+extracts the layout and checks it at every locked corner and temperature. The sensor that picks the
+trim code is not built yet, so every testbench sets code 4, except the trim testbench, which steps
+all 8 codes and holds each code's R_E1 network within half a step of the sizing view (row
+`trim_network`).
+
+The trim of R_E1 is three binary-weighted rppd branches in parallel with its main resistor. Each
+branch is switched by an sg13_hv_nmos from t0, t1 or t2 at the C_E end. The trim step in the same
+sizing view is 1.46 ohm of R_E1. A series segment that small would be smaller than the contact
+resistance at the two heads of an rppd, and the switch that shorts it would add far more on-resistance
+than the step. The branches are therefore shunts, and each switch's resistance is counted as part of
+its branch.
 
 ## Getting started
 
-On a fresh machine you need only two commands. Both install the Python package and its dependencies
-into `.venv` on the first run.
+On a fresh machine you need only two commands, run from the project's root. Both install the Python
+package and its dependencies into `.venv` on the first run.
 
 ```
-make        # size, write every view, lay out and run sign-off
+make        # size, write every view, lay out, run sign-off and write the datasheet
 make test   # unit tests, rebuild of netlists and layout, then sign-off
 ```
 
@@ -34,23 +41,105 @@ The flow needs these tools on `PATH` or in place:
 | KLayout | PCells and DRC |
 | Magic | Extraction with the kit's tech file |
 | netgen | LVS |
-| IHP SG13G2 PDK | Models and tech files, found at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`) |
-| Python 3.11 or later | The package, with numpy, scipy, PyYAML, Jinja2, gdstk and pytest from PyPI |
+| IHP SG13G2 PDK | Models and tech files, found at `$PDK_ROOT/ihp-sg13g2` |
+| Python 3.11 or later | The package, with numpy, scipy, PyYAML, Jinja2, gdstk and pytest |
 | patch | Planted faults |
 | `signoff` | The sign-off command (`signoff help`) |
 
+The project expects the shared folder `shared/` beside its root (`../shared`), as CI has it. The lock
+check of sign-off compares the project's locked files with their copies in `../shared/lock`.
+
+`PDK_ROOT` names the folder that holds the kit. The Makefile sets it to `/opt/pdk` when it is unset,
+and you set it yourself when you call the command directly. This machine may export a `PDK` for
+another kit. The tool sets `PDK=ihp-sg13g2` for its own ngspice and KLayout runs, and `signoff` sets
+it for its simulations, so that does no harm there. Before you run ngspice by hand on a deck, export
+`PDK=ihp-sg13g2` and copy `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit` into the run folder.
+
+Every package that the specification names for the parts built so far was served by the package
+registry when `.venv` was made, so none was replaced by a similar package.
+
+## Run times
+
+`make` took 9 min 55 s on 3 cores, measured on an earlier commit of the amplifier. Its output was
+silent for about 9 minutes of that while sign-off ran, because `signoff` prints one line for each
+check when that check ends, with the time the check took.
+
+make test took TBD
+
+## Results
+
+| Result | Path | Written by |
+|---|---|---|
+| Sign-off verdict, figures and every check's items | `build/signoff/embedded_amp/report.json` | `signoff run` |
+| Specification table and every measured value | `build/signoff/embedded_amp/spec/table.md` and `values.csv` | `signoff run` |
+| Scripts, command lines and logs of each tool | `build/signoff/embedded_amp/` | `signoff run` |
+| Sign-off output as printed | `build/signoff.txt` | `make signoff` |
+| Layout | `build/gds/embedded_amp.gds` | `make layout` |
+| Datasheet | `doc/embedded_amp_datasheet.md` | `make datasheet`, last step of `make` |
+| Step tail budget | `doc/tail_budget.md` | `piecewise-band-sizer tail-budget` |
+| Second-method check of the bench figures | `doc/crosscheck.md` | `make crosscheck` |
+
+Sign-off empties `build/signoff/embedded_amp/` at the start of every run, so the report and the
+table there always come from the same run. The datasheet is written from that run. It names the
+commit, the time the run ended and the verdict, and the command fails with exit code 1 when
+`report.json` is missing, its verdict can't be read, or a file that the run read has changed since.
+Its notes carry the table of `doc/crosscheck.md`, in which `piecewise-band-sizer crosscheck` ran the
+benches at the typical corner and 27 C beside a second method for each figure (a dc sweep, transient
+sines, ngspice's own rise-time measurement and a fine time step), on the extracted netlist of the last
+sign-off run. The datasheet is refused while that table holds a disagreement.
+A `SIGNOFF FAIL` exits 1 and stops `make` before the datasheet. The tail budget names the commit its
+runs were made on. Rerun both after a change to the design.
+
+## Sign-off
+
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/embedded_amp.toml` counts as signed off.
 Sign-off simulates every row on an RC extraction (`parasitics = "rc"`), so the route resistance of the
-layout is part of every figure, and the solver counts the routes in the paths of R_E1, R_C1, R_E2 and
-R_C2 from `specs/embedded_amp_parasitics.yaml`.
+layout is part of every figure. The solver counts the routes in the paths of R_E1, R_C1, R_E2 and R_C2
+from `specs/embedded_amp_parasitics.yaml`.
 
-The extraction has two limits. Magic extracts no resistance in the wires to an npn13G2: it attaches
-each HBT terminal to its net's label. Every such net is therefore labelled on an HBT's own pin, and
-`make stubs` computes the resistance from every npn13G2 terminal to its label from the layout's
-geometry and the kit's sheet and via resistances, and holds it below a bound derived from the
-gain-equality budget (`doc/layout.md` gives the bounds). The extraction is also made at the typical
-metal corner only, so the spread of the route resistances is not simulated at the corners.
-Figures that are not met yet are listed one a row in `signoff/pending`, which CI prints after every run.
+The extraction has two limits. Magic extracts no resistance in the wires to an npn13G2, because it
+attaches each HBT terminal to its net's label. Every such net is therefore labelled on an HBT's own
+pin, and `make stubs` computes the resistance from every npn13G2 terminal to its label from the
+layout's geometry and the kit's sheet and via resistances. It holds each one below a bound derived
+from the gain-equality budget. The layout guide ("embedded_amp layout", section "Running it")
+gives the bounds. The extraction is also made at the typical metal corner only, so the spread of the
+route resistances is not simulated at the corners.
+
+Rows and parts that are not met or not built yet are listed one a row in `signoff/pending`, which CI
+prints after every run.
+
+## Calling the tool directly
+
+The Makefile's targets call the `piecewise-band-sizer` command, which you can also run yourself from
+the project's root, because it reads and writes its files by paths relative to the root:
+
+```
+.venv/bin/piecewise-band-sizer --help
+.venv/bin/piecewise-band-sizer size specs/embedded_amp.yaml
+.venv/bin/piecewise-band-sizer report specs/embedded_amp.yaml
+```
+
+Note that `.venv/bin/piecewise-band-sizer` runs the code of the checkout that `.venv` was installed
+from. The Makefile runs the package from `src/` instead, so a patched copy of the project runs its
+own code.
+
+## Other targets
+
+| Target | Action |
+|---|---|
+| `make views` | Sizes, writes the netlists and lays out |
+| `make size`, `make netlist`, `make layout` | One of those three steps each |
+| `make lef` | Copies the abstract that `layout` writes into `lef/` |
+| `make rebuilt` | Sizes and netlists again under `build/rebuilt` for the `rebuilt` check |
+| `make guard-ring` | Checks the guard ring around the input pair |
+| `make stubs` | Checks the HBT terminal wires |
+| `make parasitics` | Refreshes the crossover capacitances and route resistances in `specs/embedded_amp_parasitics.yaml` from `signoff extract` |
+| `make parasitics-check` | Fails when that file is stale |
+| `make signoff` | Runs sign-off and keeps its output in `build/signoff.txt` |
+| `make datasheet` | Writes the datasheet from the last sign-off run |
+| `make crosscheck` | Runs the benches and a second method for each figure on the last sign-off run's extracted netlist, at the typical corner and 27 C, and writes `doc/crosscheck.md` |
+| `make unit` | Runs the unit tests |
+| `make clean` | Removes the build output |
 
 ## Source tree
 
@@ -58,28 +147,18 @@ Figures that are not met yet are listed one a row in `signoff/pending`, which CI
 |---|---|
 | `specs/` | YAML specifications, one a block |
 | `src/piecewise_band_sizer/spec.py` | Loads a specification into typed values and refuses a bad field by name |
-| `kit.py` | SG13G2 paths, corner library sections and device names |
-| `equations.py` | The paper's relations, one function a quantity |
-| `invariants.py` | Gain equality, flat crossover and Butterworth checks |
-| `solver.py` | Component values and bias from a specification and device parameters |
-| `ngspice.py` | One ngspice run in its own folder |
-| `netlist.py`, `templates/` | Jinja2 cells and testbenches |
-| `measure.py` | Figures read from ngspice output |
-| `layout/` | PCells, placement and routing, guard ring check |
-| `cli.py` | The `piecewise-band-sizer` command |
+| `src/piecewise_band_sizer/kit.py` | SG13G2 paths, corner library sections and device names |
+| `src/piecewise_band_sizer/equations.py` | The paper's relations, one function a quantity |
+| `src/piecewise_band_sizer/invariants.py` | Gain equality, flat crossover and Butterworth checks |
+| `src/piecewise_band_sizer/solver.py` | Component values and bias from a specification and device parameters |
+| `src/piecewise_band_sizer/ngspice.py` | One ngspice run in its own folder |
+| `src/piecewise_band_sizer/netlist.py`, `src/piecewise_band_sizer/benches.py`, `src/piecewise_band_sizer/templates/` | Jinja2 cells and testbenches |
+| `src/piecewise_band_sizer/measure.py` | Figures read from ngspice output |
+| `src/piecewise_band_sizer/parasitics.py` | Crossover capacitances and route resistances from an extraction |
+| `src/piecewise_band_sizer/layout/` | PCells, placement and routing, LEF abstract, guard ring and terminal wire checks |
+| `src/piecewise_band_sizer/report.py`, `src/piecewise_band_sizer/budget.py` | The datasheet and the step tail budget, written from runs |
+| `src/piecewise_band_sizer/cli.py` | The `piecewise-band-sizer` command |
 | `sizing/`, `cells/`, `benches/`, `lef/` | Generated views, committed |
 | `signoff/` | Sign-off configuration, locked limits and `pending` |
-| `tests/` | pytest, with own inputs in `tests/cases/` and outside files in `tests/fixtures/` |
-| `report.py`, `budget.py` | The datasheet and the step tail budget, written from runs |
+| `tests/` | pytest, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | The datasheet, the design review record, the tail budget, the crossing runs and the layout guide |
-
-Other targets are `make size`, `make netlist`, `make layout`, `make lef` (copies the abstract that `layout` writes into `lef/`), `make views`, `make rebuilt` (sizes and
-netlists again under `build/rebuilt` for the `rebuilt` check), `make guard-ring`, `make signoff`,
-`make unit`, `make stubs` (the HBT terminal wires), `make parasitics` (refreshes the crossover capacitances and route
-resistances in `specs/embedded_amp_parasitics.yaml` from `signoff extract`),
-`make parasitics-check` (fails when that file is stale) and `make clean`. Every package the project needs could be had, so none is
-replaced.
-
-The datasheet (`doc/embedded_amp_datasheet.md`) is written by `piecewise-band-sizer report` from the last
-`signoff run`, and the tail budget (`doc/tail_budget.md`) by `piecewise-band-sizer tail-budget`. Both
-name the commit their runs were made on, so you rerun them after a change to the design.
