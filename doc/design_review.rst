@@ -190,6 +190,44 @@ Findings of the review of the signed-off amplifier
        in all 47 (a singular matrix at time zero) and the unramped one completed both transients
        in 18 of 47, so how often the ramped last resort rescues a failed operating point is not
        known, and a CI run can still fail this way.
+   * - 15
+     - The amplifier was compared at typ and 27 C with a second simulation. The kit's npn13G2
+       heats itself, and the small-signal model that .ac uses does not follow that, so .ac read
+       the gain at dc about 0.2 dB high, the bandwidth was taken 3 dB below that reading, and the
+       gain deviation showed an electrical doublet without its thermal counterpart. The rise time
+       was the output's fall only. The tail bench's 10 ns print step let ngspice step 5 to 10 ns
+       within 20 ns of the edge. The full step was sized from the design gain, so the output swung
+       0.395 Vpp at typ and less at low-gain corners. The solver and the tail budget ran ngspice at
+       its default tolerance, while sign-off sets ``reltol=1e-4``.
+     - Mended. The ac bench takes the gain at dc from operating points 2 mV either side of the
+       input level and measures the bandwidth 3 dB below it. Eleven transient sines, from a
+       decade below the slowest crossover or thermal time constant (11.35 ns, Nx = 1) to 3.5 times
+       the fastest (5.2 ns, Nx = 4), correct .ac below the last sine, where the two must agree
+       within 0.01 dB. The step bench measures both output edges and reports the worse. The tail
+       bench's source carries breakpoints 50 to a decade through each tail window, and the
+       measurement refuses a coarser window. The full step is sized for 0.4 Vpp at 7 dB, and the
+       rows ``full_swing`` and ``full_swing_step`` hold the swing. The solver, the tail budget and
+       the second-method check run with the sign-off's options; the centring then moved R_C1 from
+       347.14 to 347.92 ohm. The tool's ngspice runner now accepts a
+       singular-matrix warning when ngspice reports a completed gmin or source stepping right
+       after it, because the hot case of the tail budget met one at sign-off's tolerance and
+       finished. Covering run: ``signoff run signoff/embedded_amp.toml`` on the RC netlist of the
+       tree committed as 8d15234 met every row, with gain at dc 7.165 dB at worst (hbt_slow_res_low,
+       125 C; .ac would have read 7.396 dB there), gain deviation 0.229 dB (0.414 dB by .ac
+       alone), bandwidth 4.580 GHz (slow, 125 C), step tail 1.301 % with a swing of 0.407 Vpp at
+       hbt_slow_res_low, 125 C, and rise time 74.7 ps (the output's rise; its fall is 72.8 ps).
+       ``doc/crosscheck.md`` gives the second methods at typ, 27 C.
+   * - 16
+     - The ``trim_network`` row measures each code's R_E1 network against the sizing view, scaled
+       at code 4. On the schematic it stays within 0.114 steps; on the RC extraction, codes far
+       from 4 come out short by up to 0.373 steps at hbt_slow_res_low, 125 C, and the error grows
+       with temperature. The extraction puts 54 to 80 ohm between nce and the trim switches'
+       source fingers and about 28 ohm at the e2 end of RT2, in series with the branches, which
+       the solver does not count. About 1.2 ohm of route at e2 and 0.6 ohm at nce also lie
+       between the probe points.
+     - Held, with 0.13 steps of margin to the half-step bound, in the covering run of finding 15.
+       The trim branches' routes are not yet part of the sizing; the corner-first sizing, which
+       sizes the trim step and range from measured spreads, is where they belong.
 
 Survivors of the random fault draw
 ----------------------------------
@@ -244,14 +282,17 @@ against the 1.32 % and 7.39 dB of the RC sign-off of 36070b4.
        26 units and missed at 21 and 27, so this is no blind spot and no fault entry is added. The
        step tail budget carries the sensitivity as its crossover mismatch term. Its generator gave
        0.325 % of the step for each % of C_E from its own full-swing runs with 22 and 25 units, in a
-       copy of 29d753d. The committed budget was not regenerated.
+       copy of 29d753d, and 0.284 % in ``doc/tail_budget.md`` as regenerated on 8d15234 with the
+       sign-off's tolerance and the full step sized for 7 dB.
    * - 18
      - ``rt1`` length doubled (trim branch of bit 1)
      - Every bench sets trim code 4, so only the switch of bit 2 conducts. R_T1 hangs from e2 on a
        switch that is off in every bench, so no row can see its value. No run was made.
      - A real blind spot, because the trim table that would select the other codes is not built.
        The row ``trim_network`` and the fixed fault ``rt1_doubled``, which must fail it, were added
-       for it. They were not run here.
+       for it. In the sign-off run of the tree committed as 8d15234 the row was met with 0.373
+       steps at worst (finding 16), and the fault missed it at all 35 points, with 0.871 to 0.903
+       steps against the bound of 0.5.
    * - 19
      - ``q3`` Nx 4 to 2
      - Q3 is the output follower from c2 to out, with about 1 mA into RB3 (812.7 ohm) and the

@@ -109,3 +109,19 @@ def test_missing_json_fails(tmp_path):
 
 def test_cli_usage():
     assert place.main([]) == 2
+
+
+def test_klayout_gets_a_temporary_folder_of_its_own(tmp_path, monkeypatch):
+    seen = []
+
+    def fake_run(command, env, **options):
+        seen.append(env["TMPDIR"])
+        assert Path(env["TMPDIR"]).is_dir()
+        (tmp_path / "pins.json").write_text("{}")
+        return type("Result", (), {"returncode": 0, "stdout": "", "stderr": ""})()
+
+    monkeypatch.setattr(place.subprocess, "run", fake_run)
+    for _ in range(2):
+        place.make_pcells(str(tmp_path / "devices.json"), str(tmp_path / "devices.gds"), str(tmp_path / "pins.json"))
+    print(f"klayout temporary folders: {seen}")
+    assert len(set(seen)) == 2 and not any(Path(folder).exists() for folder in seen)

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 
 import gdstk
 
@@ -188,7 +189,12 @@ def make_pcells(devices_json, devices_gds, pins_json):
     command = ["klayout", "-zz", "-rd", "devices=" + devices_json, "-rd", "out=" + devices_gds,
                "-rd", "pins=" + pins_json, "-r", script]
     print("place: running pcells.py in klayout", flush=True)
-    result = subprocess.run(command, env=environment, capture_output=True, text=True)
+
+    # Give klayout its own temporary folder, because the kit's PCell library preprocesses its modules
+    # into fixed names there and deletes them, so two layouts at once can remove each other's files
+    with tempfile.TemporaryDirectory(prefix="place-klayout-") as scratch:
+        environment["TMPDIR"] = scratch
+        result = subprocess.run(command, env=environment, capture_output=True, text=True)
     sys.stdout.write(result.stdout)
     if result.returncode != 0 or not os.path.isfile(pins_json):
         sys.stderr.write(result.stderr)
