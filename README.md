@@ -157,8 +157,9 @@ own code.
 | `src/piecewise_band_sizer/parasitics.py` | Crossover capacitances and route resistances from an extraction |
 | `src/piecewise_band_sizer/layout/` | PCells, placement and routing, LEF abstract, guard ring and terminal wire checks |
 | `src/piecewise_band_sizer/report.py`, `src/piecewise_band_sizer/budget.py` | The datasheet and the step tail budget, written from runs |
+| `src/piecewise_band_sizer/crosscheck.py` | The benches beside a second method for each figure, at the typical corner |
 | `src/piecewise_band_sizer/cli.py` | The `piecewise-band-sizer` command |
 | `sizing/`, `cells/`, `benches/`, `lef/` | Generated views, committed |
 | `signoff/` | Sign-off configuration, locked limits and `pending` |
 | `tests/` | pytest, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | The datasheet, the design review record, the tail budget, the crossing runs and the layout guide |
+| `doc/` | The datasheet, the design review record, the tail budget, the second-method check, the crossing runs and the layout guide |
