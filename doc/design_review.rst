@@ -307,8 +307,11 @@ against the 1.32 % and 7.39 dB of the RC sign-off of 36070b4.
        32 mV at typ, 125 C, and the worst of the vce_max row (1.396 V at slow, -40 C) does not move.
        The tail went from 1.25 % to 1.28 %. With Nx = 1 the gain at dc is 6.97 dB at
        hbt_slow_res_low, 125 C, which misses its row at that one point of 35.
-     - Tolerated within the specification. The gain at dc keeps 0.24 dB to its 7 dB limit, and the
-       row catches a follower of a quarter of the size. No fault entry is added.
+     - Tolerated within the specification. The gain at dc kept 0.24 dB to its 7 dB limit by the
+       .ac reading of these runs, and the row catches a follower of a quarter of the size. With the
+       gain at dc taken from the dc slope (finding 15), Nx = 2 on the RC netlist of b8f28ac gives
+       7.035 dB at hbt_slow_res_low, 125 C (``signoff sim`` of the ac bench at that point only),
+       against 7.165 dB with Nx = 4, so the margin is 0.035 dB. No fault entry is added.
    * - 20
      - ``cd3`` area doubled
      - CD3 bypasses c3, the follower's collector, which D3A and D3B (npn13G2, Nx = 4) hold two VBE
