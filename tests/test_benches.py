@@ -311,7 +311,7 @@ def test_known_decks_write_what_the_benches_write(tmp_path, bench, decks):
 
 # Runs against the committed cell at the typical corner
 
-def corner_deck(bench_text: str) -> str:
+def corner_deck(bench_text: str, cell: Path = ROOT / "cells" / "embedded_amp.spice") -> str:
     models = KIT / "models"
     lines = bench_text.splitlines()
     header = [
@@ -321,7 +321,7 @@ def corner_deck(bench_text: str) -> str:
         f".lib {models / 'cornerHBT.lib'} hbt_typ",
         ".temp 27",
         ".param vdd=3.3",
-        f".include {ROOT / 'cells' / 'embedded_amp.spice'}",
+        f".include {cell}",
     ]
     return "\n".join(lines[:1] + header + lines[1:]) + "\n"
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from piecewise_band_sizer import benches, cli, parasitics, solver
+from piecewise_band_sizer import cli, files, netlist, parasitics, solver
 from piecewise_band_sizer.spec import load_spec
 from test_solver import TYPICAL_DEVICES
 
@@ -158,7 +158,7 @@ def test_failed_rename_keeps_the_view(project, monkeypatch, capsys):
         raise OSError(28, "No space left on device", str(source), None, str(target))
 
     monkeypatch.setattr(solver, "solve", committed_sizing)
-    monkeypatch.setattr(solver.os, "replace", full)
+    monkeypatch.setattr(files.os, "replace", full)
     status, _, lines = run(capsys, "size", "specs/embedded_amp.yaml")
     one_error(status, lines, f"error: {VIEW}: No space left on device")
     assert VIEW.read_bytes() == before
@@ -250,12 +250,17 @@ def test_failed_bench_keeps_every_old_view(project, monkeypatch, capsys):
     listing = sorted(Path("out").rglob("*"))
     before = {path: path.read_bytes() for path in listing if path.is_file()}
 
-    def full(context, folder):
-        raise OSError(28, "No space left on device", str(Path(folder) / "ac.sp"))
+    # Fail the first bench's write, after the cell and the device list are staged
+    staged = netlist.replaced
 
-    monkeypatch.setattr(benches, "render_benches", full)
+    def full(path):
+        if Path(path).name == "ac.sp":
+            raise OSError(28, "No space left on device", str(path))
+        return staged(path)
+
+    monkeypatch.setattr(netlist, "replaced", full)
     status, _, lines = run(capsys, "netlist", "specs/embedded_amp.yaml", "--root", "out")
-    one_error(status, lines, "error: out/benches: No space left on device")
+    one_error(status, lines, "error: out/benches/ac.sp: No space left on device")
     assert sorted(Path("out").rglob("*")) == listing
     assert {path: path.read_bytes() for path in listing if path.is_file()} == before
 

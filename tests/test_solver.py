@@ -10,7 +10,7 @@ import pytest
 import yaml
 
 from piecewise_band_sizer import equations as eq
-from piecewise_band_sizer import solver
+from piecewise_band_sizer import files, solver
 from piecewise_band_sizer.invariants import InvariantError
 from piecewise_band_sizer.kit import Kit
 from piecewise_band_sizer.ngspice import run as ngspice_run
@@ -219,7 +219,7 @@ def test_failed_write_keeps_the_old_view(tmp_path, typical_sizing, monkeypatch):
     def full(*arguments):
         raise OSError(28, "No space left on device", str(arguments[-1]))
 
-    monkeypatch.setattr(solver.os, "replace", full)
+    monkeypatch.setattr(files.os, "replace", full)
     with pytest.raises(OSError, match="No space left"):
         solver.write(typical_sizing, path, "specs/embedded_amp.yaml", "parasitics")
     assert path.read_text() == "old view\n"

@@ -14,6 +14,7 @@ from piecewise_band_sizer import measure, netlist
 from piecewise_band_sizer.benches import render_benches
 from piecewise_band_sizer.measure import MeasureError
 from piecewise_band_sizer.spec import load_spec
+from test_benches import corner_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -179,21 +180,6 @@ def test_committed_trim_bench_is_the_rendered_one(tmp_path):
 
 
 # Runs at the typical corner
-
-def corner_deck(bench_text: str, cell: Path) -> str:
-    models = KIT / "models"
-    lines = bench_text.splitlines()
-    header = [
-        f".lib {models / 'cornerMOShv.lib'} mos_tt",
-        f".lib {models / 'cornerRES.lib'} res_typ",
-        f".lib {models / 'cornerCAP.lib'} cap_typ",
-        f".lib {models / 'cornerHBT.lib'} hbt_typ",
-        ".temp 27",
-        ".param vdd=3.3",
-        f".include {cell}",
-    ]
-    return "\n".join(lines[:1] + header + lines[1:]) + "\n"
-
 
 def run_trim_bench(root: Path) -> dict[str, float]:
     folder = root / "run"

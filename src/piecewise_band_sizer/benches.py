@@ -38,7 +38,8 @@ def _check_context(context: dict) -> None:
         raise ValueError("npn lists no device, so the step bench would measure no VCE")
 
 
-def render_benches(context: dict, out_dir: Path) -> list[Path]:
+def render_texts(context: dict) -> dict[str, str]:
+    """Every bench's deck, by file name, rendered without writing any."""
     _check_context(context)
 
     environment = jinja2.Environment(
@@ -48,15 +49,18 @@ def render_benches(context: dict, out_dir: Path) -> list[Path]:
         lstrip_blocks=True,
         keep_trailing_newline=True,
     )
+    return {f"{name}.sp": environment.get_template(f"{name}.sp.j2").render(context) for name in BENCHES}
 
+
+def render_benches(context: dict, out_dir: Path) -> list[Path]:
     # Render everything first so that a bad context writes no file
-    texts = {name: environment.get_template(f"{name}.sp.j2").render(context) for name in BENCHES}
+    texts = render_texts(context)
 
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
-    for name in BENCHES:
-        path = out_dir / f"{name}.sp"
-        path.write_text(texts[name])
+    for name, text in texts.items():
+        path = out_dir / name
+        path.write_text(text)
         written.append(path)
     return written

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import argparse
-import contextlib
 import errno
 import os
 import subprocess
@@ -13,6 +12,7 @@ from pathlib import Path
 
 
 from . import benches, budget, crosscheck, netlist, parasitics, report, solver
+from .files import replaced
 from .kit import Kit, KitError
 from .ngspice import NgspiceError
 from .spec import SpecError, load_spec
@@ -96,36 +96,6 @@ def require_writable(path: Path, folder: bool) -> None:
             os.close(os.open(path, os.O_WRONLY | os.O_APPEND))
         except OSError as error:
             raise OSError(error.errno, f"cannot be written ({error.strerror})", str(path)) from None
-
-
-@contextlib.contextmanager
-def replaced(path: Path):
-    """A temporary file beside the view, renamed over it only when the block ends without an error."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    try:
-        descriptor, name = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    except OSError as error:
-        raise OSError(error.errno, error.strerror, str(path)) from error
-    os.close(descriptor)
-    temporary = Path(name)
-    try:
-        yield temporary
-        if path.exists():
-            mode = path.stat().st_mode & 0o7777
-        else:
-            mask = os.umask(0)
-            os.umask(mask)
-            mode = 0o666 & ~mask
-        os.chmod(temporary, mode)
-        os.replace(temporary, path)
-    except OSError as error:
-        # Name the view rather than its temporary file
-        if error.filename != str(temporary):
-            raise
-        raise OSError(error.errno, error.strerror, str(path)) from error
-    finally:
-        temporary.unlink(missing_ok=True)
 
 
 def one_line(error: OSError) -> str:

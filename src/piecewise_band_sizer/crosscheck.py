@@ -56,32 +56,29 @@ def header(kit: Kit, cell: str, title: str) -> list[str]:
     return [title] + kit.lib_lines() + [f".temp {TEMP_C:g}", f".option {SIGNOFF_OPTIONS}", cell]
 
 
-def bench_parts(deck: str) -> tuple[str, str]:
-    """Sources and device of a rendered bench, and its control block."""
+def bench_parts(deck: str) -> tuple[str, str, str]:
+    """Sources and device of a rendered bench, its control block's settings, and the rest of that block."""
     body = deck.split("\n", 1)[1].replace("{vdd}", "3.3")
     circuit, control = body.split(".control\n", 1)
-    return circuit, control.rsplit(".endc", 1)[0]
+    control = control.rsplit(".endc", 1)[0]
+    settings, rest = control.split("set numdgt=12\n", 1)
+    return circuit, settings + "set numdgt=12\n", rest
 
 
-def sine_deck(circuit: str, hz: float, step: float, stop: float, name: str) -> str:
-    return "\n".join([circuit, ".control", "set num_threads=1", "optran 1 1 1 100n 100u 2u", "set wr_singlescale",
-                      "set wr_vecnames", "set numdgt=12",
-                      f"alter @vsig[sin] = [ 0 {netlist.SINE_V} {hz:.6g} ]",
-                      f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-                      f"wrdata {name}.dat v(sig) v(out)", ".endc", ".end", ""])
+def own_deck(head: str, circuit: str, settings: str, lines: list[str]) -> str:
+    """A deck of this check's own analyses on a bench's circuit, with the bench's control settings."""
+    return "\n".join([head, circuit, ".control", settings] + lines + [".endc", ".end", ""])
 
 
-def sine_gain(folder: Path, name: str, hz: float, settle: float) -> float:
-    table = measure.read_table(folder / f"{name}.dat")
-    time_points = measure.scale(table)
-    period = 1 / hz
-    periods = math.floor((time_points[-1] - settle) / period + 1e-6)
-    if periods < measure.SINE_FEWEST_PERIODS:
-        raise CrosscheckError(f"{folder}: {periods} whole periods after {settle:g} s")
-    start, end = time_points[-1] - periods * period, time_points[-1]
-    signal = measure.sine_amplitude(time_points, table["v(sig)"], hz, start, end)
-    output = measure.sine_amplitude(time_points, table["v(out)"], hz, start, end)
-    return 20 * math.log10(output / signal)
+def sine_lines(hz: float) -> list[str]:
+    step, stop, _ = sine_plan(hz)
+    return [f"alter @vsig[sin] = [ 0 {netlist.SINE_V} {hz:.6g} ]", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+            f"let freq_hz = v(sig) * 0 + {hz:.6g}", "wrdata sine.dat v(sig) v(out) freq_hz"]
+
+
+def sine_gain(folder: Path, hz: float) -> float:
+    path = folder / "sine.dat"
+    return measure.sine_gain_db(measure.read_table(path), path, sine_plan(hz)[2])[1]
 
 
 def sine_plan(hz: float) -> tuple[float, float, float]:
@@ -126,30 +123,26 @@ def check(spec, sizing: dict, kit: Kit, cell_path: Path, folder: Path, workers: 
             for name in ("ac", "step", "tail")]
 
     # wide dc sweep
-    ac_circuit, _ = bench_parts(decks["ac"])
-    control = ["set num_threads=1", "optran 1 1 1 100n 100u 2u", "set wr_singlescale", "set wr_vecnames",
-               "set numdgt=12", f"dc vsig -{DC_SWEEP_V} {DC_SWEEP_V} {DC_SWEEP_STEP_V}",
-               "wrdata dc.dat v(sig) v(out)"]
-    jobs.append(("dc_sweep", "\n".join([head, ac_circuit, ".control"] + control + [".endc", ".end", ""])))
+    ac_circuit, ac_settings, _ = bench_parts(decks["ac"])
+    jobs.append(("dc_sweep", own_deck(head, ac_circuit, ac_settings,
+                                      [f"dc vsig -{DC_SWEEP_V} {DC_SWEEP_V} {DC_SWEEP_STEP_V}",
+                                       "wrdata dc.dat v(sig) v(out)"])))
 
     # sine sweep, then sines around the bench's bandwidth
     count = round(SWEEP_PER_DECADE * math.log10(SWEEP_HIGH_HZ / SWEEP_LOW_HZ))
     sweep = [SWEEP_LOW_HZ * 10 ** (k / SWEEP_PER_DECADE) for k in range(count + 1)]
-    for index, hz in enumerate(sweep):
-        step, stop, _ = sine_plan(hz)
-        jobs.append((f"sine{index}", head + "\n" + sine_deck(ac_circuit, hz, step, stop, "sine")))
+    jobs += [(f"sine{index}", own_deck(head, ac_circuit, ac_settings, sine_lines(hz)))
+             for index, hz in enumerate(sweep)]
 
     # small step with a finer step, and the tail with a fine constant step
-    step_circuit, step_control = bench_parts(decks["step"])
-    small = step_control[step_control.index("alter @vsig[pwl]"):].replace(
+    step_circuit, step_settings, step_rest = bench_parts(decks["step"])
+    small = step_rest[step_rest.index("alter @vsig[pwl]"):].replace(
         "tran 1p 4n", f"tran {FINE_RISE_STEP_S:g} 4n 0 {FINE_RISE_STEP_S:g}") + RISE_MEASURES
-    jobs.append(("fine_rise", "\n".join([head, step_circuit, ".control", "set num_threads=1",
-                                         "optran 1 1 1 100n 100u 2u", "set wr_singlescale", "set wr_vecnames",
-                                         "set numdgt=12", small, ".endc", ".end", ""])))
-    tail_circuit, tail_control = bench_parts(decks["tail"])
-    fine = tail_control.replace(f"tran 10n {context['tail_stop']}",
-                                f"tran {FINE_TAIL_STEP_S:g} {context['tail_stop']} 0 {FINE_TAIL_STEP_S:g}")
-    jobs.append(("fine_tail", "\n".join([head, tail_circuit, ".control", fine, ".endc", ".end", ""])))
+    jobs.append(("fine_rise", own_deck(head, step_circuit, step_settings, [small])))
+    tail_circuit, tail_settings, tail_rest = bench_parts(decks["tail"])
+    fine = tail_rest.replace(f"tran 10n {context['tail_stop']}",
+                             f"tran {FINE_TAIL_STEP_S:g} {context['tail_stop']} 0 {FINE_TAIL_STEP_S:g}")
+    jobs.append(("fine_tail", own_deck(head, tail_circuit, tail_settings, [fine])))
 
     progress(f"crosscheck: {len(jobs)} runs at typ and {TEMP_C:g} C on {cell_path}, {workers} at a time")
     printed = run_all(jobs, folder, kit, workers, progress)
@@ -161,19 +154,16 @@ def check(spec, sizing: dict, kit: Kit, cell_path: Path, folder: Path, workers: 
 
     # sines around the bandwidth, now that the bench has given it
     bandwidth_hz = figures["bw_ghz"] * 1e9
-    band_jobs = []
-    for index, share in enumerate(BANDWIDTH_SHARES):
-        step, stop, _ = sine_plan(bandwidth_hz * share)
-        band_jobs.append((f"band{index}", head + "\n" + sine_deck(ac_circuit, bandwidth_hz * share, step, stop, "sine")))
+    band_jobs = [(f"band{index}", own_deck(head, ac_circuit, ac_settings, sine_lines(bandwidth_hz * share)))
+                 for index, share in enumerate(BANDWIDTH_SHARES)]
     run_all(band_jobs, folder, kit, workers, progress)
 
     # second methods
     table = measure.read_table(folder / "dc_sweep" / "dc.dat")
     dc_fit = odd_slope(table["v(sig)"], table["v(out)"])
-    sine_db = [sine_gain(folder / f"sine{index}", "sine", hz, sine_plan(hz)[2]) for index, hz in enumerate(sweep)]
+    sine_db = [sine_gain(folder / f"sine{index}", hz) for index, hz in enumerate(sweep)]
     low_db = sine_db[0]
-    band_db = [sine_gain(folder / f"band{index}", "sine", bandwidth_hz * share, sine_plan(bandwidth_hz * share)[2])
-               for index, share in enumerate(BANDWIDTH_SHARES)]
+    band_db = [sine_gain(folder / f"band{index}", bandwidth_hz * share) for index, share in enumerate(BANDWIDTH_SHARES)]
     crossing = sine_crossing([bandwidth_hz * share for share in BANDWIDTH_SHARES], band_db, figures["gain_dc_db"] - 3)
 
     ac_table = measure.read_table(folder / "bench_ac" / "ac.dat")
@@ -221,7 +211,7 @@ def odd_slope(signal, output) -> float:
             right[row] += basis[row] * y
             for column in range(size):
                 normal[row][column] += basis[row] * basis[column]
-    return measure._solve(normal, right)[1]
+    return measure.solve_linear(normal, right)[1]
 
 
 def sine_crossing(frequencies, gains, target_db: float) -> float:
@@ -236,9 +226,7 @@ def sine_crossing(frequencies, gains, target_db: float) -> float:
 
 
 def joined_from_bench(folder: Path, frequency, gain, dc_db: float) -> list[float]:
-    paths = sorted(folder.glob("ac_sine*.dat"), key=lambda path: measure._run_index(path, "ac_sine"))
-    sines = [measure.sine_gain_db(measure.read_table(path), path) for path in paths]
-    return measure.joined_gain(frequency, gain, dc_db, sines)
+    return measure.joined_gain(frequency, gain, dc_db, measure.bench_sines(folder))
 
 
 def agreements(result: dict) -> list[tuple[str, str, str, str, bool]]:

@@ -196,7 +196,7 @@ def dc_slope(table: dict, source="dc sweep") -> float:
     return slope
 
 
-def _solve(matrix, vector):
+def solve_linear(matrix, vector):
     size = len(vector)
     rows = [list(row) + [value] for row, value in zip(matrix, vector)]
     for column_index in range(size):
@@ -231,11 +231,11 @@ def sine_amplitude(time, values, hz: float, start: float, end: float) -> float:
             right[row] += weight * basis[row] * v
             for col in range(4):
                 normal[row][col] += weight * basis[row] * basis[col]
-    coefficients = _solve(normal, right)
+    coefficients = solve_linear(normal, right)
     return math.hypot(coefficients[2], coefficients[3])
 
 
-def sine_gain_db(table: dict, source="sine run") -> tuple[float, float]:
+def sine_gain_db(table: dict, source="sine run", settle_s: float = SINE_SETTLE_S) -> tuple[float, float]:
     """Frequency and gain of one sine run, fitted over its whole periods after the settling time."""
     time = scale(table)
     check_increasing(time, f"{source} time")
@@ -244,9 +244,9 @@ def sine_gain_db(table: dict, source="sine run") -> tuple[float, float]:
     if not hz > 0 or any(f != hz for f in frequencies):
         raise MeasureError(f"{source}: freq_hz must be one positive value")
     period = 1.0 / hz
-    periods = math.floor((time[-1] - SINE_SETTLE_S) / period + 1e-6)
+    periods = math.floor((time[-1] - settle_s) / period + 1e-6)
     if periods < SINE_FEWEST_PERIODS:
-        raise MeasureError(f"{source}: {periods} whole periods after {SINE_SETTLE_S:g} s, fewer than "
+        raise MeasureError(f"{source}: {periods} whole periods after {settle_s:g} s, fewer than "
                            f"{SINE_FEWEST_PERIODS}")
     start, end = time[-1] - periods * period, time[-1]
 
@@ -376,13 +376,7 @@ def measure_ac(folder: Path) -> dict[str, float]:
     _progress("ac", f"gain at dc {dc:.4f} dB from the slope, {gain_dc(frequency, gain):.4f} dB from .ac at "
                     f"{GAIN_DC_HZ:g} Hz")
 
-    # sines in the order the bench ran them
-    sine_paths = sorted(folder.glob("ac_sine*.dat"), key=lambda sine: _run_index(sine, "ac_sine"))
-    sines = []
-    for sine_path in sine_paths:
-        hz, sine_db = sine_gain_db(read_table(sine_path), sine_path)
-        sines.append((hz, sine_db))
-        _progress("ac", f"sine at {hz:.4g} Hz: {sine_db:.4f} dB")
+    sines = bench_sines(folder)
     joined = joined_gain(frequency, gain, dc, sines)
 
     return {
@@ -392,6 +386,17 @@ def measure_ac(folder: Path) -> dict[str, float]:
         "gain_ac_db": gain_dc(frequency, gain),
         "gain_dev_ac_db": gain_deviation(frequency, gain),
     }
+
+
+def bench_sines(folder: Path) -> list[tuple[float, float]]:
+    """Frequency and gain of each of the ac bench's sines, in the order the bench ran them."""
+    paths = sorted(folder.glob("ac_sine*.dat"), key=lambda sine: _run_index(sine, "ac_sine"))
+    sines = []
+    for path in paths:
+        hz, sine_db = sine_gain_db(read_table(path), path)
+        sines.append((hz, sine_db))
+        _progress("ac", f"sine at {hz:.4g} Hz: {sine_db:.4f} dB")
+    return sines
 
 
 def _run_index(path: Path, stem: str) -> int:

@@ -1,17 +1,16 @@
 """Schematic, device list and testbenches from the sizing view"""
 from __future__ import annotations
 
+import contextlib
 import json
 import math
-import os
-import shutil
-import tempfile
 from pathlib import Path
 
 import jinja2
 import yaml
 
 from . import benches, measure
+from .files import replaced
 
 TEMPLATES = Path(__file__).parent / "templates"
 CELL = "embedded_amp"
@@ -210,40 +209,15 @@ def write_all(sizing_path: Path, spec, root: Path) -> list[Path]:
         root / "build" / "layout" / f"{CELL}_devices.json":
             json.dumps({"cell": CELL, "ports": PORTS, "devices": device_list}, indent=1) + "\n",
     }
-    context = bench_context(spec, sizing, device_list)
-    bench_folder = root / "benches"
+    bench_texts = benches.render_texts(bench_context(spec, sizing, device_list))
+    texts.update({root / "benches" / name: text for name, text in bench_texts.items()})
 
-    # Stage every file beside its view and rename them only when all are written, so that a failed
+    # Write every view beside itself and rename them only when all are written, so that a failed
     # write leaves the old views whole
-    mask = os.umask(0)
-    os.umask(mask)
-    staged, scratch = [], None
-    target = bench_folder
-    try:
+    with contextlib.ExitStack() as stack:
         for target, text in texts.items():
-            target.parent.mkdir(parents=True, exist_ok=True)
-            handle = tempfile.NamedTemporaryFile("w", dir=target.parent, prefix=f".{target.name}.",
-                                                 suffix=".tmp", delete=False, encoding="utf-8")
-            staged.append((Path(handle.name), target))
-            with handle:
-                handle.write(text)
-        target = bench_folder
-        bench_folder.mkdir(parents=True, exist_ok=True)
-        scratch = Path(tempfile.mkdtemp(dir=bench_folder, prefix=".staging."))
-        staged += [(path, bench_folder / path.name) for path in benches.render_benches(context, scratch)]
-
-        # Rename into place, keeping the mode of a view already there
-        for temporary, target in staged:
-            os.chmod(temporary, target.stat().st_mode & 0o7777 if target.exists() else 0o666 & ~mask)
-            os.replace(temporary, target)
-    except OSError as error:
-        raise OSError(error.errno, error.strerror, str(target)) from error
-    finally:
-        for temporary, _ in staged:
-            temporary.unlink(missing_ok=True)
-        if scratch is not None:
-            shutil.rmtree(scratch, ignore_errors=True)
-    return [target for _, target in staged]
+            stack.enter_context(replaced(target)).write_text(text)
+    return list(texts)
 
 
 def bench_context(spec, sizing: dict, device_list: list[dict]) -> dict:

@@ -159,6 +159,7 @@ own code.
 | `src/piecewise_band_sizer/report.py`, `src/piecewise_band_sizer/budget.py` | The datasheet and the step tail budget, written from runs |
 | `src/piecewise_band_sizer/crosscheck.py` | The benches beside a second method for each figure, at the typical corner |
 | `src/piecewise_band_sizer/cli.py` | The `piecewise-band-sizer` command |
+| `src/piecewise_band_sizer/files.py` | Views written beside themselves and renamed whole |
 | `sizing/`, `cells/`, `benches/`, `lef/` | Generated views, committed |
 | `signoff/` | Sign-off configuration, locked limits and `pending` |
 | `tests/` | pytest, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
