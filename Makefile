@@ -16,7 +16,7 @@ SHELL := /bin/bash
 # Targets run one after another in the order they are listed
 .NOTPARALLEL:
 
-.PHONY: all views size netlist rebuilt layout lef guard-ring stubs signoff datasheet crosscheck unit test parasitics parasitics-check clean
+.PHONY: all views size netlist rebuilt layout lef guard-ring stubs signoff datasheet crosscheck qcheck derivation worked-example unit test parasitics parasitics-check clean
 
 all: views rebuilt guard-ring stubs parasitics-check signoff datasheet
 
@@ -88,12 +88,25 @@ crosscheck: $(STAMP)
 	@echo "== checking the bench figures with a second method, doc/crosscheck.md"
 	$(TOOL) crosscheck $(SPEC)
 
+# Study
+qcheck: $(STAMP)
+	@echo "== comparing the poles and Q predicted from the specification with the fit of the sized circuit"
+	$(TOOL) qcheck $(SPEC)
+
+derivation: $(STAMP)
+	@echo "== writing doc/derivation.md from the gain-cell testbench and the thermal comparison"
+	$(TOOL) derivation $(SPEC)
+
+worked-example: $(STAMP)
+	@echo "== writing doc/worked_example.md"
+	$(TOOL) worked-example
+
 # Tests
 unit: $(STAMP)
 	@echo "== unit tests"
 	$(VENV)/bin/python -m pytest -q tests
 
-test: unit rebuilt layout guard-ring stubs parasitics-check signoff
+test: unit rebuilt layout guard-ring stubs parasitics-check qcheck signoff
 
 clean:
 	@echo "== removing build output"

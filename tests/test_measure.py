@@ -14,6 +14,7 @@ from piecewise_band_sizer.measure import MeasureError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "src" / "piecewise_band_sizer" / "measure.py"
+SIZING = ROOT / "sizing" / "embedded_amp.yaml"
 
 
 # Helpers
@@ -823,3 +824,46 @@ def test_known_tail(tmp_path, deck, share):
         for edge in measure.rising_then_falling(time, signal, name):
             signed = measure.tail_pct(time, output, edge.time)
             assert signed == pytest.approx(-100 * share * math.exp(-0.2), rel=0.02)
+
+
+# q from the rational fit
+
+def test_q_of_a_known_deck_through_the_ac_measurement(tmp_path):
+    run_deck("known_fit_q_two.sp", tmp_path)
+    figures = measure.pair_figures(tmp_path / "fit.dat", SIZING)
+    print(f"q figures: {figures}")
+    assert figures["q"] == pytest.approx(2.0, rel=0.02)
+    assert figures["q_pole_low_ghz"] == pytest.approx(figures["q_pole_high_ghz"], rel=1e-6)
+
+
+def test_q_needs_the_sizing_view(tmp_path):
+    run_deck("known_fit_q_two.sp", tmp_path)
+    with pytest.raises(measure.MeasureError, match="no crossover figures"):
+        measure.pair_figures(tmp_path / "fit.dat", tmp_path / "missing.yaml")
+
+
+def test_q_refuses_a_sweep_short_of_ten_bandwidths(tmp_path):
+    run_deck("known_fit_q_two.sp", tmp_path)
+    path = tmp_path / "fit.dat"
+    rows = path.read_text().splitlines()
+    kept = [rows[0]] + [row for row in rows[1:] if float(row.split()[0]) <= 50e9]
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(measure.MeasureError, match="10 times"):
+        measure.pair_figures(path, SIZING)
+
+
+def test_crossover_prediction_by_hand(tmp_path):
+    # tau 10 ns on both sides, R_E2 = R_E1 and R_C2 = 3 R_C1: 15.9 MHz, 31.8 MHz and 63.7 MHz
+    path = tmp_path / "sizing.yaml"
+    path.write_text("figures:\n  whole_re1_ohm: 100\n  re2_ohm: 100\n  whole_rc1_ohm: 50\n  rc2_ohm: 150\n"
+                    "  tau_e_s: 1.0e-8\n  tau_c_s: 1.0e-8\n")
+    found = measure.crossover_hz(path)
+    assert found == pytest.approx([15.915e6, 15.915e6, 31.831e6, 63.662e6], rel=1e-4)
+
+
+def test_ac_measurement_leaves_q_out_when_the_fit_fails(tmp_path):
+    # a single pole has no pair, so the other figures stand and q is not printed
+    run_deck("known_ac_lowpass.sp", tmp_path)
+    figures = run_script("ac", tmp_path)
+    assert "q" not in figures
+    assert "gain_dc_db" in figures

@@ -25,13 +25,13 @@ PARASITICS = {"c_d_f": 0.15e-12, "c_a_f": 0.25e-12, "r_e2_ohm": 1.1, "r_c2_ohm":
 # Rounded from a settled characterisation at the typical corner and 27 C, so that the gain window
 # tests size without ngspice
 TYPICAL_DEVICES = {
-    "q1_beta": 769.609, "q1_gm": 0.0100805, "q1_gx": 0.0158299, "q1_ic": 0.000297222, "q1_re": 28.52,
-    "q1_vbe": 0.824528,
+    "q1_beta": 766.943, "q1_gm": 0.0104628, "q1_gx": 0.0159008, "q1_ic": 0.000309706, "q1_re": 28.52,
+    "q1_rbx": 25.8637, "q1_vbe": 0.825973,
     "q2_beta": 747.477, "q2_gm": 0.0989092, "q2_gx": 0.11727, "q2_ic": 0.00299599, "q2_re": 3.565,
-    "q2_vbe": 0.832021,
+    "q2_rbx": 3.58719, "q2_vbe": 0.832021,
     "q3_beta": 777.096, "q3_gm": 0.0343459, "q3_re": 7.13, "q3_vbe": 0.81819,
     "qr_ic": 0.000374504, "qr_vbe": 0.833413,
-    "mirror_ratio": 1.00123, "ron": 191.471, "vsg": 0.996628,
+    "mirror_ratio": 1.0012, "ron": 191.471, "vsg": 0.996628,
     "q1_rth": 11352.0, "q1_cth": 1.0e-12, "q2_rth": 1746.99, "q2_cth": 3.091e-12, "qr_rth": 11352.0,
     "qr_cth": 1.0e-12, "q3_rth": 3260.0, "q3_cth": 1.6e-12, "qd_rth": 3260.0, "qd_cth": 1.6e-12,
 }
@@ -314,3 +314,21 @@ def test_ladder_unit_keeps_its_shortest_length(ohm):
 def test_ladder_unit_too_short_at_every_width_is_refused():
     with pytest.raises(solver.SolverError, match="shorter than"):
         solver.ladder_unit(9.0)
+
+
+def test_source_resistance_counts_the_card_rbx(spec):
+    # 1/gm + r_E of the follower, its base through beta + 1, then the gain transistor's rbx + 1/gx
+    devices = solver.Devices(dict(TYPICAL_DEVICES))
+    sizing = solver.size(spec, devices, PARASITICS)
+    d = TYPICAL_DEVICES
+    hand = (1 / d["q1_gm"] + d["q1_re"] + (50.0 + d["q1_rbx"] + 1 / d["q1_gx"]) / (d["q1_beta"] + 1)
+            + d["q2_rbx"] + 1 / d["q2_gx"])
+    assert sizing["figures"]["rs_ohm"] == pytest.approx(hand, abs=1e-3)
+    assert hand == pytest.approx(136.39, abs=0.01)
+
+
+def test_missing_rbx_is_refused(spec):
+    values = dict(TYPICAL_DEVICES)
+    del values["q2_rbx"]
+    with pytest.raises(solver.SolverError, match="q2_rbx"):
+        solver.size(spec, solver.Devices(values), PARASITICS)

@@ -27,6 +27,8 @@ LEF = Path("build/lef/embedded_amp.lef")
 TAIL_BUDGET = Path("doc/tail_budget.md")
 CROSSCHECK = Path("doc/crosscheck.md")
 SIGNED_NETLIST = Path("build/signoff/embedded_amp/netlists/embedded_amp.spice")
+DERIVATION = Path("doc/derivation.md")
+WORKED_EXAMPLE = Path("doc/worked_example.md")
 
 
 def progress(text: str) -> None:
@@ -66,6 +68,12 @@ def outputs(arguments) -> list[tuple[Path, bool]]:
         return [(TAIL_BUDGET, False), (Path("build/budget"), True)]
     if command == "crosscheck":
         return [(CROSSCHECK, False), (Path("build/crosscheck"), True)]
+    if command == "qcheck":
+        return [(Path("build/qcheck"), True)]
+    if command == "derivation":
+        return [(DERIVATION, False), (Path("build/derivation"), True)]
+    if command == "worked-example":
+        return [(WORKED_EXAMPLE, False), (Path("build/worked_example"), True)]
     return []
 
 
@@ -201,6 +209,26 @@ def command_crosscheck(arguments) -> int:
     return 0
 
 
+def command_qcheck(arguments) -> int:
+    from . import qcheck
+    spec = load_spec(arguments.spec)
+    values = parasitics.load(PARASITICS)
+    passed = qcheck.run(spec, arguments.spec, Kit(name=spec.kit), values, Path("build/qcheck"), progress)
+    return 0 if passed else 1
+
+
+def command_derivation(arguments) -> int:
+    from . import study
+    study.write_derivation(arguments.spec, SIZING, DERIVATION, Path("build/derivation"), progress)
+    return 0
+
+
+def command_worked_example(arguments) -> int:
+    from . import worked_example
+    worked_example.write(WORKED_EXAMPLE, Path("build/worked_example"), progress)
+    return 0
+
+
 def command_all(arguments) -> int:
     for step in (command_size, command_netlist, command_layout):
         step(arguments)
@@ -222,11 +250,23 @@ COMMANDS = {
     "parasitics": (command_parasitics, "refresh specs/embedded_amp_parasitics.yaml from an extraction"),
     "tail-budget": (command_tail_budget, "write doc/tail_budget.md from tail runs of the schematic"),
     "trim": (command_unbuilt, "write the trim table from the sensor's readings"),
-    "qcheck": (command_unbuilt, "compare predicted poles and Q with a fit of the dense sweep"),
+    "qcheck": (command_qcheck, "size past the invariant gate and compare the poles and Q predicted from the "
+                               "specification with a fit of the sized gain cell and amplifier; ends qcheck: PASS "
+                               "or qcheck: FAIL"),
+    "derivation": (command_derivation, "run the gain-cell testbench and the thermal comparison, and write "
+                                       "doc/derivation.md"),
+    "worked-example": (command_worked_example, "recompute the paper's worked example with the equations and "
+                                               "one ngspice run, and write doc/worked_example.md"),
     "report": (command_report, "write doc/embedded_amp_datasheet.md from the last sign-off run"),
     "crosscheck": (command_crosscheck, "compare the bench figures at the typical corner with a second method, "
                                        "on the last sign-off run's extracted netlist, and write doc/crosscheck.md"),
 }
+
+
+def study_errors() -> tuple[type, ...]:
+    from . import cellbench, derivation, fit, study, worked_example
+    return (study.StudyError, worked_example.WorkedExampleError, cellbench.CellBenchError,
+            derivation.DerivationError, fit.FitError)
 
 
 def main(argv=None) -> int:
@@ -235,7 +275,9 @@ def main(argv=None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
     for name, (_, text) in COMMANDS.items():
         sub = commands.add_parser(name, help=text, description=text)
-        sub.add_argument("spec", type=Path, help="specification YAML, e.g. specs/embedded_amp.yaml")
+        # the worked example is the paper's own, so it reads no specification
+        if name != "worked-example":
+            sub.add_argument("spec", type=Path, help="specification YAML, e.g. specs/embedded_amp.yaml")
         if name == "size":
             sub.add_argument("--out", type=Path, help=f"sizing view to write (default {SIZING}, the committed "
                                                       f"view, which is rewritten)")
@@ -254,7 +296,8 @@ def main(argv=None) -> int:
             require_writable(path, folder)
         return COMMANDS[arguments.command][0](arguments)
     except (SpecError, KitError, NgspiceError, solver.SolverError, netlist.NetlistError,
-            parasitics.ParasiticsError, report.ReportError, budget.BudgetError, crosscheck.CrosscheckError) as error:
+            parasitics.ParasiticsError, report.ReportError, budget.BudgetError, crosscheck.CrosscheckError,
+            *study_errors()) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     except OSError as error:

@@ -266,8 +266,9 @@ def render(result: dict, cell_path: Path, revision: str) -> str:
         f"The sign-off benches and a second method for each of their figures were run on `{cell_path}` at the "
         f"typical corner, {TEMP_C:g} C and 3.3 V, on {revision}. The gain at dc is the slope of two operating "
         f"points {netlist.DC_STEP_V * 1e3:g} mV either side of the input level, because .ac reads "
-        f"{figures['gain_ac_db'] - figures['gain_dc_db']:+.3f} dB beside it at 10 Hz: the npn13G2's self-heating "
-        "is not in its small-signal model. The gain deviation and the bandwidth are taken on .ac corrected by the "
+        f"{figures['gain_ac_db'] - figures['gain_dc_db']:+.3f} dB beside it at 10 Hz. ngspice's small-signal "
+        "model moves the gain by the npn13G2's self-heating in the sense opposite to the dc transfer and the "
+        "transient, so .ac reads about twice the self-heating high. The gain deviation and the bandwidth are taken on .ac corrected by the "
         "dc slope and the bench's sines below the last sine.",
         "",
         "| Figure | Bench | Second method | Second value | Agree |",

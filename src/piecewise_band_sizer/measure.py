@@ -1,6 +1,7 @@
 """Testbench measurements"""
 
 import bisect
+import importlib
 import math
 import os
 import sys
@@ -23,6 +24,12 @@ SINE_POINTS_PER_PERIOD = 100
 SINE_FEWEST_PERIODS = 2
 SINE_FEWEST_RUNS = 3
 JOIN_TOLERANCE_DB = 0.01
+
+# rational fit of the sweep for q: its top, which must reach ten times the bandwidth, and the sizing
+# view whose crossover the fit leaves out
+FIT_TOP_HZ = 100e9
+FIT_BANDWIDTHS = 10.0
+SIZING = Path("sizing/embedded_amp.yaml")
 
 # Smallest output step that a rise time or a tail is taken from
 SMALLEST_STEP_V = 1e-9
@@ -379,13 +386,64 @@ def measure_ac(folder: Path) -> dict[str, float]:
     sines = bench_sines(folder)
     joined = joined_gain(frequency, gain, dc, sines)
 
-    return {
+    figures = {
         "gain_dc_db": dc,
         "gain_dev_db": gain_deviation(frequency, joined),
         "bw_ghz": bandwidth(frequency, joined, dc) / 1e9,
         "gain_ac_db": gain_dc(frequency, gain),
         "gain_dev_ac_db": gain_deviation(frequency, gain),
     }
+
+    # q from the rational fit; a fit that fails leaves q unprinted, so its row fails alone
+    fit = _sibling("fit")
+    try:
+        figures.update(pair_figures(path, SIZING))
+    except (fit.FitError, MeasureError) as error:
+        _progress("ac", f"q: error: {error}")
+    return figures
+
+
+def _sibling(name: str):
+    """A module of this package, also when this file runs as a script."""
+    return importlib.import_module(f".{name}", __package__) if __package__ else importlib.import_module(name)
+
+
+def crossover_hz(sizing_path: Path) -> list[float]:
+    """The crossover's predicted singularities: 1/tau on each side, and the doublet's pole and zero."""
+    import yaml
+
+    try:
+        figures = yaml.safe_load(Path(sizing_path).read_text())["figures"]
+        re1, re2 = float(figures["whole_re1_ohm"]), float(figures["re2_ohm"])
+        rc1, rc2 = float(figures["whole_rc1_ohm"]), float(figures["rc2_ohm"])
+        tau_e, tau_c = float(figures["tau_e_s"]), float(figures["tau_c_s"])
+    except (OSError, yaml.YAMLError, KeyError, TypeError, ValueError) as error:
+        raise MeasureError(f"{sizing_path}: no crossover figures ({error})") from None
+    if min(re1, re2, rc1, rc2, tau_e, tau_c) <= 0:
+        raise MeasureError(f"{sizing_path}: a crossover figure is not positive")
+    return [1 / (2 * math.pi * tau_e), 1 / (2 * math.pi * tau_c),
+            (re1 + re2) / (2 * math.pi * re1 * tau_e), (rc1 + rc2) / (2 * math.pi * rc1 * tau_c)]
+
+
+def pair_figures(path: Path, sizing_path: Path) -> dict[str, float]:
+    fit = _sibling("fit")
+    frequency, response = fit.read_sweep(path)
+    crossover = crossover_hz(sizing_path)
+
+    # the -3 dB frequency below the gain above the crossover, which the fit's kept modes stand for
+    measured = fit.sweep_bandwidth(frequency, response, fit.above_crossover_hz(crossover))
+    if FIT_TOP_HZ < FIT_BANDWIDTHS * measured or frequency[-1] < FIT_TOP_HZ:
+        raise MeasureError(f"{path}: the fit needs the sweep to {FIT_BANDWIDTHS:g} times the bandwidth of "
+                           f"{measured:.4g} Hz, within {FIT_TOP_HZ:.4g} Hz; it ends at {frequency[-1]:.4g} Hz")
+    band = frequency <= FIT_TOP_HZ
+    result = fit.fit_sweep(frequency[band], response[band])
+    pair = fit.dominant_pair(result, crossover, measured)
+    first, second = sorted(abs(pole) for pole in pair.poles)
+    _progress("ac", f"fit of {band.sum()} points: {len(result.poles)} poles, error {result.error:.2g}; "
+                    f"dominant pair {first / 1e9:.4g} and {second / 1e9:.4g} GHz, Q {pair.q:.4f}, its -3 dB "
+                    f"{pair.bandwidth_hz / 1e9:.4g} GHz against {measured / 1e9:.4g} GHz")
+    return {"q": pair.q, "q_pole_low_ghz": first / 1e9, "q_pole_high_ghz": second / 1e9,
+            "fit_error": result.error, "q_bw_miss_pct": 100 * (pair.bandwidth_hz / measured - 1)}
 
 
 def bench_sines(folder: Path) -> list[tuple[float, float]]:

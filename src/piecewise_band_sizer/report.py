@@ -183,8 +183,10 @@ def render(sizing: dict, values: dict, table: list[str], source: str, crosscheck
         "## Notes on the measurements",
         "",
         "The gain at dc is the slope of two operating points 2 mV either side of the input level. The kit's "
-        "npn13G2 heats itself, and its small-signal model in .ac does not follow that, so .ac at 10 Hz reads "
-        "about 0.2 dB high. The gain deviation is taken on the .ac sweep corrected below about 100 MHz by the "
+        "npn13G2 heats itself, and ngspice's .ac moves the gain by that heating in the opposite sense to the "
+        "dc transfer and the transient, so .ac at 10 Hz reads about 0.2 dB high, twice what the heating takes "
+        "off (the derivation's section on self-heating gives both). The dominant pair's "
+        "Q is fitted on the .ac sweep, whose fall above the crossover the heating does not reach. The gain deviation is taken on the .ac sweep corrected below about 100 MHz by the "
         "dc slope and by transient sines spread from a decade below the crossover and thermal corners to 3.5 "
         "times the fastest of them, and the bandwidth is measured 3 dB below the dc slope. The rise time is "
         "the worse of the output's rise and fall for a 20 mVpp input step. The full-swing step is sized for "

@@ -226,12 +226,12 @@ def size(spec, devices: Devices, parasitics: dict) -> dict:
     # device terms
     re_dyn2 = 1.0 / devices["q2_gm"]
     re_ohm2 = devices["q2_re"]
-    rb2 = 1.0 / devices["q2_gx"]
+    rb2 = base_resistance(devices, "q2")
     beta2 = devices["q2_beta"]
     ie2 = i2 * (1.0 + 1.0 / beta2)
     i1 = devices["q1_ic"]
     drive = 1.0 / devices["q1_gm"] + devices["q1_re"] + \
-        (spec.source_resistance_ohm + 1.0 / devices["q1_gx"]) / (devices["q1_beta"] + 1.0)
+        (spec.source_resistance_ohm + base_resistance(devices, "q1")) / (devices["q1_beta"] + 1.0)
     rs = drive + rb2
     reflected = rs / (beta2 + 1.0)
 
@@ -404,10 +404,15 @@ def routes_of(parasitics: dict) -> dict:
     return route
 
 
+def base_resistance(devices: Devices, name: str) -> float:
+    """r_b of one transistor: the op's 1/gx is the internal base resistance alone, so the card's rbx is added."""
+    return devices[f"{name}_rbx"] + 1.0 / devices[f"{name}_gx"]
+
+
 def follower_current_for(devices: Devices, whole_re1: float, source_ohm: float) -> float:
     """Follower current whose drive resistance, with the gain transistor's r_b, equals R_E1."""
-    rest = whole_re1 - 1.0 / devices["q2_gx"] - devices["q1_re"] - \
-        (source_ohm + 1.0 / devices["q1_gx"]) / (devices["q1_beta"] + 1.0)
+    rest = whole_re1 - base_resistance(devices, "q2") - devices["q1_re"] - \
+        (source_ohm + base_resistance(devices, "q1")) / (devices["q1_beta"] + 1.0)
     if rest <= 0:
         raise SolverError(f"R_E1 = {whole_re1:.1f} ohm is below the follower's fixed resistances")
     # the follower's V_T/I_C scales as 1/gm at the last measured current

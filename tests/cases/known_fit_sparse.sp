@@ -1,0 +1,17 @@
+Known answer: the Q = 0.7071 network swept at 100 points a decade, too sparse for the fit
+vsig sig 0 dc 0 ac 1
+rser sig mid 44.7214
+lser mid out 1n
+cshunt out 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+ac dec 100 10 100G
+let gain_re = real(v(out) / v(sig))
+let gain_im = imag(v(out) / v(sig))
+wrdata fit.dat gain_re gain_im
+.endc
+.end

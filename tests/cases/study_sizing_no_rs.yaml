@@ -1,0 +1,15 @@
+# figures.rs_ohm left out
+npn:
+  q2:
+    nx: 8
+bias:
+  i_gain_a: 0.002995992
+  vce_gain_v: 1.03093
+figures:
+  whole_re1_ohm: 136.2689
+  fixed_re1_ohm: 13.8575
+  whole_rc1_ohm: 352.9683
+  rc2_ohm: 204.7925
+  re2_ohm: 76.684
+  tau_c_s: 1.0999741323418929e-08
+  tau_e_s: 1.099993185118684e-08

@@ -42,7 +42,7 @@ The flow needs these tools on `PATH` or in place:
 | Magic | Extraction with the kit's tech file |
 | netgen | LVS |
 | IHP SG13G2 PDK | Models and tech files, found at `$PDK_ROOT/ihp-sg13g2` |
-| Python 3.11 or later | The package, with numpy, scipy, PyYAML, Jinja2, gdstk and pytest |
+| Python 3.11 or later | The package, with numpy, scipy (1.15 or later, for its AAA fit), sympy, PyYAML, Jinja2, gdstk and pytest |
 | patch | Planted faults |
 | `signoff` | The sign-off command (`signoff help`) |
 
@@ -78,6 +78,8 @@ because `signoff` prints one line for each check when that check ends, with the 
 | Datasheet | `doc/embedded_amp_datasheet.md` | `make datasheet`, last step of `make` |
 | Step tail budget | `doc/tail_budget.md` | `piecewise-band-sizer tail-budget` |
 | Second-method check of the bench figures | `doc/crosscheck.md` | `make crosscheck` |
+| Gain cell's transfer function, the candidate forms against ngspice, and the self-heating | `doc/derivation.md` | `make derivation` |
+| The paper's worked example, by the equations and by one ngspice run | `doc/worked_example.md` | `make worked-example` |
 
 Sign-off empties `build/signoff/embedded_amp/` at the start of every run, so the report and the
 table there always come from the same run. The datasheet is written from that run. It names the
@@ -107,6 +109,27 @@ route resistances is not simulated at the corners.
 
 Rows and parts that are not met or not built yet are listed one a row in `signoff/pending`, which CI
 prints after every run.
+
+## Poles and Q
+
+The `ac` bench's measurement fits the extracted sweep from 10 Hz to 100 GHz, at least ten times the
+bandwidth, with a rational function (`src/piecewise_band_sizer/fit.py`, scipy's AAA on the sweep and
+its mirror image, then a least-squares fit of the residues with real coefficients), and prints the Q of
+the dominant pair as `q` for the stretch row `q_factor`. A fit whose largest relative error exceeds
+1e-3 is an error, and so is a right-half-plane pole. Poles within ten times the crossover's predicted
+singularities and poles whose relative residue is below 1e-2 are left out. The dominant pair is the
+slowest two of the remaining poles whose relative residue is at least 0.1. Each of its poles must lie
+within a decade of the -3 dB frequency, and the remaining poles must give that frequency within 5 %,
+measured from the gain just above the crossover. Where any of that fails, the bench prints its other
+figures and no `q`, so the row fails alone.
+
+`make qcheck` (`piecewise-band-sizer qcheck specs/embedded_amp.yaml`) sizes the amplifier again, past
+the invariant gate, and compares the poles and Q that the specification and the device table predict
+with the fit of the sized gain cell and amplifier. The prediction sets R_E1 to the R_s of the device
+table and takes C_E and C_C from the specification's crossover time constant, so a solver that sets
+R_E1 = 2 R_s or writes three times the C_E units fails it. It prints a table and ends `qcheck: PASS` or
+`qcheck: FAIL`, exiting 1 on a fail. Two planted solver faults in `signoff/embedded_amp.toml` must make it
+fail.
 
 ## Calling the tool directly
 
@@ -138,6 +161,9 @@ own code.
 | `make signoff` | Runs sign-off and keeps its output in `build/signoff.txt` |
 | `make datasheet` | Writes the datasheet from the last sign-off run |
 | `make crosscheck` | Runs the benches and a second method for each figure on the last sign-off run's extracted netlist, at the typical corner and 27 C, and writes `doc/crosscheck.md` |
+| `make qcheck` | Compares the predicted poles and Q with the fit of the sized circuit; part of `make test` |
+| `make derivation` | Runs the gain-cell testbench at 50 ohm and at the amplifier's own R_s, and the self-heating comparison, and writes `doc/derivation.md` |
+| `make worked-example` | Recomputes the paper's example and writes `doc/worked_example.md` |
 | `make unit` | Runs the unit tests |
 | `make clean` | Removes the build output |
 
@@ -158,9 +184,15 @@ own code.
 | `src/piecewise_band_sizer/layout/` | PCells, placement and routing, LEF abstract, guard ring and terminal wire checks |
 | `src/piecewise_band_sizer/report.py`, `src/piecewise_band_sizer/budget.py` | The datasheet and the step tail budget, written from runs |
 | `src/piecewise_band_sizer/crosscheck.py` | The benches beside a second method for each figure, at the typical corner |
+| `src/piecewise_band_sizer/fit.py` | Rational fit of a dense sweep, its poles, zeros and dominant pair |
+| `src/piecewise_band_sizer/derivation.py` | The gain cell's candidate forms, the crossover and the self-heating term, derived with sympy |
+| `src/piecewise_band_sizer/cellbench.py`, `src/piecewise_band_sizer/study.py` | The gain-cell testbench, and `doc/derivation.md` from its runs |
+| `src/piecewise_band_sizer/worked_example.py` | The paper's worked example and its page |
+| `src/piecewise_band_sizer/amplifier.py` | The amplifier's small-signal nodal model, for the prediction of its poles |
+| `src/piecewise_band_sizer/qcheck.py` | Predicted poles and Q against the fit of the sized circuit |
 | `src/piecewise_band_sizer/cli.py` | The `piecewise-band-sizer` command |
 | `src/piecewise_band_sizer/files.py` | Views written beside themselves and renamed whole |
 | `sizing/`, `cells/`, `benches/`, `lef/` | Generated views, committed |
 | `signoff/` | Sign-off configuration, locked limits and `pending` |
 | `tests/` | pytest, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | The datasheet, the design review record, the tail budget, the second-method check, the crossing runs and the layout guide |
+| `doc/` | The datasheet, the design review record, the tail budget, the second-method check, the crossing runs, the derivation, the worked example and the layout guide |
