@@ -93,8 +93,18 @@ Findings of the plan's review
    * - 8
      - The planned Q check rested on a misprint of the paper.
      - Serious
-     - The study and ``qcheck`` are not built.
-     - Not built yet (``amplifier:study:poles_q``, ``amplifier:study:qcheck``).
+     - The derivation (``doc/derivation.md``, written by ``make derivation``) shows with sympy that the
+       printed denominator mixes dimensions and that its second-order form follows only from the base
+       loading R_E1/(1 - alpha)^2. On the gain-cell testbench the hybrid-pi form (r_b = rbx + 1/gx,
+       every base-collector capacitance in C_mu) matches ngspice within 13.4 % at 50 ohm and 0.9 % at the
+       amplifier's own R_s: two real poles and a right-half-plane zero, Q 0.35 and 0.32 where the
+       paper's form predicts 0.707. ``qcheck`` holds the cell's fitted poles and zeros to that form,
+       with R_E1 set to the R_s of the device table, within 15 %.
+     - ``make qcheck`` on 085c4d8: the cell's pole 63.82 GHz against 63.26 GHz predicted, its
+       right-half-plane zero 65.56 GHz against 67.83 GHz, ``qcheck: PASS``. With the planted fault
+       ``tests/faults/solver_re1_twice_rs.patch`` the same run gives 127.2 GHz against 101.3 GHz (+25.6 %)
+       and ``qcheck: FAIL``, and ``tests/test_qcheck.py`` applies that patch to a copy and requires the
+       fail.
    * - 9
      - Sized values depended on an extraction that is never committed.
      - Serious
@@ -228,6 +238,77 @@ Findings of the review of the signed-off amplifier
      - Held, with 0.13 steps of margin to the half-step bound, in the covering run of finding 15.
        The trim branches' routes are not yet part of the sizing; the corner-first sizing, which
        sizes the trim step and range from measured spreads, is where they belong.
+
+Findings of the review of the study, corner and sensor parts
+------------------------------------------------------------
+
+Findings 10 and 12 of that review concern the corner-first sizing and the trim table, which are not
+built (``amplifier:corners:loop``, ``tsensor:trim_table``). Findings 21 to 24 came up while the study
+was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 60
+
+   * - #
+     - Case
+     - Status
+   * - 11
+     - The Q rule of the plan took the two poles nearest the origin, which were a crossover pole
+       and the slower of the high-frequency poles. That gave Q = 0.055, far below any bound, whatever
+       the real pair did. A fit of the typical sweep on positive frequencies alone met its error with
+       3.5e-11 and still had a right-half-plane pole at 391 Hz and a complex pole without its conjugate.
+       A doublet predicted at 1/tau lay 54 % from its fitted place, because the doublet lies at
+       (R_E1 + R_E2)/(R_E1 tau_E) and (R_C1 + R_C2)/(R_C1 tau_C).
+     - Mended. ``fit.py`` fits the sweep and its mirror image and refits the residues with real
+       coefficients, so every complex pole has its conjugate, and a right-half-plane pole is an error.
+       Poles within ten times the predicted crossover singularities and pole-zero pairs below 1e-2
+       relative residue are left out. The dominant pair is the slowest two of the remaining poles
+       whose relative residue is at least 0.1 (finding 23 gives why not the largest residues). Each of
+       its poles must lie within a decade of the measured -3 dB frequency, and the kept poles must give
+       that frequency within 5 %, measured from the gain above the crossover. ``qcheck`` compares each
+       side of the crossover, swept isothermal, with (R_E1 + R_E2)/(R_E1 tau_E), 1/tau_E,
+       (R_C1 + R_C2)/(R_C1 tau_C) and 1/tau_C. Covering tests: ``tests/test_fit.py`` takes known RLC
+       decks with Q = 0.5, 0.707 and 2 and one with a doublet back within 2 %, refuses a response with a
+       pole at +391 Hz, refuses the pair of 22.3 MHz and 7.29 GHz (Q = 0.055) and finds the 7.29 GHz pair
+       (Q = 0.50) of the same crossover. ``make qcheck`` on 085c4d8 gives each side's lead and lag within
+       0.2 %, and with ``tests/faults/solver_ce_times_three.patch`` the emitter side's pole at 7.57 MHz
+       against 22.6 MHz, ``qcheck: FAIL``.
+   * - 21
+     - The solver's R_s took the gain transistor's and the follower's r_b as 1/gx, which in ngspice's
+       VBIC is the internal base resistance alone. The model card's rbx (3.59 ohm at Nx = 8,
+       25.9 ohm at Nx = 1) was left out, so R_s was 140.0 ohm against a whole R_E1 of 136.3 ohm.
+     - Mended on 085c4d8. The solver counts rbx + 1/gx for both transistors, which moved the follower
+       from 0.297 mA to 0.310 mA, and ``tests/test_solver.py`` checks R_s by hand.
+   * - 22
+     - ngspice's .ac moves the gain by the npn13G2's self-heating in the sense opposite to the dc
+       transfer and the transient. Below the thermal corner the amplifier's .ac therefore reads about
+       twice the self-heating above the dc slope, not the self-heating alone.
+     - Recorded in ``doc/derivation.md`` (section on self-heating), with an isothermal reference of
+       the same bench. The gain at dc is taken from the dc slope and the low frequencies from sines
+       since finding 15, so no figure of a row rests on .ac below the corner. ``qcheck`` sweeps the
+       crossover with self-heating off, because the thermal doublets lie within 5 % of 1/tau.
+   * - 23
+     - The dominant pair by largest residue is unstable on this amplifier. Above the crossover its
+       response holds one pole near 6 GHz, a pole near 9.5 GHz with a zero beside it, and a pair near
+       27 GHz with Q = 0.5, whose residues nearly tie at -40 C. A tight fit also splits a pair into close
+       real poles with cancelling residues (7.9, 10.2 and 10.6 GHz on the schematic). A bandwidth check
+       of the pair taken from the gain at 10 Hz missed by up to 8 %, because the crossover and small
+       doublets near 1 to 3 GHz move that reference.
+     - Mended in ``fit.py``. The loosest AAA tolerance that meets the error bound is taken, the pair is
+       the slowest two large poles, and the bandwidth check is taken from the gain at ten times the
+       crossover. In ``signoff run signoff/embedded_amp.toml`` on 085c4d8 every one of the 35 extracted
+       sweeps printed ``q``, from 0.474 to 0.492 (0.476 to 0.492 over the row's 21), with a pair of real
+       poles near 5 to 7 GHz and 9 to 11 GHz, a largest fit error of 6.5e-4, and the kept poles within
+       1.7 % of the -3 dB frequency. The 35 schematic sweeps of ``signoff sim signoff/embedded_amp.toml ac
+       --schematic`` on 5cf59ec gave Q from 0.473 to 0.493 and 1.7 % at most by the same fit.
+   * - 24
+     - On the schematic netlist the gain transistor runs at 3.31 mA, 10 % above the sizing view, and
+       the crossover sits up to 21 % from its design, because that netlist holds neither the route
+       resistances that the solver counts in R_E2 and R_C2 nor C_D and C_A.
+     - Held. Sign-off simulates the RC extraction, which carries both. ``qcheck`` lumps the committed
+       routes and node capacitances into its netlist. The derivation's thermal comparison runs on the
+       schematic as committed and says so.
 
 Survivors of the random fault draw
 ----------------------------------

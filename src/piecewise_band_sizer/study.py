@@ -706,7 +706,7 @@ def render(inputs: Inputs, cases: list[CellCase], thermal: Thermal, form: str | 
         "base-emitter overlap into C_pi, because the collector is grounded at ac. The narrower reading "
         f"(r_b = 1/gx and C_mu = cbc) misses the first fitted pole by up to {narrow}.",
         "",
-        f"The sizing view's R_s ({inputs.rs_ohm:.4f} ohm) takes r_b as 1/gx alone, and its whole R_E1 "
+        f"The sizing view's R_s ({inputs.rs_ohm:.4f} ohm) takes r_b as rbx + 1/gx too, and its whole R_E1 "
         f"({inputs.whole_re1_ohm:.4f} ohm) also counts R_s/(beta + 1). The bench uses both figures as they stand.",
         "",
         *device_table(cases),
@@ -807,7 +807,11 @@ def render(inputs: Inputs, cases: list[CellCase], thermal: Thermal, form: str | 
         "",
         *slow_table(thermal),
         "",
-        f"The crossover's predicted pairs lie up to {crossover_miss(thermal):.1%} from the fitted isothermal ones.",
+        f"The crossover's predicted pairs lie up to {crossover_miss(thermal):.1%} from the fitted isothermal ones. "
+        "Note that the schematic netlist holds neither the layout's route resistances, which the solver counts in "
+        "R_E2 and R_C2, nor the crossover nodes' capacitance C_D and C_A, so its crossover sits away from the "
+        "sizing view's. `piecewise-band-sizer qcheck` runs the crossover with both lumped in and compares each "
+        "side's lead and lag with the prediction.",
         "",
         f"In gain, the crossover alone falls {thermal.dc_isothermal_db - thermal.rows[-1].isothermal_db:.4f} dB from "
         f"dc to {thermal.rows[-1].hz / 1e6:.4g} MHz in the isothermal column, and self-heating adds "
