@@ -199,7 +199,14 @@ Findings of the review of the signed-off amplifier
        (``optran 0 0 0``) on the 47 runs at 125 C of one extraction, the ramped transient failed
        in all 47 (a singular matrix at time zero) and the unramped one completed both transients
        in 18 of 47, so how often the ramped last resort rescues a failed operating point is not
-       known, and a CI run can still fail this way.
+       known, and a CI run can still fail this way. It did once more: the clean-clone CI run of
+       85899f8 failed the ``faults`` check because, in the copy with ``follower_vce_over``, the step
+       bench at hbt_fast_res_high and 125 C found no operating point (ngspice's temperature limiting
+       function received NaN, then gmin stepping, source stepping and the ramped transient failed), so
+       ``vce_max`` gave no value there and the fault did not count as caught. The same deck failed
+       again when run alone. With a 10 us ramp in 10 ns steps it found the operating point, but that
+       setting alone (``optran 0 0 0``) failed on all 14 op and step decks at 125 C of the same run, as
+       the present one does, so it was not adopted on that one case.
    * - 15
      - The amplifier was compared at typ and 27 C with a second simulation. The kit's npn13G2
        heats itself, and the small-signal model that .ac uses does not follow that, so .ac read

@@ -60,11 +60,13 @@ registry when `.venv` was made, so none was replaced by a similar package.
 
 ## Run times
 
-`make test`, the CI job, took 26 min 32 s for the whole of `.ci/run` on 8 cores on commit ac93758, in a
-clean clone with an empty `HOME`. The unit tests took 56 s of it, and sign-off's `spec` check 599 s
-and its `faults` check 884 s. `make` took 9 min 55 s on 3 cores, measured on an earlier commit of the
-amplifier whose benches were shorter. Both are silent for most of that time while sign-off runs,
-because `signoff` prints one line for each check when that check ends, with the time the check took.
+`make test`, the CI job, took 27 min 24 s for the whole of `.ci/run` on 8 cores on commit 85899f8, in a
+clean clone with an empty `HOME`. The unit tests took 89 s of it, `make qcheck` 3 s, and sign-off's
+`spec` check 585 s and its `faults` check 903 s. That run failed one fault item for an operating point
+that ngspice did not find (design review, finding 14). `make` took 9 min 55 s on 3 cores, measured on
+an earlier commit of the amplifier whose benches were shorter. Both are silent for most of that time
+while sign-off runs, because `signoff` prints one line for each check when that check ends, with the
+time the check took.
 
 ## Results
 
