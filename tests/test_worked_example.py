@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from piecewise_band_sizer import worked_example
+from piecewise_band_sizer import files, worked_example
 from piecewise_band_sizer.ngspice import NgspiceError
 from piecewise_band_sizer.worked_example import Example, WorkedExampleError
 
@@ -284,12 +284,12 @@ def fake_git(head, status, code=0):
 
 @pytest.mark.parametrize("status, expected", [("", "abc1234"), (" M src/x.py\n", "abc1234 with uncommitted changes")])
 def test_commit_names_uncommitted_changes(monkeypatch, status, expected):
-    monkeypatch.setattr(worked_example.subprocess, "run", fake_git("abc1234\n", status))
+    monkeypatch.setattr(files.subprocess, "run", fake_git("abc1234\n", status))
     assert worked_example.commit() == expected
 
 
 def test_commit_without_git_fails(monkeypatch):
-    monkeypatch.setattr(worked_example.subprocess, "run", fake_git("", "", code=128))
+    monkeypatch.setattr(files.subprocess, "run", fake_git("", "", code=128))
     with pytest.raises(WorkedExampleError, match="no commit"):
         worked_example.commit()
 

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import contextlib
 import os
+import subprocess
 import tempfile
 from pathlib import Path
 
@@ -37,3 +38,19 @@ def replaced(path: Path):
         raise OSError(error.errno, error.strerror, str(path)) from error
     finally:
         temporary.unlink(missing_ok=True)
+
+
+class CommitError(RuntimeError):
+    pass
+
+
+def commit_name(root: Path | None = None) -> str:
+    """The short commit of the work tree, with a mark when any file differs from it or is new."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+        status = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True)
+    except OSError as error:
+        raise CommitError(f"git could not be run: {error}") from None
+    if head.returncode != 0 or status.returncode != 0 or not head.stdout.strip():
+        raise CommitError(f"git names no commit in {root or Path.cwd()}: {(head.stderr + status.stderr).strip()}")
+    return head.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")

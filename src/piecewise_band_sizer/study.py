@@ -4,7 +4,6 @@ from __future__ import annotations
 import math
 import re
 import shutil
-import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,7 +13,7 @@ import sympy as sp
 import yaml
 
 from . import cellbench, crosscheck, derivation, fit, measure
-from .files import replaced
+from .files import CommitError, commit_name, replaced
 from .kit import Kit, KitError
 from .ngspice import NgspiceError
 from .ngspice import run as ngspice_run
@@ -524,11 +523,10 @@ def amplifier_thermal(kit: Kit, inputs: Inputs, cell_path: Path, bench_path: Pat
 # Document
 
 def revision() -> str:
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True)
-    if head.returncode != 0 or not head.stdout.strip() or status.returncode != 0:
-        raise StudyError("git gave no commit, so the document cannot name its runs")
-    return head.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
+    try:
+        return commit_name()
+    except CommitError as error:
+        raise StudyError(f"{error}, so the document cannot name its runs") from None
 
 
 def ghz(value: complex | None) -> str:

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import math
-import subprocess
 import time
 from dataclasses import dataclass, fields
 from pathlib import Path
@@ -11,7 +10,7 @@ import jinja2
 import numpy as np
 
 from . import derivation, equations, fit
-from .files import replaced
+from .files import CommitError, commit_name, replaced
 from .ngspice import run as ngspice_run
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -534,13 +533,9 @@ def simulate(plan: Plan, folder: Path, progress=print) -> Simulated:
 
 def commit() -> str:
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
-    except OSError as error:
-        raise WorkedExampleError(f"git could not be run: {error}") from None
-    if head.returncode != 0 or status.returncode != 0 or not head.stdout.strip():
-        raise WorkedExampleError(f"git names no commit in {ROOT}: {(head.stderr + status.stderr).strip()}")
-    return head.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
+        return commit_name(ROOT)
+    except CommitError as error:
+        raise WorkedExampleError(str(error)) from None
 
 
 def relative(value: float | None, reference: float | None) -> str:
