@@ -52,6 +52,7 @@ def sample_context(**changes) -> dict:
         "dc_step_v": 0.002,
         "sine_v": 0.001,
         "sines": netlist.sine_runs(SINE_FIGURES),
+        "long_form": False,
     }
     context.update(changes)
     return context
@@ -245,10 +246,29 @@ def test_tail_windows_reach_10_us_at_the_density_bound(tmp_path):
         print(f"edge at {edge:g} s: {len(after)} breakpoints, widest {widest:.5f} decade")
         assert widest <= 1 / 50 * (1 + 1e-5)
 
-    # the full step, then the 8 mV step by the same source
+    # the full step alone, because no row reads the 8 mV step
     assert "esig sig 0 unit 0 0.08" in text.splitlines()
-    assert "alter esig gain = 0.004" in text.splitlines()
     assert "save v(sig) v(out)" in text.splitlines()
+    assert len([line for line in text.splitlines() if line.startswith("tran ")]) == 1
+    assert "tail_small.dat" not in text
+
+
+def test_long_form_tail_adds_the_small_step_on_the_same_source(tmp_path):
+    short = rendered(tmp_path / "short")["tail"].splitlines()
+    long = rendered(tmp_path / "long", long_form=True)["tail"].splitlines()
+    added = [line for line in long if line not in short]
+    print("\n".join(added))
+    assert "alter esig gain = 0.004" in added
+    assert "wrdata tail_small.dat v(sig) v(out)" in added
+    assert len([line for line in long if line.startswith("tran ")]) == 2
+    assert all(line in long for line in short)
+
+
+def test_decks_select_klu(tmp_path):
+    for form in (False, True):
+        for name, text in rendered(tmp_path / str(form), long_form=form).items():
+            lines = text.splitlines()
+            assert ".option klu" in lines[:lines.index(".control")], name
 
 
 def test_ac_bench_takes_the_dc_slope_and_the_sines(tmp_path):
@@ -304,7 +324,8 @@ def wrdata_lines(text: str) -> dict[str, list[str]]:
     ("tail", ["known_tail_under.sp", "known_tail_over.sp"]),
 ])
 def test_known_decks_write_what_the_benches_write(tmp_path, bench, decks):
-    expected = wrdata_lines(rendered(tmp_path)[bench])
+    # the known tail decks write the long form, whose full step is the short form's
+    expected = wrdata_lines(rendered(tmp_path, long_form=bench == "tail")[bench])
     for deck in decks:
         assert wrdata_lines((CASES / deck).read_text()) == expected, deck
 

@@ -580,7 +580,7 @@ def write_tail_files(folder, share_rise, share_fall, small_share=0.05):
 
 def test_tail_bench_rising_edge_worse(tmp_path):
     write_tail_files(tmp_path, 0.04, 0.02)
-    figures = measure.measure_tail(tmp_path)
+    figures = measure.measure_tail_long(tmp_path)
     scale = math.exp(-0.2)
     assert figures["tail_pct"] == pytest.approx(4 * scale, rel=1e-3)
     assert figures["tail_rise_pct"] == pytest.approx(4 * scale, rel=1e-3)
@@ -597,10 +597,25 @@ def test_tail_bench_falling_edge_worse(tmp_path):
     assert figures["tail_fall_pct"] == pytest.approx(4 * scale, rel=1e-3)
 
 
-def test_tail_bench_missing_small_step_fails(tmp_path):
+def test_long_form_missing_small_step_fails(tmp_path):
     write_tail_files(tmp_path, 0.04, 0.02)
     (tmp_path / "tail_small.dat").unlink()
     with pytest.raises(MeasureError, match="tail_small.dat: no such file"):
+        measure.measure_tail_long(tmp_path)
+
+
+def test_short_form_reads_the_full_step_alone(tmp_path):
+    write_tail_files(tmp_path, 0.02, -0.04)
+    (tmp_path / "tail_small.dat").unlink()
+    figures = measure.measure_tail(tmp_path)
+    assert "tail_small_pct" not in figures
+    assert figures["tail_pct"] == pytest.approx(4 * math.exp(-0.2), rel=1e-3)
+
+
+def test_short_form_missing_full_step_fails(tmp_path):
+    write_tail_files(tmp_path, 0.04, 0.02)
+    (tmp_path / "tail_full.dat").unlink()
+    with pytest.raises(MeasureError, match="tail_full.dat: no such file"):
         measure.measure_tail(tmp_path)
 
 
@@ -814,8 +829,9 @@ def test_known_tail(tmp_path, deck, share):
 
     # 1k || 1k with 10 pF in all: tau 5 ns
     expected = 100 * abs(share) * math.exp(-1e-9 / 5e-9)
-    for name in ("tail_pct", "tail_rise_pct", "tail_fall_pct", "tail_small_pct"):
+    for name in ("tail_pct", "tail_rise_pct", "tail_fall_pct"):
         assert figures[name] == pytest.approx(expected, rel=0.02)
+    assert measure.measure_tail_long(tmp_path)["tail_small_pct"] == pytest.approx(expected, rel=0.02)
 
     # Undershoot is negative and overshoot positive, on both edges
     for name in ("full", "small"):

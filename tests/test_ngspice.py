@@ -43,3 +43,29 @@ def test_log_without_warning_passes():
 @pytest.mark.parametrize("text, name", [("x = 1.5\n", "x"), ("x = 1.5\ny = 2\n", "y")])
 def test_figures_are_read(text, name):
     assert name in ngspice.parse_figures(text, [name])
+
+
+def test_linear_solvers_are_read_from_each_analysis():
+    log = "Using KLU as Direct Linear Solver\nNo. of Data Rows : 3\nUsing SPARSE 1.3 as Direct Linear Solver\n"
+    assert ngspice.linear_solvers(log) == ["KLU", "SPARSE 1.3"]
+
+
+def test_log_on_klu_alone_passes():
+    assert ngspice.solver_fault("Using KLU as Direct Linear Solver\nUsing KLU as Direct Linear Solver\n") is None
+
+
+def test_log_with_one_analysis_on_sparse_fails():
+    log = "Using KLU as Direct Linear Solver\nUsing SPARSE 1.3 as Direct Linear Solver\n"
+    assert "SPARSE 1.3" in ngspice.solver_fault(log)
+
+
+def test_log_naming_no_solver_fails():
+    assert "no linear solver" in ngspice.solver_fault("No. of Data Rows : 1\n")
+
+
+def test_runner_selects_klu(tmp_path):
+    deck = "klu\nr1 a 0 1k\nv1 a 0 1\n.control\nset num_threads=1\nop\nlet va = v(a)\nprint va\n.endc\n.end\n"
+    result = ngspice.run(deck, tmp_path, ["va"])
+    circuit = (tmp_path / "deck.sp").read_text().split(".control")[0]
+    assert "klu" in circuit.split(".options", 1)[1].split()
+    assert ngspice.linear_solvers(result.log) == ["KLU"]

@@ -75,7 +75,7 @@ def run_case(case: Case, spec, sizing: dict, kit: Kit, folder: Path) -> dict[str
     if case.ce_units:
         sizing = with_ce_units(sizing, case.ce_units)
     device_list = netlist.devices(sizing)
-    context = netlist.bench_context(spec, sizing, device_list)
+    context = netlist.bench_context(spec, sizing, device_list, long_form=True)
     if case.code is not None:
         context["trim_code"] = context["trim_code"] + case.code
     deck = benches.render_benches(context, folder / "decks")[2].read_text()
@@ -88,7 +88,7 @@ def run_case(case: Case, spec, sizing: dict, kit: Kit, folder: Path) -> dict[str
                         rest.replace("{vdd}", f"{spec.supply.nominal_v:g}")])
     ngspice_run(text, folder, [], kit.root)
     try:
-        figures = measure.measure_tail(folder)
+        figures = measure.measure_tail_long(folder)
         figures["rise_signed"], figures["fall_signed"] = measure.edge_tails(folder / "tail_full.dat")
     except measure.MeasureError as error:
         raise BudgetError(f"{case.name}: {error}") from None

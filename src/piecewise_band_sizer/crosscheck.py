@@ -114,11 +114,11 @@ def check(spec, sizing: dict, kit: Kit, cell_path: Path, folder: Path, workers: 
     """Bench figures at the typical corner and 27 C beside a second method for each."""
     cell = Path(cell_path).read_text()
     folder = Path(folder)
-    context = netlist.bench_context(spec, sizing, netlist.devices(sizing))
+    context = netlist.bench_context(spec, sizing, netlist.devices(sizing), long_form=True)
     decks = {path.stem: path.read_text() for path in benches.render_benches(context, folder / "decks")}
     head = "\n".join(header(kit, cell, "crosscheck"))
 
-    # the sign-off benches as they are
+    # the sign-off benches, the tail bench in its long form
     jobs = [(f"bench_{name}", head + "\n" + decks[name].split("\n", 1)[1].replace("{vdd}", "3.3"))
             for name in ("ac", "step", "tail")]
 
@@ -149,8 +149,9 @@ def check(spec, sizing: dict, kit: Kit, cell_path: Path, folder: Path, workers: 
 
     # bench figures
     figures = {}
-    for name in ("ac", "step", "tail"):
+    for name in ("ac", "step"):
         figures.update(measure.MEASUREMENTS[name](folder / f"bench_{name}"))
+    figures.update(measure.measure_tail_long(folder / "bench_tail"))
 
     # sines around the bandwidth, now that the bench has given it
     bandwidth_hz = figures["bw_ghz"] * 1e9
@@ -179,7 +180,7 @@ def check(spec, sizing: dict, kit: Kit, cell_path: Path, folder: Path, workers: 
 
     fine_rise = {"out_rise_ps": printed["fine_rise"]["out_rise_s"] * 1e12,
                  "out_fall_ps": printed["fine_rise"]["out_fall_s"] * 1e12}
-    fine_tail = measure.measure_tail(folder / "fine_tail")
+    fine_tail = measure.measure_tail_long(folder / "fine_tail")
 
     return {
         "figures": figures,

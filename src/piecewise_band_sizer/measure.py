@@ -577,14 +577,19 @@ def edge_tails(path: Path) -> tuple[float, float]:
 
 def measure_tail(folder: Path) -> dict[str, float]:
     (rise_full, fall_full), swing = tail_run(folder / "tail_full.dat")
-    small = edge_tails(folder / "tail_small.dat")
     return {
         "tail_pct": worse_edge(rise_full, fall_full),
         "tail_rise_pct": abs(rise_full),
         "tail_fall_pct": abs(fall_full),
-        "tail_small_pct": worse_edge(*small),
         "swing_vpp": swing,
     }
+
+
+def measure_tail_long(folder: Path) -> dict[str, float]:
+    """The tail bench's figures and the 20 mVpp step's tail of its long form."""
+    figures = measure_tail(folder)
+    figures["tail_small_pct"] = worse_edge(*edge_tails(folder / "tail_small.dat"))
+    return figures
 
 
 # Trim network

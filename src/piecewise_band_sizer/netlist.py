@@ -220,9 +220,11 @@ def write_all(sizing_path: Path, spec, root: Path) -> list[Path]:
     return list(texts)
 
 
-def bench_context(spec, sizing: dict, device_list: list[dict]) -> dict:
+def bench_context(spec, sizing: dict, device_list: list[dict], long_form: bool = False) -> dict:
+    """What the bench templates take; the long form adds the figures that no row reads."""
     trim = _field(sizing, "trim", "sizing")
     return {
+        "long_form": long_form,
         "cell": CELL,
         "ports": PORTS,
         "source_resistance_ohm": spec.source_resistance_ohm,

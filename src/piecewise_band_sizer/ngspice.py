@@ -16,6 +16,7 @@ SIGNOFF_OPTIONS = "reltol=1e-4"
 
 # lines after a singular-matrix warning within which ngspice must report its retry completed
 RECOVERY_LINES = 4
+SOLVER = re.compile(r"^Using (.+?) as Direct Linear Solver", re.MULTILINE)
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 
@@ -67,7 +68,7 @@ def run(deck: str, folder: Path, wanted: list[str], kit_root: Path | None = None
         environment["PDK"] = kit_root.name
     if "set num_threads=1" not in deck:
         raise NgspiceError("deck does not set num_threads=1")
-    text = deck.replace(".control", f".options seed={SEED} itl6={steps_limit}\n.control", 1)
+    text = deck.replace(".control", f".options seed={SEED} itl6={steps_limit} klu\n.control", 1)
     (folder / "deck.sp").write_text(text)
 
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment,
@@ -80,10 +81,29 @@ def run(deck: str, folder: Path, wanted: list[str], kit_root: Path | None = None
         if marker in log:
             line = next(l for l in log.splitlines() if marker in l)
             raise NgspiceError(f"ngspice reported '{line.strip()}' in {folder}")
+    wrong = solver_fault(log)
+    if wrong:
+        raise NgspiceError(f"{wrong} in {folder}")
     unrecovered = singular_without_recovery(log)
     if unrecovered:
         raise NgspiceError(f"ngspice reported '{unrecovered}' in {folder}")
     return Run(folder, parse_figures(log, wanted), log)
+
+
+def linear_solvers(log: str) -> list[str]:
+    """The linear solver of every analysis, as the log names it."""
+    return SOLVER.findall(log)
+
+
+def solver_fault(log: str) -> str | None:
+    """What is wrong with the solvers a log names, where any analysis ran without KLU."""
+    solvers = linear_solvers(log)
+    if not solvers:
+        return "ngspice named no linear solver, so no analysis ran on KLU"
+    others = sorted(set(solvers) - {"KLU"})
+    if others:
+        return f"ngspice used {', '.join(others)} where KLU was selected"
+    return None
 
 
 def singular_without_recovery(log: str) -> str | None:

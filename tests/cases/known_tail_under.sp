@@ -1,4 +1,4 @@
-known answer: 1k || 4.5p over 1k || 5.5p divider, step response 1 - 0.1 exp(-t/5n), as written by the tail bench; the test fills in the tail bench's own breakpoints
+known answer: 1k || 4.5p over 1k || 5.5p divider, step response 1 - 0.1 exp(-t/5n), as written by the long form of the tail bench; the test fills in the tail bench's own breakpoints
 vunit unit 0 pwl({breakpoints})
 esig sig 0 unit 0 0.08
 rupper sig out 1k
