@@ -106,13 +106,36 @@ def test_nearest_of_nothing_is_none():
     assert qcheck.nearest([], complex(-1, 0)) is None
 
 
-def test_q_compared_only_for_a_complex_pair():
+def real_pair(low_hz: float, high_hz: float, order: int = 1):
     from piecewise_band_sizer import fit
-    real = fit.Pair((complex(-6e9, 0), complex(-9e9, 0)), 0.49, 7.3e9, 6e9, 6e9)
-    rows = qcheck.pair_rows("amplifier", real, real)
-    assert not rows[-1].compared
+    poles = (complex(-low_hz, 0), complex(-high_hz, 0))[::order]
+    return fit.Pair(poles, fit.pair_q(poles), math.sqrt(low_hz * high_hz), low_hz, low_hz)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_q_of_two_real_poles_in_either_order(order):
+    # 6 and 9 GHz: sqrt(54)/15 = 0.48990
+    pair = real_pair(6e9, 9e9, order)
+    assert pair.q == pytest.approx(math.sqrt(54) / 15, rel=1e-12)
+    row = qcheck.pair_rows("amplifier", real_pair(6e9, 9e9), pair)[-1]
+    assert row.compared and row.passed and row.miss == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_q_of_two_real_poles_just_inside_and_just_past_the_bound(order):
+    # against 0.4899 for 6 and 9 GHz, 6 and 15.54 GHz give 8.5 % less and 6 and 14.78 GHz 7.5 % less
+    predicted = real_pair(6e9, 9e9)
+    past = qcheck.pair_rows("amplifier", predicted, real_pair(6e9, 15.54e9, order))[-1]
+    inside = qcheck.pair_rows("amplifier", predicted, real_pair(6e9, 14.78e9, order))[-1]
+    print(f"past {past.miss:+.4f}, inside {inside.miss:+.4f}")
+    assert past.compared and not past.passed and past.miss < -qcheck.Q_TOLERANCE
+    assert inside.compared and inside.passed and -qcheck.Q_TOLERANCE < inside.miss < -0.07
+
+
+def test_q_of_a_complex_pair_against_two_real_poles():
+    from piecewise_band_sizer import fit
     pair = fit.Pair((complex(-5e9, 6e9), complex(-5e9, -6e9)), 0.78, 7.8e9, 8e9, 8e9)
-    rows = qcheck.pair_rows("amplifier", pair, real)
+    rows = qcheck.pair_rows("amplifier", pair, real_pair(6e9, 9e9))
     assert rows[-1].compared and not rows[-1].passed
 
 

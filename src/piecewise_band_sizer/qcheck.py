@@ -169,9 +169,8 @@ def pair_rows(part: str, predicted: fit.Pair, fitted: fit.Pair) -> list[Row]:
         low = sorted(abs(pole) for pole in predicted.poles)[index]
         high = sorted(abs(pole) for pole in fitted.poles)[index]
         rows.append(Row(part, name, low, high, POLE_TOLERANCE))
-    complex_pair = any(pole.imag != 0 for pole in predicted.poles + fitted.poles)
-    rows.append(Row(part, "Q", predicted.q, fitted.q, Q_TOLERANCE if complex_pair else None,
-                    "" if complex_pair else "two real poles, so Q is not compared"))
+    # two real poles still have a Q, sqrt(p1 p2)/(p1 + p2), so it is held to the same bound
+    rows.append(Row(part, "Q", fit.pair_q(predicted.poles), fit.pair_q(fitted.poles), Q_TOLERANCE))
     return rows
 
 
