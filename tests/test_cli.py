@@ -10,7 +10,7 @@ import yaml
 
 from piecewise_band_sizer import cli, files, netlist, parasitics, solver
 from piecewise_band_sizer.spec import load_spec
-from test_solver import TYPICAL_DEVICES
+from test_solver import TYPICAL_DEVICES, TYPICAL_DRAW
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -192,6 +192,85 @@ def test_absurd_gain_is_refused_by_the_loader(project, no_solve, capsys, case, v
 def test_empty_spec_is_named(project, no_solve, capsys, case):
     status, _, lines = run(capsys, "size", CASES / case)
     one_error(status, lines, str(CASES / case), "the file is empty")
+
+
+@pytest.fixture
+def typical_devices(monkeypatch):
+    calls = []
+
+    def typical(*arguments, **keywords):
+        calls.append(arguments)
+        return solver.Devices(dict(TYPICAL_DEVICES))
+
+    monkeypatch.setattr(solver, "characterise", typical)
+    return calls
+
+
+@pytest.mark.parametrize("case, parts", [
+    ("spec_supply_current_1_ma.yaml", ["supply.current_max_a: 1 mA is below the 3 mA", "gain_transistor.current_a"]),
+    ("spec_temperature_175_c.yaml", ["temperature_c.max: 175 C lies outside -40 to 125 C",
+                                     "signoff/embedded_amp.limits.toml"]),
+])
+def test_spec_past_a_limit_is_refused_by_the_loader(project, no_solve, capsys, case, parts):
+    before = VIEW.read_bytes()
+    status, _, lines = run(capsys, "size", CASES / case, "--out", "new/embedded_amp.yaml")
+    one_error(status, lines, str(CASES / case), *parts)
+    assert not Path("new").exists()
+    status, _, lines = run(capsys, "size", CASES / case)
+    one_error(status, lines, *parts)
+    assert VIEW.read_bytes() == before
+
+
+def test_gain_the_ladder_cannot_draw_is_refused(project, typical_devices, capsys):
+    before = VIEW.read_bytes()
+    status, _, lines = run(capsys, "size", CASES / "spec_gain_12_db.yaml")
+    one_error(status, lines, "error: gain_dc_db: 12 dB needs 17 R_C2 units to 4 R_E2 units", "contact heads")
+    assert len(typical_devices) == 1
+    assert VIEW.read_bytes() == before
+    only_the_view(project / "sizing")
+
+
+@pytest.mark.parametrize("case, refused", [("spec_supply_current_5_0_ma.yaml", True),
+                                           ("spec_supply_current_5_1_ma.yaml", False)])
+def test_supply_limit_against_the_settled_draw(project, typical_devices, monkeypatch, capsys, case, refused):
+    # the typical devices draw between the two cases' limits
+    assert 5.0e-3 < TYPICAL_DRAW < 5.1e-3
+    tails = []
+
+    def step_tail(spec, kit, trial, folder):
+        tails.append(trial["figures"]["rc1_ohm"])
+        return 0.4 + abs(trial["figures"]["rc1_ohm"] - 345.0) / 100
+
+    monkeypatch.setattr(solver, "step_tail", step_tail)
+    before = VIEW.read_bytes()
+    status, output, lines = run(capsys, "size", CASES / case)
+    assert f"size: static supply current {TYPICAL_DRAW * 1e3:.3f} mA" in output
+    if not refused:
+        assert status == 0 and lines == [] and len(tails) > 1
+        assert VIEW.read_bytes() != before
+        return
+    one_error(status, lines, f"error: supply.current_max_a: the sizing draws {TYPICAL_DRAW * 1e3:.4f} mA",
+              "above the limit of 5 mA")
+    assert tails == []
+    assert VIEW.read_bytes() == before
+
+
+def test_load_the_centring_cannot_settle_is_refused(project, monkeypatch, capsys):
+    # real characterisation and tail runs of the schematic, about 20 s
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    before = VIEW.read_bytes()
+    status, output, lines = run(capsys, "size", CASES / "spec_load_10_pf.yaml")
+
+    # the tail measurement reports each run on stderr, ahead of the one error line
+    assert all(line.startswith("measure tail: ") for line in lines[:-1])
+    one_error(status, lines[-1:], "error: step_tail: the centring leaves a worse-edge tail of",
+              "(centred_tail_pct)", "above the row's 2 % in signoff/embedded_amp.limits.toml")
+    tail = float(lines[-1].split("tail of ")[1].split(" %")[0])
+    print(f"refused at {tail} %")
+    assert tail > 50.0
+    assert "size: centring 1:" in output
+    assert VIEW.read_bytes() == before
+    only_the_view(project / "sizing")
 
 
 # netlist --sizing

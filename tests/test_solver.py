@@ -11,7 +11,6 @@ import yaml
 
 from piecewise_band_sizer import equations as eq
 from piecewise_band_sizer import files, solver
-from piecewise_band_sizer.invariants import InvariantError
 from piecewise_band_sizer.kit import Kit
 from piecewise_band_sizer.ngspice import run as ngspice_run
 from piecewise_band_sizer.spec import load_spec
@@ -19,6 +18,7 @@ from piecewise_band_sizer.spec import load_spec
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "embedded_amp.yaml"
 SIZING = ROOT / "sizing" / "embedded_amp.yaml"
+CASES = Path(__file__).resolve().parent / "cases"
 PARASITICS = {"c_d_f": 0.15e-12, "c_a_f": 0.25e-12, "r_e2_ohm": 1.1, "r_c2_ohm": 0.9, "r_e_hf_ohm": 2.0,
               "r_c_hf_ohm": 4.1, "r_e_dc_ohm": 17.9, "r_c_dc_ohm": 36.6}
 
@@ -147,8 +147,20 @@ def test_sizing_just_past_a_limit_is_refused(spec, sizing, change, message):
 def test_broken_gain_equality_is_refused(spec, sizing):
     broken = copy.deepcopy(sizing)
     broken["figures"]["rc1_ohm"] *= 1.0015
-    with pytest.raises(InvariantError, match="gain equality"):
+    with pytest.raises(solver.SolverError, match="^gain equality: "):
         solver.check(spec, broken)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda f: f.update(ce_f=f["ce_f"] * 1.0015), "^flat crossover: "),
+    (lambda f: f.update(rs_ohm=f["rs_ohm"] * 1.0015), "^Butterworth: "),
+])
+def test_broken_invariant_is_refused_by_name(spec, typical_sizing, change, message):
+    broken = copy.deepcopy(typical_sizing)
+    change(broken["figures"])
+    with pytest.raises(solver.SolverError, match=message) as caught:
+        solver.check(spec, broken)
+    print(f"refused: {caught.value}")
 
 
 # Gain window, sized from the typical devices without ngspice
@@ -332,3 +344,157 @@ def test_missing_rbx_is_refused(spec):
     del values["q2_rbx"]
     with pytest.raises(solver.SolverError, match="q2_rbx"):
         solver.size(spec, solver.Devices(values), PARASITICS)
+
+
+# Gain the ladder's contact heads cannot reach
+
+def test_twelve_db_is_refused_naming_the_gain():
+    spec = load_spec(CASES / "spec_gain_12_db.yaml")
+    with pytest.raises(solver.SolverError) as caught:
+        solver.size(spec, solver.Devices(dict(TYPICAL_DEVICES)), PARASITICS)
+    message = str(caught.value)
+    print(f"refused: {message}")
+    assert message.startswith("gain_dc_db: 12 dB needs 17 R_C2 units to 4 R_E2 units")
+    assert "contact heads" in message
+
+
+def test_nearest_gain_that_draws_is_sized(spec):
+    # 11.5 dB takes 4 R_C2 units to 1 R_E2 unit, whose unit is long enough to draw
+    near = dataclasses.replace(spec, gain_dc_db=11.5)
+    sizing = solver.size(near, solver.Devices(dict(TYPICAL_DEVICES)), PARASITICS)
+    print(f"11.5 dB: {sizing['resistors']['rc2_units']}/{sizing['resistors']['re2_units']} units, "
+          f"unit_e {sizing['resistors']['unit_e']}")
+    assert sizing["resistors"]["unit_e"]["l_um"] >= solver.UNIT_MIN_LENGTH_UM
+
+
+@pytest.mark.parametrize("ohm, width_um", [(7.0, 10.0), (6.99, 10.0), (1.0, 0.5)])
+def test_rppd_below_its_heads_is_a_solver_error(ohm, width_um):
+    with pytest.raises(solver.SolverError, match="below the contact heads"):
+        solver.rppd(ohm, width_um)
+
+
+def test_rppd_just_above_its_heads_is_drawn():
+    assert solver.rppd(7.2, 10.0)["l_um"] > 0
+
+
+def test_ladder_unit_below_the_heads_is_refused():
+    with pytest.raises(solver.SolverError, match="shorter than 0.6 um, or below the contact heads"):
+        solver.ladder_unit(7.0)
+
+
+# Supply current
+
+TYPICAL_DRAW = (TYPICAL_DEVICES["q2_ic"] + TYPICAL_DEVICES["q1_ic"] + solver.OUTPUT_CURRENT_A
+                + TYPICAL_DEVICES["qr_ic"] * (1 + 1 / TYPICAL_DEVICES["mirror_ratio"]))
+
+
+def test_supply_current_by_hand(typical_sizing):
+    draw = solver.supply_current(typical_sizing["bias"], TYPICAL_DEVICES["mirror_ratio"])
+    print(f"static draw {draw * 1e3:.4f} mA, by hand {TYPICAL_DRAW * 1e3:.4f} mA")
+    assert draw == pytest.approx(TYPICAL_DRAW, rel=1e-9)
+
+
+@pytest.mark.parametrize("limit, refused", [(TYPICAL_DRAW * 1.0002, False), (TYPICAL_DRAW * 0.9998, True)])
+def test_supply_limit_edges(spec, limit, refused):
+    trial = dataclasses.replace(spec, supply=dataclasses.replace(spec.supply, current_max_a=limit))
+    if not refused:
+        solver.require_supply_current(trial, TYPICAL_DRAW)
+        return
+    with pytest.raises(solver.SolverError) as caught:
+        solver.require_supply_current(trial, TYPICAL_DRAW)
+    message = str(caught.value)
+    print(f"refused: {message}")
+    assert message.startswith(f"supply.current_max_a: the sizing draws {TYPICAL_DRAW * 1e3:.4f} mA")
+    assert f"{limit * 1e3:g} mA" in message
+
+
+@pytest.mark.parametrize("draw", [None, "5e-3", True, 0.0, -5e-3, float("nan"), float("inf")])
+def test_garbled_supply_current_is_refused(spec, draw):
+    with pytest.raises(solver.SolverError, match="^supply.current_max_a: the sizing gives no positive"):
+        solver.require_supply_current(spec, draw)
+
+
+def test_supply_current_matches_an_operating_point(kit, tmp_path):
+    sizing = yaml.safe_load(SIZING.read_text())
+    deck = (ROOT / "benches" / "op.sp").read_text().replace("{vdd}", "3.3")
+    title, rest = deck.split("\n", 1)
+    cell = solver.with_routes((ROOT / "cells" / "embedded_amp.spice").read_text(), sizing["figures"])
+    measured = ngspice_run("\n".join([title] + kit.lib_lines() + [cell, rest]), tmp_path, ["isupply_ma"],
+                           kit.root).figures["isupply_ma"] * 1e-3
+    draw = solver.supply_current(sizing["bias"], TYPICAL_DEVICES["mirror_ratio"])
+    print(f"operating point {measured * 1e3:.4f} mA, solver {draw * 1e3:.4f} mA")
+    assert draw == pytest.approx(measured, rel=0.02)
+
+
+# Step tail against the locked row
+
+@pytest.mark.parametrize("tail, refused", [(2.0, False), (1.999, False), (2.001, True), (72.3, True)])
+def test_step_tail_edges(tail, refused):
+    if not refused:
+        solver.require_step_tail(tail, 340.0)
+        return
+    with pytest.raises(solver.SolverError) as caught:
+        solver.require_step_tail(tail, 340.0)
+    message = str(caught.value)
+    print(f"refused: {message}")
+    assert message.startswith(f"step_tail: the centring leaves a worse-edge tail of {tail:.4g} %")
+    assert "above the row's 2 % in signoff/embedded_amp.limits.toml" in message
+
+
+@pytest.mark.parametrize("tail", [None, "0.41", True, -0.1, float("nan"), float("inf")])
+def test_garbled_step_tail_is_refused(tail):
+    with pytest.raises(solver.SolverError, match="^step_tail: the centring gives no tail"):
+        solver.require_step_tail(tail, 340.0)
+
+
+# Whole solve on the typical devices, with a tail that is a function of R_C1
+
+@pytest.fixture
+def typical_solve(monkeypatch, tmp_path):
+    def solve(spec, tail_of_scale):
+        tails = []
+
+        def step_tail(spec, kit, trial, folder):
+            tail = tail_of_scale(trial["figures"]["rc1_ohm"] / relation[0])
+            tails.append((trial["figures"]["rc1_ohm"], tail))
+            return tail
+
+        relation = [solver.size(spec, solver.Devices(dict(TYPICAL_DEVICES)), PARASITICS)["figures"]["rc1_ohm"]]
+        monkeypatch.setattr(solver, "characterise", lambda *arguments: solver.Devices(dict(TYPICAL_DEVICES)))
+        monkeypatch.setattr(solver, "step_tail", step_tail)
+        try:
+            return solver.solve(spec, None, PARASITICS, tmp_path), tails
+        except solver.SolverError as error:
+            return error, tails
+
+    return solve
+
+
+@pytest.mark.parametrize("centre", [0.96, 1.04])
+@pytest.mark.parametrize("floor, refused", [(0.4, False), (2.5, True)])
+def test_centring_keeps_the_least_tail_in_both_orders(spec, typical_solve, centre, floor, refused):
+    result, tails = typical_solve(spec, lambda scale: floor + 20.0 * abs(scale - centre))
+    least = min(tails, key=lambda run: run[1])
+    print(f"{len(tails)} runs, least tail {least[1]:.4f} % at R_C1 {least[0]:.2f} ohm")
+    assert len({tail for _, tail in tails}) > 1
+    if refused:
+        assert isinstance(result, solver.SolverError)
+        print(f"refused: {result}")
+        assert str(result).startswith(f"step_tail: the centring leaves a worse-edge tail of {least[1]:.4g} %")
+        assert f"R_C1 of {least[0]:.1f} ohm" in str(result)
+        return
+    assert result["figures"]["centred_tail_pct"] == round(least[1], 4)
+    assert result["figures"]["rc1_ohm"] == pytest.approx(least[0], abs=1e-4)
+
+
+@pytest.mark.parametrize("limit, refused", [(TYPICAL_DRAW * 1.0002, False), (TYPICAL_DRAW * 0.9998, True)])
+def test_supply_limit_is_refused_before_the_centring(spec, typical_solve, limit, refused):
+    trial = dataclasses.replace(spec, supply=dataclasses.replace(spec.supply, current_max_a=limit))
+    result, tails = typical_solve(trial, lambda scale: 0.4 + abs(scale - 1.0))
+    if refused:
+        print(f"refused: {result}")
+        assert isinstance(result, solver.SolverError)
+        assert str(result).startswith(f"supply.current_max_a: the sizing draws {TYPICAL_DRAW * 1e3:.4f} mA")
+        assert tails == []
+        return
+    assert isinstance(result, dict) and len(tails) > 1

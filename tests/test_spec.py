@@ -2,12 +2,17 @@
 
 import copy
 import dataclasses
+import tomllib
 from pathlib import Path
 
 import pytest
 import yaml
 
 from piecewise_band_sizer.spec import (
+    CHARACTERISED_C,
+    LOCKED_ROWS,
+    STEP_TAIL_MAX_PCT,
+    STEP_TAIL_ROW,
     Crossover,
     GainTransistor,
     Spec,
@@ -175,9 +180,15 @@ RANGE_CASES = [
     ),
     ("supply.nominal_v", {"supply.nominal_v": 3.465}, {"supply.nominal_v": 3.466}),
     ("supply.nominal_v", {"supply.nominal_v": 3.135}, {"supply.nominal_v": 3.134}),
-    ("supply.current_max_a", {"supply.current_max_a": 1e-6}, {"supply.current_max_a": 0.0}),
+    (
+        "supply.current_max_a",
+        {"supply.current_max_a": 1e-6, "gain_transistor.current_a": 1e-6},
+        {"supply.current_max_a": 0.0},
+    ),
+    ("supply.current_max_a", {"supply.current_max_a": 3.0e-3}, {"supply.current_max_a": 2.999e-3}),
     ("temperature_c.min", {"temperature_c.min": 125.0}, {"temperature_c.min": 125.001}),
-    ("temperature_c.min", {"temperature_c.min": -273.15}, {"temperature_c.min": -273.16}),
+    ("temperature_c.min", {"temperature_c.min": -40.0}, {"temperature_c.min": -40.001}),
+    ("temperature_c.max", {"temperature_c.max": 125.0}, {"temperature_c.max": 125.001}),
     ("output_swing_vpp", {"output_swing_vpp": 1e-3}, {"output_swing_vpp": 0.0}),
     (
         "vce_limit_v",
@@ -251,3 +262,44 @@ def test_tolerance_against_gain_in_both_orders(tmp_path, gain, tolerance, refuse
 )
 def test_fixed_names(tmp_path, field, value):
     assert refused_field(write_variant(tmp_path, {field: value})) == field
+
+
+def test_below_absolute_zero_is_named(tmp_path):
+    path = write_variant(tmp_path, {"temperature_c.min": -273.16})
+    with pytest.raises(SpecError, match="below absolute zero") as caught:
+        load_spec(path)
+    assert caught.value.field == "temperature_c.min"
+
+
+# Cases a new user tried
+def test_supply_limit_below_the_gain_transistor_is_refused():
+    case = CASES / "spec_supply_current_1_ma.yaml"
+    with pytest.raises(SpecError) as caught:
+        load_spec(case)
+    message = str(caught.value)
+    print(f"refused: {message}")
+    assert caught.value.field == "supply.current_max_a"
+    assert str(case) in message and "1 mA" in message and "3 mA" in message
+
+
+def test_temperature_past_the_locked_rows_is_refused():
+    case = CASES / "spec_temperature_175_c.yaml"
+    with pytest.raises(SpecError) as caught:
+        load_spec(case)
+    message = str(caught.value)
+    print(f"refused: {message}")
+    assert caught.value.field == "temperature_c.max"
+    assert str(case) in message and "175 C" in message and "-40 to 125 C" in message
+    assert "signoff/embedded_amp.limits.toml" in message
+
+
+# Locked rows
+def test_limits_equal_the_locked_rows():
+    locked = tomllib.loads((ROOT / LOCKED_ROWS).read_text())
+    temperatures = [corner["temp"] for corner in locked["corner"]]
+    for row in locked["spec"]:
+        temperatures += row.get("at", {}).get("temp", [])
+    tails = [row["max"] for row in locked["spec"] if row["name"] == STEP_TAIL_ROW]
+    print(f"locked temperatures {sorted(set(temperatures))} C, {STEP_TAIL_ROW} at most {tails} %")
+    assert (min(temperatures), max(temperatures)) == CHARACTERISED_C
+    assert tails == [STEP_TAIL_MAX_PCT]

@@ -17,6 +17,7 @@ from .kit import Kit
 from .ngspice import SIGNOFF_OPTIONS
 from .ngspice import run as ngspice_run
 from .parasitics import ROUTES
+from .spec import LOCKED_ROWS, STEP_TAIL_MAX_PCT, STEP_TAIL_ROW
 
 GRID_UM = 0.005
 NOMINAL_TEMP_C = 27.0
@@ -170,7 +171,10 @@ def snap(value_um: float) -> float:
 
 
 def rppd(ohm: float, width_um: float) -> dict:
-    length = snap(eq.rppd_length(ohm, width_um * 1e-6) * 1e6)
+    try:
+        length = snap(eq.rppd_length(ohm, width_um * 1e-6) * 1e6)
+    except ValueError as error:
+        raise SolverError(str(error)) from None
     return {"w_um": width_um, "l_um": length,
             "ohm": round(eq.rppd_resistance(width_um * 1e-6, length * 1e-6), 4)}
 
@@ -179,12 +183,16 @@ def ladder_unit(ohm: float) -> dict:
     """A unit of the R_C2 and R_E2 ladder, widened where a 10 um one would fall under the kit's shortest rppd."""
     width = WIDE_UM
     while width <= 2 * WIDE_UM:
-        unit = rppd(ohm, width)
-        if unit["l_um"] >= UNIT_MIN_LENGTH_UM:
+        # A unit below the heads of a narrow rppd can still fit a wider one, whose heads are smaller
+        try:
+            unit = rppd(ohm, width)
+        except SolverError:
+            unit = None
+        if unit is not None and unit["l_um"] >= UNIT_MIN_LENGTH_UM:
             return unit
         width = round(width + 0.5, 3)
-    raise SolverError(f"a ladder unit of {ohm:.2f} ohm is shorter than {UNIT_MIN_LENGTH_UM:g} um up to "
-                      f"{2 * WIDE_UM:g} um wide")
+    raise SolverError(f"a ladder unit of {ohm:.2f} ohm is shorter than {UNIT_MIN_LENGTH_UM:g} um, or below the "
+                      f"contact heads, at every width up to {2 * WIDE_UM:g} um")
 
 
 def drawn(entry: dict) -> float:
@@ -276,8 +284,13 @@ def size(spec, devices: Devices, parasitics: dict) -> dict:
         raise SolverError(f"the bias cannot carry {spec.output_swing_vpp:g} Vpp: {vcc:g} V has no room for "
                           f"R_E1 = {whole_re1:.1f} ohm at {i2 * 1e3:.2f} mA with VCE {vce2:g} V")
     re2_whole = brentq(headroom, low, 5000.0, xtol=1e-9)
-    unit_e = ladder_unit((re2_whole - emitter_slow) / emitter_units)
-    unit_c = ladder_unit((ratio * re2_whole - collector_slow) / collector_units)
+    try:
+        unit_e = ladder_unit((re2_whole - emitter_slow) / emitter_units)
+        unit_c = ladder_unit((ratio * re2_whole - collector_slow) / collector_units)
+    except SolverError as error:
+        raise SolverError(f"gain_dc_db: {spec.gain_dc_db:g} dB needs {collector_units} R_C2 units to {emitter_units} "
+                          f"R_E2 units, and the units of R_E2 = {re2_whole:.1f} ohm (its routes included) are too "
+                          f"small to draw: {error}") from None
     re2_drawn = drawn(unit_e) * emitter_units
     rc2_drawn = drawn(unit_c) * collector_units
     re2 = re2_drawn + emitter_slow
@@ -433,27 +446,59 @@ def check(spec, sizing: dict) -> None:
     figures = sizing["figures"]
     require_gain_window(spec, figures.get("gain_dc"), "the sizing")
     collector_fast = figures["r_c2_ohm"] + figures["r_c_hf_ohm"]
-    invariants.gain_equality(figures.get("rc1_relation_ohm", figures["rc1_ohm"]) + collector_fast,
-                             figures["whole_re1_ohm"], figures["rc2_ohm"], figures["re2_ohm"])
-    invariants.flat_crossover(figures["cc_f"], figures["cd_f"], figures["rc2_ohm"], figures["ce_f"],
-                              figures["ca_f"], figures["re2_ohm"])
-    invariants.butterworth(figures["whole_re1_ohm"], figures["rs_ohm"])
+
+    # refuse with the invariant's own message, which begins with its name
+    try:
+        invariants.gain_equality(figures.get("rc1_relation_ohm", figures["rc1_ohm"]) + collector_fast,
+                                 figures["whole_re1_ohm"], figures["rc2_ohm"], figures["re2_ohm"])
+        invariants.flat_crossover(figures["cc_f"], figures["cd_f"], figures["rc2_ohm"], figures["ce_f"],
+                                  figures["ca_f"], figures["re2_ohm"])
+        invariants.butterworth(figures["whole_re1_ohm"], figures["rs_ohm"])
+    except invariants.InvariantError as error:
+        raise SolverError(str(error)) from None
 
     tau = figures["tau_c_s"]
     if not spec.crossover.tau_min_s <= tau <= spec.crossover.tau_max_s:
-        raise SolverError(f"tau_C = {tau * 1e9:.3g} ns lies outside {spec.crossover.tau_min_s * 1e9:g} to "
-                          f"{spec.crossover.tau_max_s * 1e9:g} ns")
+        raise SolverError(f"crossover: tau_C = {tau * 1e9:.3g} ns lies outside {spec.crossover.tau_min_s * 1e9:g} "
+                          f"to {spec.crossover.tau_max_s * 1e9:g} ns")
     bias = sizing["bias"]
     vce = bias["vce_gain_v"]
     if not spec.gain_transistor.vce_min_v - 1e-3 <= vce <= spec.gain_transistor.vce_max_v + 1e-3:
-        raise SolverError(f"gain transistor VCE {vce:.3f} V lies outside {spec.gain_transistor.vce_min_v:g} to "
+        raise SolverError(f"gain_transistor: VCE {vce:.3f} V lies outside {spec.gain_transistor.vce_min_v:g} to "
                           f"{spec.gain_transistor.vce_max_v:g} V")
     swing = spec.output_swing_vpp / 2
     if vce - swing * (1 + 1 / sizing["resistors"]["rc2_units"]) < 0.3 or vce + swing > spec.vce_limit_v:
-        raise SolverError(f"the bias cannot carry {spec.output_swing_vpp:g} Vpp: the gain transistor's VCE "
-                          f"of {vce:.3f} V would swing past 0.3 V or {spec.vce_limit_v:g} V")
+        raise SolverError(f"output_swing_vpp: the bias cannot carry {spec.output_swing_vpp:g} Vpp: the gain "
+                          f"transistor's VCE of {vce:.3f} V would swing past 0.3 V or {spec.vce_limit_v:g} V")
     if sizing["npn"]["q2"]["nx"] < spec.gain_transistor.nx_min:
-        raise SolverError(f"gain transistor Nx {sizing['npn']['q2']['nx']} is below {spec.gain_transistor.nx_min}")
+        raise SolverError(f"gain_transistor.nx_min: Nx {sizing['npn']['q2']['nx']} is below "
+                          f"{spec.gain_transistor.nx_min}")
+
+
+def supply_current(bias: dict, mirror_ratio: float) -> float:
+    """Static draw at the typical corner: the gain cell, both followers and both sides of the reference mirror."""
+    reference = bias["i_reference_a"] * (1.0 + 1.0 / mirror_ratio)
+    return bias["i_gain_a"] + bias["i_follower_a"] + bias["i_output_a"] + reference
+
+
+def require_supply_current(spec, draw: float) -> None:
+    if isinstance(draw, bool) or not isinstance(draw, (int, float)) or not math.isfinite(draw) or draw <= 0:
+        raise SolverError(f"supply.current_max_a: the sizing gives no positive supply current, got {draw!r}")
+    limit = spec.supply.current_max_a
+    if draw > limit:
+        raise SolverError(f"supply.current_max_a: the sizing draws {draw * 1e3:.4f} mA at {NOMINAL_TEMP_C:g} C, "
+                          f"above the limit of {limit * 1e3:g} mA")
+
+
+def require_step_tail(tail_pct: float, rc1_ohm: float) -> None:
+    """The centring's best worse-edge tail against the locked step tail row."""
+    row = f"{STEP_TAIL_ROW}: the centring"
+    if isinstance(tail_pct, bool) or not isinstance(tail_pct, (int, float)) or not math.isfinite(tail_pct) \
+            or tail_pct < 0:
+        raise SolverError(f"{row} gives no tail, got {tail_pct!r}")
+    if tail_pct > STEP_TAIL_MAX_PCT:
+        raise SolverError(f"{row} leaves a worse-edge tail of {tail_pct:.4g} % (centred_tail_pct) at its best "
+                          f"R_C1 of {rc1_ohm:.1f} ohm, above the row's {STEP_TAIL_MAX_PCT:g} % in {LOCKED_ROWS}")
 
 
 def settle(spec, kit: Kit, parasitics: dict, folder: Path, progress=print) -> tuple[Devices, dict]:
@@ -482,6 +527,11 @@ def solve(spec, kit: Kit, parasitics: dict, folder: Path, progress=print) -> dic
     """Settle the bias, then centre the step tail on the schematic."""
     devices, sizing = settle(spec, kit, parasitics, folder, progress)
 
+    # refuse a supply limit below the settled bias before the centring runs
+    draw = supply_current(sizing["bias"], devices["mirror_ratio"])
+    progress(f"size: static supply current {draw * 1e3:.3f} mA against {spec.supply.current_max_a * 1e3:g} mA")
+    require_supply_current(spec, draw)
+
     # centre the measured step tail by moving R_C1 from the relation
     relation = sizing["figures"]["rc1_ohm"]
     runs = []
@@ -501,6 +551,7 @@ def solve(spec, kit: Kit, parasitics: dict, folder: Path, progress=print) -> dic
     sizing = with_rc1(sizing, relation * scale)
     sizing["figures"]["rc1_relation_ohm"] = relation
     sizing["figures"]["centred_tail_pct"] = round(min(run[1] for run in runs), 4)
+    require_step_tail(min(run[1] for run in runs), sizing["figures"]["rc1_ohm"])
     check(spec, sizing)
     return sizing
 

@@ -14,6 +14,14 @@ import yaml
 KIT_NAME = "ihp-sg13g2"
 INPUT_DC_LEVEL = "vref_in"
 
+# Temperatures of the locked sign-off rows and the limit of their step_tail row. They are kept here
+# rather than read, because the qcheck tests run the tool in a copy of the project without signoff/,
+# and a test holds them equal to the locked file.
+LOCKED_ROWS = "signoff/embedded_amp.limits.toml"
+CHARACTERISED_C = (-40.0, 125.0)
+STEP_TAIL_ROW = "step_tail"
+STEP_TAIL_MAX_PCT = 2.0
+
 # A resistively loaded gain cell gives less than its collector drop over V_T, about 42 dB on
 # 3.3 V before any degeneration, and its follower only loses, so 40 dB bounds the field
 GAIN_DC_MAX_DB = 40.0
@@ -222,6 +230,12 @@ def _check(spec: Spec) -> None:
         "supply.current_max_a",
         f"must be above 0, got {supply.current_max_a}",
     )
+    require(
+        supply.current_max_a >= spec.gain_transistor.current_a,
+        "supply.current_max_a",
+        f"{supply.current_max_a * 1e3:g} mA is below the {spec.gain_transistor.current_a * 1e3:g} mA that the "
+        f"gain transistor alone draws (gain_transistor.current_a)",
+    )
 
     temperature = spec.temperature_c
     require(
@@ -234,6 +248,14 @@ def _check(spec: Spec) -> None:
         "temperature_c.min",
         f"{temperature.min} is above temperature_c.max ({temperature.max})",
     )
+    low, high = CHARACTERISED_C
+    for name in ("min", "max"):
+        value = getattr(temperature, name)
+        require(
+            low <= value <= high,
+            f"temperature_c.{name}",
+            f"{value:g} C lies outside {low:g} to {high:g} C, the temperatures of the locked rows in {LOCKED_ROWS}",
+        )
 
     require(
         spec.output_swing_vpp > 0,
