@@ -76,7 +76,8 @@ Findings of the plan's review
      - A large output step is large-signal for the gain cell.
      - Serious
      - The specification gives 0.4 Vpp at the output. The ``step`` and ``tail`` benches step by
-       that swing on both edges and also print the tail of a 20 mVpp step. The solver sets the
+       that swing on both edges. The tail of a 20 mVpp step, which no row reads, is printed by the
+       tail bench's long form, which ``tail-budget`` and ``crosscheck`` run. The solver sets the
        whole R_E1 from the compression of the worse edge (0.6 % of the step), which gives
        136.34 ohm.
      - ``tests/test_solver.py::test_swing_the_bias_cannot_carry_is_refused`` (1.6 Vpp is refused)

@@ -36,6 +36,7 @@ def committed_npn() -> list[dict]:
 
 
 def sample_context(**changes) -> dict:
+    long_form = changes.get("long_form", False)
     context = {
         "cell": "embedded_amp",
         "ports": list(PORTS),
@@ -52,7 +53,8 @@ def sample_context(**changes) -> dict:
         "dc_step_v": 0.002,
         "sine_v": 0.001,
         "sines": netlist.sine_runs(SINE_FIGURES),
-        "long_form": False,
+        **netlist.step_sources(long_form),
+        "long_form": long_form,
     }
     context.update(changes)
     return context
@@ -194,23 +196,121 @@ def test_ac_sweep_is_dense_and_wide(tmp_path):
     assert spice_number(start) <= 10 and spice_number(stop) >= 100e9
 
 
-def test_step_edges_and_amplitudes(tmp_path):
-    text = rendered(tmp_path)["step"]
-    full = pwl_points(re.search(r"pwl\(([^)]*)\)", text).group(1))
-    small = pwl_points(re.search(r"alter @vsig\[pwl\] = \[([^]]*)\]", text).group(1))
-    print(f"full step {full}")
-    print(f"small step {small}")
+def continued_source(text: str, opening: str, closing: str) -> list[tuple[float, float]]:
+    """Points of a source written over continuation lines, from the line that ends with opening."""
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.endswith(opening))
+    fields = []
+    for line in lines[start + 1:]:
+        assert line.startswith("+"), line
+        if line.strip() == f"+ {closing}":
+            return pwl_points(" ".join(fields))
+        fields += line[1:].split()
+    raise AssertionError(f"no closing {closing!r}")
 
-    # full swing: -step/2 to +step/2 and back, each edge held about 200 ns
-    assert {value for _, value in full} == {-0.08, 0.08}
-    assert full[2][0] - full[1][0] <= 1.001e-12 and full[4][0] - full[3][0] <= 1.001e-12
-    assert full[3][0] - full[2][0] >= 199.9e-9 and full[5][0] - full[4][0] >= 199.9e-9
 
-    # small step: 8 mV, rising then falling with edges of 1 ps, each held past the rise time's 1 ns
-    assert {value for _, value in small} == {-0.004, 0.004}
-    assert small[2][0] - small[1][0] <= 1e-12 + 1e-18 and small[4][0] - small[3][0] <= 1e-12 + 1e-18
-    assert small[3][0] - small[2][0] >= 1e-9 and small[5][0] - small[4][0] >= 1e-9
-    assert small[2][1] > small[1][1] and small[4][1] < small[3][1]
+def step_sources(text: str) -> dict[str, list[tuple[float, float]]]:
+    return {"full": continued_source(text, "vsig sig 0 dc 0 pwl(", ")"),
+            "small": continued_source(text, "alter @vsig[pwl] = [", "]")}
+
+
+def level_changes(points) -> list[int]:
+    return [index for index in range(1, len(points)) if points[index][1] != points[index - 1][1]]
+
+
+@pytest.mark.parametrize("long_form", [False, True])
+def test_step_edges_and_amplitudes(tmp_path, long_form):
+    sources = step_sources(rendered(tmp_path, long_form=long_form)["step"])
+    plan = {"full": (0.08, 1e-9, 201e-9, 401e-9), "small": (0.004, 1e-9, 2.5e-9, 4e-9)}
+    for name, points in sources.items():
+        half, rise, fall, stop = plan[name]
+        print(f"{name} step, long form {long_form}: {len(points)} points, first {points[:4]}")
+        times = [time for time, _ in points]
+        assert times == sorted(times) and len(set(times)) == len(times), name
+
+        # levels at plus and minus half the step, rising then falling, edges 1 ps long
+        assert {value for _, value in points} == {-half, half}, name
+        changes = level_changes(points)
+        assert len(changes) == 2, name
+        assert points[changes[0]][1] > points[changes[0] - 1][1] and points[changes[1]][1] < points[changes[1] - 1][1]
+        for index in changes:
+            assert 0 < points[index][0] - points[index - 1][0] <= 1.001e-12, name
+        assert points[changes[0] - 1][0] == pytest.approx(rise, rel=1e-9), name
+        assert points[changes[1] - 1][0] == pytest.approx(fall, rel=1e-9), name
+        assert points[0] == (0.0, -half) and points[-1] == (pytest.approx(stop, rel=1e-9), -half), name
+
+    # each level held past the small step's settled point, 1 ns after its edge
+    small = sources["small"]
+    edges = [small[index - 1][0] for index in level_changes(small)]
+    assert edges[1] - edges[0] >= measure.RISE_SETTLE_S and small[-1][0] - edges[1] >= measure.RISE_SETTLE_S
+
+
+def step_windows(points, first_s: float):
+    """Each edge's start and the breakpoint times from first_s after it up to the next edge or the stop."""
+    changes = level_changes(points)
+    ends = [points[index - 1][0] for index in changes[1:]] + [points[-1][0]]
+    for index, end in zip(changes, ends):
+        edge = points[index - 1][0]
+        yield edge, [time for time, _ in points if edge + 0.999 * first_s <= time <= end]
+
+
+@pytest.mark.parametrize("name, per_decade", [("full", netlist.STEP_FULL_PER_DECADE),
+                                              ("small", netlist.STEP_SMALL_PER_DECADE)])
+def test_short_step_breakpoints_at_the_density_bound(tmp_path, name, per_decade):
+    points = step_sources(rendered(tmp_path)["step"])[name]
+    first = netlist.STEP_FIRST_BREAKPOINT_S
+    for edge, times in step_windows(points, first):
+        after = [time - edge for time in times]
+        widest = max(math.log10(b / a) for a, b in zip(after, after[1:]))
+        print(f"{name} step, edge at {edge:g} s: {len(after)} breakpoints from {after[0]:g} to {after[-1]:g} s "
+              f"after it, widest {widest:.5f} decade")
+
+        # from 1 ps after the ramp to the next edge, which closes the last gap
+        assert after[0] == pytest.approx(first, rel=1e-6)
+        assert len(after) >= per_decade * math.log10(after[-1] / after[0])
+        assert widest <= 1 / per_decade * (1 + 1e-5)
+
+        # the measurement's own density check passes at the bound and refuses one point a decade more
+        window = (first, after[-1])
+        measure.check_tail_density(times, edge, window, per_decade)
+        with pytest.raises(measure.MeasureError, match=f"coarser than {per_decade + 1} points a decade"):
+            measure.check_tail_density(times, edge, window, per_decade + 1)
+
+
+def test_breakpoints_stay_between_the_ramp_and_the_next_edge():
+    # this window's first point falls on the ramp's end and its last on the next edge, so both are dropped
+    points = netlist.unit_step((1e-9, 2e-9), 3e-9, 1e-12, (1e-12, 1e-9), 10)
+    times = [time for time, _ in points]
+    print(times)
+    assert times == sorted(times) and len(set(times)) == len(times)
+    for level, edge, following in ((1, 1e-9, 2e-9), (-1, 2e-9, 3e-9)):
+        held = sorted(time for time, value in points if value == level and edge < time < following)
+        assert held[0] == pytest.approx(edge + 1e-12) and held[1] > edge + 1e-12
+        assert held[-1] < following - 1e-12
+    assert len(points) == 1 + 2 * (2 + 29) + 1
+
+
+@pytest.mark.parametrize("window, per_decade", [((0.0, 1e-9), 10), ((1e-9, 1e-9), 10), ((2e-9, 1e-9), 10),
+                                                ((1e-12, 1e-9), 0)])
+def test_breakpoints_of_an_empty_window_fail(window, per_decade):
+    with pytest.raises(netlist.NetlistError, match="cannot be placed"):
+        netlist.unit_step((1e-9, 2e-9), 3e-9, 1e-12, window, per_decade)
+
+
+def test_long_and_short_step_differ_only_in_the_time_step(tmp_path):
+    short = rendered(tmp_path / "short")["step"]
+    long = rendered(tmp_path / "long", long_form=True)["step"]
+    trans = {form: [line for line in text.splitlines() if line.startswith("tran ")]
+             for form, text in (("short", short), ("long", long))}
+    print(trans)
+    assert trans == {"short": ["tran 10n 401n", "tran 100p 4n"], "long": ["tran 100p 401n", "tran 1p 4n"]}
+    for name in ("full", "small"):
+        points = step_sources(long)[name]
+        assert len(points) == 6, name
+        short_points = step_sources(short)[name]
+        assert [points[index - 1:index + 1] for index in level_changes(points)] == \
+            [short_points[index - 1:index + 1] for index in level_changes(short_points)], name
+    assert wrdata_lines(short) == wrdata_lines(long)
 
 
 def tail_source(text: str) -> list[tuple[float, float]]:

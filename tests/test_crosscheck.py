@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from piecewise_band_sizer import crosscheck
+from piecewise_band_sizer import crosscheck, netlist
 
 
 # Fits and crossings
@@ -97,3 +97,45 @@ def test_missing_netlist_fails(tmp_path):
     with pytest.raises(crosscheck.CrosscheckError, match="run signoff first"):
         crosscheck.write(None, {}, None, tmp_path / "missing.spice", tmp_path / "work", tmp_path / "out.md")
     assert not (tmp_path / "out.md").exists()
+
+
+# Fine steps on the rendered benches
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def committed_step_rest() -> str:
+    return crosscheck.bench_parts((ROOT / "benches" / "step.sp").read_text())[2]
+
+
+def test_fine_small_step_of_the_committed_bench():
+    small_tran = netlist.step_sources(long_form=False)["step_small_tran"]
+    lines = crosscheck.fine_small_step(committed_step_rest(), small_tran).splitlines()
+    print("\n".join(line for line in lines if not line.startswith("+")))
+    assert lines[0] == "alter @vsig[pwl] = ["
+    assert small_tran not in lines and lines.count("tran 1e-13 4n 0 1e-13") == 1
+    assert lines.index("tran 1e-13 4n 0 1e-13") > lines.index("+ ]")
+    assert "wrdata step_small.dat v(sig) v(out)" in lines
+    assert "print out_fall_s out_rise_s" in lines
+    assert not any(line.startswith("wrdata step_full.dat") for line in lines)
+
+
+def test_fine_small_step_of_another_time_step_fails():
+    rest = committed_step_rest().replace("\ntran 100p 4n\n", "\ntran 1p 4n\n")
+    with pytest.raises(crosscheck.CrosscheckError, match="no line 'tran 100p 4n'"):
+        crosscheck.fine_small_step(rest, "tran 100p 4n")
+
+
+def test_fine_small_step_without_the_small_step_fails():
+    rest = committed_step_rest()
+    with pytest.raises(crosscheck.CrosscheckError, match="alter @vsig"):
+        crosscheck.fine_small_step(rest[:rest.index("alter @vsig[pwl]")], "tran 100p 4n")
+
+
+def test_refined_takes_whole_lines_only():
+    text = "tran 100p 40n\nwrdata a.dat v(out)\ntran 10n 2.02e-05\nwrdata b.dat v(out)\ntran 10n 2.02e-05"
+    with pytest.raises(crosscheck.CrosscheckError, match="no line 'tran 100p 4n'"):
+        crosscheck.refined(text, "tran 100p 4n", "tran 0.1p 4n", "bench")
+    refined = crosscheck.refined(text, "tran 10n 2.02e-05", "tran 0.1n 2.02e-05", "bench").splitlines()
+    assert refined == ["tran 100p 40n", "wrdata a.dat v(out)", "tran 0.1n 2.02e-05", "wrdata b.dat v(out)",
+                       "tran 0.1n 2.02e-05"]

@@ -65,6 +65,24 @@ def bench_parts(deck: str) -> tuple[str, str, str]:
     return circuit, settings + "set numdgt=12\n", rest
 
 
+def refined(text: str, line: str, replacement: str, where: str) -> str:
+    """The text with every line that reads exactly line replaced, so that a bench changed under it fails."""
+    lines = text.split("\n")
+    if line not in lines:
+        raise CrosscheckError(f"{where}: no line {line!r} to run with a finer step")
+    return "\n".join(replacement if each == line else each for each in lines)
+
+
+def fine_small_step(step_rest: str, small_tran: str) -> str:
+    """The step bench's small step at the fine time step, with ngspice's own 10-90 % crossings."""
+    start = step_rest.find("alter @vsig[pwl]")
+    if start < 0:
+        raise CrosscheckError("step bench: no alter @vsig[pwl] line starts the small step")
+    stop = small_tran.split()[2]
+    fine = f"tran {FINE_RISE_STEP_S:g} {stop} 0 {FINE_RISE_STEP_S:g}"
+    return refined(step_rest[start:], small_tran, fine, "step bench") + RISE_MEASURES
+
+
 def own_deck(head: str, circuit: str, settings: str, lines: list[str]) -> str:
     """A deck of this check's own analyses on a bench's circuit, with the bench's control settings."""
     return "\n".join([head, circuit, ".control", settings] + lines + [".endc", ".end", ""])
@@ -118,6 +136,11 @@ def check(spec, sizing: dict, kit: Kit, cell_path: Path, folder: Path, workers: 
     decks = {path.stem: path.read_text() for path in benches.render_benches(context, folder / "decks")}
     head = "\n".join(header(kit, cell, "crosscheck"))
 
+    # Run the step bench in its short form, which sign-off runs, so that the fine step checks its breakpoints
+    short = dict(context, long_form=False, **netlist.step_sources(long_form=False))
+    decks["step"] = benches.render_texts(short)["step.sp"]
+    (folder / "decks" / "step.sp").write_text(decks["step"])
+
     # the sign-off benches, the tail bench in its long form
     jobs = [(f"bench_{name}", head + "\n" + decks[name].split("\n", 1)[1].replace("{vdd}", "3.3"))
             for name in ("ac", "step", "tail")]
@@ -136,12 +159,11 @@ def check(spec, sizing: dict, kit: Kit, cell_path: Path, folder: Path, workers: 
 
     # small step with a finer step, and the tail with a fine constant step
     step_circuit, step_settings, step_rest = bench_parts(decks["step"])
-    small = step_rest[step_rest.index("alter @vsig[pwl]"):].replace(
-        "tran 1p 4n", f"tran {FINE_RISE_STEP_S:g} 4n 0 {FINE_RISE_STEP_S:g}") + RISE_MEASURES
-    jobs.append(("fine_rise", own_deck(head, step_circuit, step_settings, [small])))
+    jobs.append(("fine_rise", own_deck(head, step_circuit, step_settings,
+                                       [fine_small_step(step_rest, short["step_small_tran"])])))
     tail_circuit, tail_settings, tail_rest = bench_parts(decks["tail"])
-    fine = tail_rest.replace(f"tran 10n {context['tail_stop']}",
-                             f"tran {FINE_TAIL_STEP_S:g} {context['tail_stop']} 0 {FINE_TAIL_STEP_S:g}")
+    fine = refined(tail_rest, f"tran 10n {context['tail_stop']}",
+                   f"tran {FINE_TAIL_STEP_S:g} {context['tail_stop']} 0 {FINE_TAIL_STEP_S:g}", "tail bench")
     jobs.append(("fine_tail", own_deck(head, tail_circuit, tail_settings, [fine])))
 
     progress(f"crosscheck: {len(jobs)} runs at typ and {TEMP_C:g} C on {cell_path}, {workers} at a time")

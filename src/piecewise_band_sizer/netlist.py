@@ -27,6 +27,24 @@ TAIL_FIRST_EDGE_S = 1e-9
 TAIL_EDGE_SPACING_S = 10.1e-6
 TAIL_RAMP_S = 1e-12
 
+# step bench edges: the full swing holds each level 200 ns, the small step 1.5 ns
+STEP_FIRST_EDGE_S = 1e-9
+STEP_RAMP_S = 1e-12
+STEP_FULL_HOLD_S = 200e-9
+STEP_SMALL_HOLD_S = 1.5e-9
+
+# Bound the short form's time step by breakpoints after each edge, from 1 ps after its 1 ps ramp to the
+# next edge, because a fixed step fine enough for the edge spends most of its points on the settled level
+STEP_FIRST_BREAKPOINT_S = 2e-12
+# 20 a decade keep the full swing's supply current within 0.01 % of a fixed 5 ps step
+STEP_FULL_PER_DECADE = 20
+# 50 a decade keep the small step's 10-90 % times within 0.05 % of a fixed 0.1 ps step
+STEP_SMALL_PER_DECADE = 50
+
+# time steps of the full swing and the small step, in the short form and in the fixed-step long form
+STEP_FULL_TSTEP_S = {"short": 10e-9, "long": 100e-12}
+STEP_SMALL_TSTEP_S = {"short": 100e-12, "long": 1e-12}
+
 # sines from a decade below the slowest corner to where .ac meets the transient again
 SINE_LOW_SHARE = 0.1
 SINE_HIGH_FACTOR = 3.5
@@ -233,6 +251,7 @@ def bench_context(spec, sizing: dict, device_list: list[dict], long_form: bool =
         "small_step_v": SMALL_STEP_V,
         "tail_pwl": tail_breakpoints(),
         "tail_stop": f"{2 * TAIL_EDGE_SPACING_S:.12g}",
+        **step_sources(long_form),
         "dc_step_v": DC_STEP_V,
         "sine_v": SINE_V,
         "sines": sine_runs(_field(sizing, "figures", "sizing")),
@@ -274,17 +293,60 @@ def full_step_v(spec) -> float:
     return round(spec.output_swing_vpp / lowest, 6)
 
 
-def tail_breakpoints() -> list[tuple[float, int]]:
-    """A unit step, rising then falling, with points spaced evenly in log time through each tail window."""
-    start, end = measure.TAIL_WINDOW_S
-    count = round(measure.TAIL_POINTS_PER_DECADE * math.log10(end / start))
+def unit_step(edges: tuple[float, float], stop: float, ramp: float, window=None,
+              per_decade: int | None = None) -> list[tuple[float, int]]:
+    """A unit step rising at the first edge and falling at the second, with breakpoints after each.
+
+    With a window (first and last time after the edge) and per_decade, breakpoints at the new level
+    are spaced evenly in log time through it, after the ramp and a ramp short of the next edge or the stop.
+    """
+    if per_decade is not None:
+        start, end = window
+        if not 0 < start < end or per_decade < 1:
+            raise NetlistError(f"breakpoints from {start:g} to {end:g} s after an edge at {per_decade} a decade "
+                               "cannot be placed")
+        count = round(per_decade * math.log10(end / start))
     points = [(0.0, -1)]
-    for index, level in enumerate((1, -1)):
-        edge = TAIL_FIRST_EDGE_S + index * TAIL_EDGE_SPACING_S
-        points += [(edge, -level), (edge + TAIL_RAMP_S, level)]
-        points += [(edge + start * 10 ** (k / measure.TAIL_POINTS_PER_DECADE), level) for k in range(count + 1)]
-    points.append((2 * TAIL_EDGE_SPACING_S, -1))
+    for edge, following, level in zip(edges, (edges[1], stop), (1, -1)):
+        points += [(edge, -level), (edge + ramp, level)]
+        if per_decade is None:
+            continue
+        times = [edge + start * 10 ** (k / per_decade) for k in range(count + 1)]
+        points += [(time, level) for time in times if edge + ramp < time < following - ramp]
+    points.append((stop, -1))
     return points
+
+
+def tail_breakpoints() -> list[tuple[float, int]]:
+    """The tail bench's unit step, with points spaced evenly in log time through each tail window."""
+    edges = (TAIL_FIRST_EDGE_S, TAIL_FIRST_EDGE_S + TAIL_EDGE_SPACING_S)
+    return unit_step(edges, 2 * TAIL_EDGE_SPACING_S, TAIL_RAMP_S, measure.TAIL_WINDOW_S,
+                     measure.TAIL_POINTS_PER_DECADE)
+
+
+def step_sources(long_form: bool) -> dict:
+    """Unit steps and tran lines of the step bench's full swing and small step.
+
+    The short form bounds the time step by breakpoints, the long form by a fixed step.
+    """
+    form = "long" if long_form else "short"
+    sources = {}
+    for name, hold, per_decade, tsteps in (("full", STEP_FULL_HOLD_S, STEP_FULL_PER_DECADE, STEP_FULL_TSTEP_S),
+                                           ("small", STEP_SMALL_HOLD_S, STEP_SMALL_PER_DECADE, STEP_SMALL_TSTEP_S)):
+        edges = (STEP_FIRST_EDGE_S, STEP_FIRST_EDGE_S + hold)
+        points = unit_step(edges, STEP_FIRST_EDGE_S + 2 * hold, STEP_RAMP_S, (STEP_FIRST_BREAKPOINT_S, hold),
+                           None if long_form else per_decade)
+        sources[f"step_{name}_pwl"] = points
+        sources[f"step_{name}_tran"] = f"tran {spice_time(tsteps[form])} {spice_time(points[-1][0])}"
+    return sources
+
+
+def spice_time(seconds: float) -> str:
+    """A time with its SI prefix, as in tran 100p 401n."""
+    for prefix, scale in (("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6)):
+        if abs(seconds) < 1000 * scale:
+            return f"{seconds / scale:.6g}{prefix}"
+    return f"{seconds:.6g}"
 
 
 def sine_runs(figures: dict) -> list[dict]:

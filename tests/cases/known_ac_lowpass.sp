@@ -4,6 +4,8 @@ rsrc sig out 50
 rload out 0 150
 cload out 0 1p
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

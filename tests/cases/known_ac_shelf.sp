@@ -6,6 +6,8 @@ cupper top out 10p
 rlower out 0 1k
 clower out 0 15p
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

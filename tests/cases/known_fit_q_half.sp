@@ -4,6 +4,8 @@ rser sig mid 63.2456
 lser mid out 1n
 cshunt out 0 1p
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -6,6 +6,8 @@ cupper sig out 4.5p
 rlower out 0 1k
 clower out 0 5.5p
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,0 +1,97 @@
+<!-- Not generated. The step figures come from two runs of `taskset -c 2,3 signoff sim signoff/embedded_amp.toml step --samples 0` on 755f93c with the step bench's short form not yet committed (git describe 755f93c-dirty). -->
+# Short-form benches
+
+A short-form bench bounds ngspice's time step by breakpoints in its input source instead of by a fixed
+maximum step. The breakpoints are dense just after each edge, where the output moves fast, and spread
+out evenly in log time towards the next edge, so the settled levels are crossed in a few long steps.
+Sign-off runs the short form. Every short-form bench keeps its long form, which
+`netlist.bench_context(..., long_form=True)` renders, so that you can run the two side by side and see
+that no row's figure moves.
+
+## Step bench
+
+The step bench runs two transients after its operating point. Every edge is 1 ps long.
+
+| Transient | Rows | Edges | Long form | Short form |
+|---|---|---|---|---|
+| Full swing | supply_current, vce_max, full_swing_step | rising at 1 ns, falling at 201 ns, end at 401 ns | `tran 100p 401n` | `tran 10n 401n`, 20 breakpoints a decade |
+| Small step (20 mVpp) | rise_time (stretch) | rising at 1 ns, falling at 2.5 ns, end at 4 ns | `tran 1p 4n` | `tran 100p 4n`, 50 breakpoints a decade |
+
+In the short form the first breakpoint after an edge is placed 2 ps after the edge starts (1 ps after
+its ramp ends), and the last one falls at least a ramp before the next edge or the end of the run. The
+offset and the two densities are `STEP_FIRST_BREAKPOINT_S`, `STEP_FULL_PER_DECADE` and
+`STEP_SMALL_PER_DECADE` in `netlist.py`. The tail bench's breakpoints come from the same helper
+(`netlist.unit_step`).
+
+### Against fine fixed steps
+
+Both forms and a run with fine fixed steps were run once with ngspice, outside the tool, at the typical corner and
+27 C, on the extracted netlist of the last sign-off run, with the models, seed and options of that run's
+deck. The fine run used the long form's sources with `tran 5p 401n 0 5p` and `tran 0.1p 4n 0 0.1p`.
+
+| Figure | Short form | Long form | Fine fixed steps |
+|---|---|---|---|
+| isupply_ma | 5.70072 | 5.70232 | 5.70088 |
+| vce_max_v | 1.28522 | 1.28522 | 1.28522 |
+| swing_vpp | 0.429071 | 0.429071 | 0.429071 |
+| out_rise_ps | 54.7862 | 54.7706 | 54.7774 |
+| out_fall_ps | 53.5386 | 53.5085 | 53.5268 |
+
+The small step of the short form at a fixed 0.1 ps step, as `crosscheck` builds it (`fine_rise`,
+ngspice's own 10-90 % crossings), gave 54.7717 ps and 53.5285 ps in the same conditions. The short
+form's output rise and fall times are within 0.03 % of it, against the 0.5 % that `crosscheck` allows.
+
+### At every corner and temperature
+
+Both forms were run at the 35 points of the rows (7 corners, 5 temperatures) on the extracted netlist,
+each with `taskset -c 2,3 signoff sim signoff/embedded_amp.toml step --samples 0`.
+
+| Form | Where it ran | Tree | `benches/step.sp` (md5) |
+|---|---|---|---|
+| Short | the project | 755f93c with the short form uncommitted | 541b815f637419e07fca89cdefee003a |
+| Long | a copy of the same tree, its step bench rendered with `long_form=True` | the same | 933283f03b372fe2aad2a4b0811d130f |
+
+The figures below are those that `measure.py step` printed in each run's `post.log`. The runs'
+`spec/values.csv` holds none of them, because every row has one point without a value (see below).
+
+| Row | Figure | Short form, worst | Long form, worst | Where, in both forms | Short minus long |
+|---|---|---|---|---|---|
+| supply_current | largest `isupply_ma` | 6.40127 mA | 6.40367 mA | fast, 125 C | -0.0024 mA (-0.04 %) |
+| vce_max | largest `vce_max_v` | 1.38053 V | 1.38053 V | slow, -40 C | 0 |
+| full_swing_step | smallest `swing_vpp` | 0.406857 Vpp | 0.406857 Vpp | hbt_slow_res_low, 125 C | 0 |
+| rise_time (stretch, -40, 27 and 125 C) | largest `rise_ps` | 73.6478 ps | 73.6267 ps | slow, 125 C | +0.021 ps (+0.03 %) |
+
+Point by point, the largest differences were -0.00285 mA (-0.045 %) in `isupply_ma` at
+res_low_cap_high and 85 C, -0.00024 V (-0.019 %) in `vce_max_v` at res_high_cap_low and 85 C, and
++0.032 ps (+0.059 %) in `rise_ps` at hbt_slow_res_low and 27 C. `swing_vpp` agreed to all six printed
+digits at every point.
+
+### Points that fail in both forms
+
+| Point | Log of both forms |
+|---|---|
+| res_low_cap_high, 125 C | `Error: Transient op failed, timestep too small`, then `Error: The operating point could not be simulated successfully.` |
+
+ngspice found no operating point there, so each of the four rows is reported as not measured and
+`signoff sim` exits 1 in both forms. The transients that follow start from an all-zero state and give no
+figure. Note that from that state the long form's transients ran to the end, while the short form's
+stopped with `Timestep too small` at 1.009 ns and 1.002 ns, just after the first edge. The short form
+must therefore be run again at this point once its operating point is found.
+
+### Run time
+
+| Form | Runs | ngspice, summed | Post script, summed | Wall time of the command |
+|---|---|---|---|---|
+| Short | 35 | 257 s | 8.2 s | 147 s |
+| Long | 35 | 672 s | 8.8 s | 358 s |
+
+Each run's time is the span from the creation of its `run.log` (or `post.log`) to its last change. Both
+commands ran on cores 2 and 3 while other jobs used the other cores, so single runs took from 4.8 to
+11.6 s in the short form and from 13.9 to 26.5 s in the long form.
+
+### Running the long form
+
+Render the long form in a copy of the project, never over the committed bench, because sign-off
+compares `benches/step.sp` with the rebuilt one. In the copy, write `benches/step.sp` from
+`benches.render_texts(netlist.bench_context(spec, sizing, devices, long_form=True))` and run the same
+`signoff sim` command there.
