@@ -88,6 +88,18 @@ crosscheck: $(STAMP)
 	@echo "== checking the bench figures with a second method, doc/crosscheck.md"
 	$(TOOL) crosscheck $(SPEC)
 
+# Cost of the last sign-off run from its folders; signoff records no core count, so give the run's as SIGNOFF_CORES
+.PHONY: signoff-time
+signoff-time: $(STAMP)
+	@echo "== writing doc/signoff_time.md from build/signoff/embedded_amp and build/signoff.txt"
+	$(TOOL) signoff-time $(SPEC) $(if $(SIGNOFF_CORES),--cores $(SIGNOFF_CORES))
+
+# Operating points at 125 C on reorderings of the last sign-off run's extracted netlist
+.PHONY: op-study
+op-study: $(STAMP)
+	@echo "== counting the operating points at 125 C that each method finds, doc/op_study.md"
+	$(TOOL) op-study $(SPEC)
+
 # Study
 qcheck: $(STAMP)
 	@echo "== comparing the poles and Q predicted from the specification with the fit of the sized circuit"

@@ -55,6 +55,7 @@ def sample_context(**changes) -> dict:
         "sines": netlist.sine_runs(SINE_FIGURES),
         **netlist.step_sources(long_form),
         "long_form": long_form,
+        "nodesets": {},
     }
     context.update(changes)
     return context
@@ -368,7 +369,21 @@ def test_decks_select_klu(tmp_path):
     for form in (False, True):
         for name, text in rendered(tmp_path / str(form), long_form=form).items():
             lines = text.splitlines()
-            assert ".option klu" in lines[:lines.index(".control")], name
+            options = [line.split()[1:] for line in lines[:lines.index(".control")] if line.startswith(".option ")]
+            assert ["klu", "pivrel=0.1"] in options, name
+
+
+def test_decks_carry_the_nodesets_of_their_own_bench(tmp_path):
+    points = {"ac": [("xdut.e2", "0.538"), ("out", "1.008")], "tail": [("xdut.e2", "0.520")]}
+    texts = rendered(tmp_path, nodesets=points)
+    assert ".nodeset v(xdut.e2)=0.538" in texts["ac"].splitlines()
+    assert ".nodeset v(out)=1.008" in texts["ac"].splitlines()
+    assert ".nodeset v(xdut.e2)=0.520" in texts["tail"].splitlines()
+    for name in ("step", "op", "trim"):
+        assert ".nodeset" not in texts[name], name
+    for name, text in texts.items():
+        lines = text.splitlines()
+        assert all(index < lines.index(".control") for index, line in enumerate(lines) if line.startswith(".nodeset"))
 
 
 def test_ac_bench_takes_the_dc_slope_and_the_sines(tmp_path):

@@ -74,6 +74,12 @@ def outputs(arguments) -> list[tuple[Path, bool]]:
         return [(DERIVATION, False), (Path("build/derivation"), True)]
     if command == "worked-example":
         return [(WORKED_EXAMPLE, False), (Path("build/worked_example"), True)]
+    if command == "op-study":
+        from .opstudy import DOC, WORK
+        return [(DOC, False), (WORK, True)]
+    if command == "signoff-time":
+        from .signoff_time import DOCUMENT, SOLVER_RUNS
+        return [(DOCUMENT, False)] + [(SOLVER_RUNS, True)] * arguments.solvers
     return []
 
 
@@ -229,6 +235,34 @@ def command_worked_example(arguments) -> int:
     return 0
 
 
+def command_signoff_time(arguments) -> int:
+    from . import signoff_time
+    spec = load_spec(arguments.spec)
+    command = f"piecewise-band-sizer signoff-time {arguments.spec}"
+    command += f" --cores {arguments.cores}" * (arguments.cores is not None) + " --solvers" * arguments.solvers
+    for option, value, default in (("--core", arguments.core, 2), ("--run", arguments.run, signoff_time.RUN),
+                                   ("--printed", arguments.printed, signoff_time.PRINTED)):
+        command += f" {option} {value}" * (value != default)
+    try:
+        kit_root = Kit(name=spec.kit).root if arguments.solvers else None
+        signoff_time.write(signoff_time.DOCUMENT, arguments.run, arguments.printed, Path("."), signoff_time.CONFIG,
+                           arguments.cores, command, arguments.solvers, kit_root, arguments.core, progress)
+    except signoff_time.SignoffTimeError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def command_op_study(arguments) -> int:
+    from . import opstudy
+    Kit(name=load_spec(arguments.spec).kit)
+    try:
+        return opstudy.command(arguments, progress)
+    except opstudy.OpStudyError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
 def command_all(arguments) -> int:
     for step in (command_size, command_netlist, command_layout):
         step(arguments)
@@ -260,6 +294,11 @@ COMMANDS = {
     "report": (command_report, "write doc/embedded_amp_datasheet.md from the last sign-off run"),
     "crosscheck": (command_crosscheck, "compare the bench figures at the typical corner with a second method, "
                                        "on the last sign-off run's extracted netlist, and write doc/crosscheck.md"),
+    "op-study": (command_op_study, "count the operating points at 125 C that each method finds on reorderings of "
+                                   "an extracted netlist, and write doc/op_study.md"),
+    "signoff-time": (command_signoff_time, "write doc/signoff_time.md, the runs and core-seconds of the last "
+                                           "sign-off run from its folders, and with --solvers its benches on KLU "
+                                           "and on Sparse"),
 }
 
 
@@ -290,6 +329,12 @@ def main(argv=None) -> int:
             sub.add_argument("--sizing", type=Path, help=f"sizing view to read (default {SIZING})")
         if name == "crosscheck":
             sub.add_argument("--jobs", type=int, default=4, help="ngspice runs at a time (default 4)")
+        if name == "op-study":
+            from .opstudy import add_arguments as op_study_arguments
+            op_study_arguments(sub)
+        if name == "signoff-time":
+            from .signoff_time import add_arguments
+            add_arguments(sub)
     arguments = parser.parse_args(argv)
     try:
         for path, folder in outputs(arguments):

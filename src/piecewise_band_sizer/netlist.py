@@ -9,7 +9,7 @@ from pathlib import Path
 import jinja2
 import yaml
 
-from . import benches, measure
+from . import benches, measure, nodesets
 from .files import replaced
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -211,7 +211,7 @@ def render_cell(device_list: list[dict], source: str) -> str:
         cell=CELL, ports=PORTS, devices=device_list, source=source)
 
 
-def write_all(sizing_path: Path, spec, root: Path) -> list[Path]:
+def write_all(sizing_path: Path, spec, root: Path, progress=print) -> list[Path]:
     sizing = load_sizing(sizing_path)
     device_list = devices(sizing)
     root = Path(root)
@@ -227,7 +227,13 @@ def write_all(sizing_path: Path, spec, root: Path) -> list[Path]:
         root / "build" / "layout" / f"{CELL}_devices.json":
             json.dumps({"cell": CELL, "ports": PORTS, "devices": device_list}, indent=1) + "\n",
     }
-    bench_texts = benches.render_texts(bench_context(spec, sizing, device_list))
+    # Render the benches once to find their nodesets on the schematic, then again with them
+    context = bench_context(spec, sizing, device_list)
+    first = benches.render_texts(context)
+    context["nodesets"] = nodesets.schematic_nodesets(first, texts[root / "cells" / f"{CELL}.spice"],
+                                                      nodesets.labelled_nodes(device_list, PORTS),
+                                                      Path("build") / "nodesets", progress)
+    bench_texts = benches.render_texts(context)
     texts.update({root / "benches" / name: text for name, text in bench_texts.items()})
 
     # Write every view beside itself and rename them only when all are written, so that a failed
@@ -243,6 +249,7 @@ def bench_context(spec, sizing: dict, device_list: list[dict], long_form: bool =
     trim = _field(sizing, "trim", "sizing")
     return {
         "long_form": long_form,
+        "nodesets": {},
         "cell": CELL,
         "ports": PORTS,
         "source_resistance_ohm": spec.source_resistance_ohm,
