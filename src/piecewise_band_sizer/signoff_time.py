@@ -38,7 +38,8 @@ STATUS_WORD = re.compile(r"^(PASS|FAIL|ERROR|OPEN|N/A)\b")
 HEADER_LINE = re.compile(r"^signoff \S+: (\S+) \(([^)]*)\); logs in (\S+)$")
 VERDICT_LINE = re.compile(r"^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\b")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)$")
-KLU_LINE = re.compile(r"(?im)^[ \t]*\.options?[ \t]+klu[ \t]*\n")
+# the whole line goes, because its pivot threshold is KLU's own
+KLU_LINE = re.compile(r"(?im)^[ \t]*\.options?[ \t]+klu\b[^\n]*\n")
 SAMPLE_FOLDER = re.compile(r"_sample_(\d+)$")
 TIMED_OUT = re.compile(r"had not finished after ([\d.]+) minutes.*?; see (\S+?\.log)\b")
 
@@ -854,7 +855,7 @@ def render_solvers(solvers: dict) -> list[str]:
     lines = [
         f"Each bench's deck of the sign-off run at typ and 27 C (`spec/BENCH/{SOLVER_POINT}/run.sp` with its "
         f"`cells.spice`) was run twice under `{SOLVER_RUNS}/BENCH/`, one run at a time on core {solvers['core']} with "
-        "one ngspice thread: as sign-off ran it, with `.option klu` (klu), and with that line taken out, which leaves "
+        "one ngspice thread: as sign-off ran it, with its `.option klu` line (klu), and with that line taken out, which leaves "
         "ngspice's default Sparse 1.3 (sparse). Each log was checked to name only the solver meant. The bench's post "
         "script was run on each from the project's root with `SIGNOFF_DIR` set to the run folder, as signoff runs "
         "it. The times are wall and processor seconds of ngspice, and wall seconds of the post script. The first "
