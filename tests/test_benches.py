@@ -370,7 +370,8 @@ def test_decks_select_klu(tmp_path):
         for name, text in rendered(tmp_path / str(form), long_form=form).items():
             lines = text.splitlines()
             options = [line.split()[1:] for line in lines[:lines.index(".control")] if line.startswith(".option ")]
-            assert ["klu", "pivrel=0.1"] in options, name
+            # the transient benches raise KLU's pivot threshold, the op and trim benches keep the default
+            assert (["klu", "pivrel=0.1"] if name in ("ac", "step", "tail") else ["klu"]) in options, name
 
 
 def test_decks_carry_the_nodesets_of_their_own_bench(tmp_path):

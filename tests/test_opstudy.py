@@ -334,3 +334,13 @@ def test_added_rows_replace_the_methods_rows(tmp_path, monkeypatch):
     assert merged_plan.methods == ["baseline", "nodeset-typ", "as-rendered"]
     assert together["added"] == [{"command": "second", "commit": "def5678", "methods": ["baseline", "as-rendered"]}]
     assert together["runs"] == 12
+
+
+def test_second_study_at_once_is_refused(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with opstudy.study_lock():
+        with pytest.raises(opstudy.OpStudyError, match="another op-study"):
+            with opstudy.study_lock():
+                pass
+    with opstudy.study_lock():
+        pass

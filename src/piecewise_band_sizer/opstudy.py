@@ -1,6 +1,7 @@
 """Operating points at 125 C"""
 from __future__ import annotations
 
+import contextlib
 import dataclasses
 import hashlib
 import json
@@ -1006,11 +1007,11 @@ def run(plan: Plan, progress=print, add: bool = False) -> str:
                                f"{saved['digest'][:16]}), so {netlist} cannot be added to it")
         if saved["benches"] != plan.benches or saved["corners"] != [corner.name for corner in plan.corners]:
             raise OpStudyError("the last study ran on other benches or corners")
-    result = study(plan, progress)
+    with study_lock():
+        result = study(plan, progress)
     if add:
         result, plan = merged(record, saved, result, plan, commit)
-        commit, command = saved["commit"], saved["command"]
-        plan.command = command
+        commit = saved["commit"]
     write_rows(result["rows"], WORK / "points.csv")
     save_result(result, plan, commit, digest)
     text = report(result, plan, commit, digest)
@@ -1027,6 +1028,23 @@ def run(plan: Plan, progress=print, add: bool = False) -> str:
     chosen = choose(result, plan.methods)
     progress(f"op-study: chosen {chosen}; wrote {DOC} and {WORK / 'points.csv'}")
     return chosen
+
+
+@contextlib.contextmanager
+def study_lock():
+    """Refuse a second study at once, because studies share the worker folders under the work folder."""
+    lock = WORK / "study.lock"
+    WORK.mkdir(parents=True, exist_ok=True)
+    try:
+        descriptor = os.open(lock, os.O_CREAT | os.O_EXCL | os.O_WRONLY)
+    except FileExistsError:
+        raise OpStudyError(f"another op-study is running, or one stopped without removing {lock}") from None
+    os.write(descriptor, f"{os.getpid()}\n".encode())
+    os.close(descriptor)
+    try:
+        yield
+    finally:
+        lock.unlink(missing_ok=True)
 
 
 def merged(record: dict, saved: dict, result: dict, plan: Plan, commit: str) -> tuple[dict, Plan]:
