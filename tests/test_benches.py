@@ -365,13 +365,12 @@ def test_long_form_tail_adds_the_small_step_on_the_same_source(tmp_path):
     assert all(line in long for line in short)
 
 
-def test_decks_select_klu(tmp_path):
+def test_decks_keep_sparse(tmp_path):
+    # KLU lost operating points at 125 C on the extraction in both sign-off runs that used it
     for form in (False, True):
         for name, text in rendered(tmp_path / str(form), long_form=form).items():
-            lines = text.splitlines()
-            options = [line.split()[1:] for line in lines[:lines.index(".control")] if line.startswith(".option ")]
-            # the transient benches raise KLU's pivot threshold, the op and trim benches keep the default
-            assert (["klu", "pivrel=0.1"] if name in ("ac", "step", "tail") else ["klu"]) in options, name
+            options = [line.lower() for line in text.splitlines() if line.startswith(".option")]
+            assert not any("klu" in line for line in options), name
 
 
 def test_decks_carry_the_nodesets_of_their_own_bench(tmp_path):
