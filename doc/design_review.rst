@@ -181,33 +181,52 @@ Findings of the review of the signed-off amplifier
      - A clean-clone CI run on two cores at commit 36070b4 failed ``step_tail_mc``: at typ,
        125 C, mismatch sample 31, ngspice found no operating point for the 20 mVpp transient of
        the tail bench, so the run gave no value. The same sample had passed in the run on eight
-       cores of the same commit.
+       cores of the same commit. Once every bench selected KLU, the sign-off run of b0acedc lost 7
+       operating points at 125 C, 5 of them at res_low_cap_high.
      - Mended in part. Two causes were found by runs, not by reading the tools' source. Magic
        names the nodes of the RC netlist differently from run to run on the same GDS (six runs
        of ``signoff run signoff/embedded_amp.toml --only pex`` gave five different netlists with
        the same route resistances), so the order of ngspice's matrix changes between runs. And
        the kit's npn13G2 in ngspice 45 fails direct Newton iteration above about 65 C, even as
-       one diode-connected device fed through 3 kohm from 3.3 V, so every run at 85 C and 125 C
-       rests on gmin stepping. Over seven extractions, 1 of 658 operating points of the tail
-       bench at 125 C (47 runs, two transients each) failed dynamic gmin stepping, true gmin
-       stepping, source stepping and ngspice's default last resort, a transient from rest to
-       10 us; it was the one the CI run met. Source stepping failed wherever it was tried. Every
-       bench now sets that last resort to ramp the sources over 2 us and run to 100 us
-       (``optran 1 1 1 100n 100u 2u``). It is reached only where the three Newton methods fail.
-       On the failing case it found the operating point, and the tail figures came within
-       1.2e-5 % of the same sample's run on another extraction (0.375161 % against 0.375149 %
-       for the 20 mVpp tail). That is the only failed case that was run through it. Run alone
-       (``optran 0 0 0``) on the 47 runs at 125 C of one extraction, the ramped transient failed
-       in all 47 (a singular matrix at time zero) and the unramped one completed both transients
-       in 18 of 47, so how often the ramped last resort rescues a failed operating point is not
-       known, and a CI run can still fail this way. It did once more: the clean-clone CI run of
-       85899f8 failed the ``faults`` check because, in the copy with ``follower_vce_over``, the step
-       bench at hbt_fast_res_high and 125 C found no operating point (ngspice's temperature limiting
-       function received NaN, then gmin stepping, source stepping and the ramped transient failed), so
-       ``vce_max`` gave no value there and the fault did not count as caught. The same deck failed
-       again when run alone. With a 10 us ramp in 10 ns steps it found the operating point, but that
-       setting alone (``optran 0 0 0``) failed on all 14 op and step decks at 125 C of the same run, as
-       the present one does, so it was not adopted on that one case.
+       one diode-connected device fed through 1 kohm or 3 kohm from 3.3 V, under KLU and Sparse
+       alike, so every run at 85 C and 125 C rests on gmin stepping. At 125 C the 1 kohm case
+       prints that the temperature limiting function received NaN, and dynamic gmin stepping
+       finds the point (``tests/test_opstudy.py`` holds it). ``piecewise-band-sizer op-study
+       specs/embedded_amp.yaml`` solves the operating point that each bench's first analysis
+       needs at 125 C (for step and tail the start of the transient) on 50 reorderings of the
+       last sign-off run's extraction at the 7 corners, 1750 points for each method. With the
+       ramped last resort alone (``optran 1 1 1 100n 100u 2u``), as the benches had it, 110 of
+       1750 points were lost, 96 of them at res_low_cap_high, where the op and trim points were
+       lost on 45 of 50 reorderings. The netlist as extracted lost the op point there, as the
+       sign-off run of that extraction did, and gave the same stage as that run at the other six
+       corners. The ramped transient found 14 points. Nodesets on the labelled nets from the
+       schematic at typ and 125 C lost none of 1750, and so did nodesets from the schematic at
+       each corner and a sweep of the temperature from 27 C, which needs a second run to hand
+       its point to a bench. On 12 reorderings (420 points), where the ramped last resort alone
+       lost 20, a gmin factor of 2 lost 2, ten times the iteration limits lost 12 and 40 fixed
+       source steps lost 20. Every bench now starts its operating point from the nodesets at typ
+       and 125 C, which ``make netlist`` takes from the schematic and rounds to 1 mV. The ac, step
+       and tail benches also raise KLU's pivot threshold from 1e-3 to 0.1, because with the default
+       the step bench of the ``follower_vce_over`` copy stalled for 30 minutes a run after its
+       operating point at typ, -40 C and 0 C in the sign-off run of b0acedc, and the fault timed
+       out. That deck alone ran past 300 s with the default threshold, in 11.5 s with 0.1, 26 s with
+       0.01, 70 s with 0.003 and 35 s on Sparse. With the threshold at 0.1 in every bench, the
+       benches as rendered lost 6 of 1750 points (op and trim at slow on reordering 31 and at typ
+       on 40 and 43), and at 0.01 they lost 6 as well (op and trim at slow on 14 and 30 and at typ
+       on 43), with no loss in the ac, step and tail benches either time. The op and trim benches,
+       which run no transient, therefore keep the default. The benches so rendered (a99ebb0) lost
+       none of 1750 points, and the ramped transient found 10 of them. Yet the clean-clone CI run of
+       a99ebb0 under ``taskset -c 0,1`` lost 6 points at 125 C on its own extraction: the ac bench at
+       slow (2 runs), the step bench's transient at hbt_fast_res_high (a time step too small at
+       1.005 ns), two tail samples at typ and a trim code at hbt_fast_res_high. Sparse found all four
+       decks that were run again, as it had found the 7 points that the run of b0acedc lost. The
+       benches therefore run on Sparse again, with the nodesets, from 38fdaec on. The nodesets were
+       counted at 125 C only and under KLU only, and the later operating points of each bench (the ac bench's ``ac``, the step
+       bench's small step and the trim codes) were not counted, so a CI run can still meet a lost
+       point. Before this study, with Sparse, 1 of 658 tail operating points at 125 C over seven
+       extractions had failed every method, and the clean-clone CI run of 85899f8 lost a step
+       operating point at hbt_fast_res_high and 125 C in the ``follower_vce_over`` copy. The
+       counts are in Operating points at 125 C, section Counts.
    * - 15
      - The amplifier was compared at typ and 27 C with a second simulation. The kit's npn13G2
        heats itself, and the small-signal model that .ac uses does not follow that, so .ac read

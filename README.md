@@ -80,8 +80,23 @@ time the check took.
 | Datasheet | `doc/embedded_amp_datasheet.md` | `make datasheet`, last step of `make` |
 | Step tail budget | `doc/tail_budget.md` | `piecewise-band-sizer tail-budget` |
 | Second-method check of the bench figures | `doc/crosscheck.md` | `make crosscheck` |
+| Cost of the last sign-off run, by bench, fault and check, and each bench on KLU against Sparse | `doc/signoff_time.md` | `make signoff-time` |
+| Operating points at 125 C counted by method on reorderings of the extraction | `doc/op_study.md` | `make op-study` |
+| Short-form benches against their long forms | `doc/short_forms.md` | not generated; names its runs |
 | Gain cell's transfer function, the candidate forms against ngspice, and the self-heating | `doc/derivation.md` | `make derivation` |
 | The paper's worked example, by the equations and by one ngspice run | `doc/worked_example.md` | `make worked-example` |
+
+The sign-off benches run on ngspice's default Sparse 1.3 solver. KLU ran them two to three times as
+fast with the same figures to 5e-5 (`doc/signoff_time.md`), but it lost 7 operating points at 125 C in
+the sign-off run of b0acedc and 6 in that of a99ebb0, and with its default pivot threshold it stalled
+the step bench of the `follower_vce_over` copy, while Sparse found every one of those points (design
+review, finding 14). The tool's own runs (sizing, the nodesets, `qcheck`, `crosscheck`, the study)
+select KLU through the runner, which refuses a log that names another solver. `make netlist` runs each
+bench's starting point on the schematic at typ and 125 C and writes the labelled nets' voltages into the
+bench as `.nodeset` lines (`doc/op_study.md`). The benches are short forms that compute what a row
+reads. The tail bench's long form adds the 20 mVpp tail, which `tail-budget` and `crosscheck` run, and
+the step bench's long form keeps its fixed fine time steps in place of breakpoints
+(`doc/short_forms.md` compares both forms).
 
 Sign-off empties `build/signoff/embedded_amp/` at the start of every run, so the report and the
 table there always come from the same run. The datasheet is written from that run. It names the
@@ -164,6 +179,8 @@ own code.
 | `make datasheet` | Writes the datasheet from the last sign-off run |
 | `make crosscheck` | Runs the benches and a second method for each figure on the last sign-off run's extracted netlist, at the typical corner and 27 C, and writes `doc/crosscheck.md` |
 | `make qcheck` | Compares the predicted poles and Q with the fit of the sized circuit; part of `make test` |
+| `make signoff-time` | Writes `doc/signoff_time.md` from the last sign-off run's folders and `build/signoff.txt` (give `SIGNOFF_CORES=N` for the run's core count) |
+| `make op-study` | Counts the operating points at 125 C that each method finds on 50 reorderings of the last sign-off run's extraction, and writes `doc/op_study.md` |
 | `make derivation` | Runs the gain-cell testbench at 50 ohm and at the amplifier's own R_s, and the self-heating comparison, and writes `doc/derivation.md` |
 | `make worked-example` | Recomputes the paper's example and writes `doc/worked_example.md` |
 | `make unit` | Runs the unit tests |
@@ -186,6 +203,9 @@ own code.
 | `src/piecewise_band_sizer/layout/` | PCells, placement and routing, LEF abstract, guard ring and terminal wire checks |
 | `src/piecewise_band_sizer/report.py`, `src/piecewise_band_sizer/budget.py` | The datasheet and the step tail budget, written from runs |
 | `src/piecewise_band_sizer/crosscheck.py` | The benches beside a second method for each figure, at the typical corner |
+| `src/piecewise_band_sizer/nodesets.py` | The benches' nodesets from the schematic at typ and 125 C |
+| `src/piecewise_band_sizer/opstudy.py` | Operating points at 125 C on reorderings of an extraction, by method |
+| `src/piecewise_band_sizer/signoff_time.py` | Runs and core-seconds of a sign-off run, and KLU against Sparse |
 | `src/piecewise_band_sizer/fit.py` | Rational fit of a dense sweep, its poles, zeros and dominant pair |
 | `src/piecewise_band_sizer/derivation.py` | The gain cell's candidate forms, the crossover and the self-heating term, derived with sympy |
 | `src/piecewise_band_sizer/cellbench.py`, `src/piecewise_band_sizer/study.py` | The gain-cell testbench, and `doc/derivation.md` from its runs |

@@ -76,7 +76,8 @@ ngspice found no operating point there, so each of the four rows is reported as 
 `signoff sim` exits 1 in both forms. The transients that follow start from an all-zero state and give no
 figure. Note that from that state the long form's transients ran to the end, while the short form's
 stopped with `Timestep too small` at 1.009 ns and 1.002 ns, just after the first edge. The short form
-must therefore be run again at this point once its operating point is found.
+must therefore be run again at this point once its operating point is found. In the clean-clone CI run
+of 38fdaec, on Sparse with the nodesets, the short form gave every figure at this point.
 
 ### Run time
 
@@ -95,3 +96,27 @@ Render the long form in a copy of the project, never over the committed bench, b
 compares `benches/step.sp` with the rebuilt one. In the copy, write `benches/step.sp` from
 `benches.render_texts(netlist.bench_context(spec, sizing, devices, long_form=True))` and run the same
 `signoff sim` command there.
+
+## Tail bench
+
+The tail bench's short form runs the full-swing transient alone. Its long form runs the 20 mVpp step
+after it on the same source, and no row reads that step, so the rows' figures come from the same
+transient in both forms. The two forms were compared at the typical corner, where both runs have
+points.
+
+| Run | Form | Commit | Solver | Points at typ |
+|---|---|---|---|---|
+| `signoff sim signoff/embedded_amp.toml tail --corner typ` | long | f7bf34d | Sparse 1.3 | 5 temperatures, 120 samples |
+| the `spec` check of the clean-clone CI run | short | 38fdaec | Sparse 1.3, with nodesets | every point |
+
+The two runs used different extractions of the same layout (Magic names their nodes differently), so
+the figures differ in the sixth digit.
+
+| Row | Points compared | Long form, worst | Short form, worst | Largest difference |
+|---|---|---|---|---|
+| step_tail | 5 | 0.926541 % (typ, 125 C) | 0.92654 % (typ, 125 C) | 1.1e-05 % |
+| step_tail_mc | 120 | 1.41153 % (typ, 125 C, sample 35) | 1.41153 % (typ, 125 C, sample 35) | 1.5e-05 % |
+| full_swing | 5 | 0.416056 Vpp (typ, 125 C) | 0.416056 Vpp (typ, 125 C) | 0 |
+
+Over all 35 points of the short-form run, the worst step_tail is 1.30139 % and the smallest full_swing
+0.406857 Vpp, both at hbt_slow_res_low and 125 C. The long form was not run at the other six corners.
