@@ -60,13 +60,17 @@ registry when `.venv` was made, so none was replaced by a similar package.
 
 ## Run times
 
-`make test`, the CI job, took 27 min 24 s for the whole of `.ci/run` on 8 cores on commit 85899f8, in a
-clean clone with an empty `HOME`. The unit tests took 89 s of it, `make qcheck` 3 s, and sign-off's
-`spec` check 585 s and its `faults` check 903 s. That run failed one fault item for an operating point
-that ngspice did not find (design review, finding 14). `make` took 9 min 55 s on 3 cores, measured on
-an earlier commit of the amplifier whose benches were shorter. Both are silent for most of that time
-while sign-off runs, because `signoff` prints one line for each check when that check ends, with the
-time the check took.
+These are the clean-clone runs of `.ci/run` with an empty `HOME` made for the solver and bench changes.
+None of them is a green run on 2 cores, so the 2-core budget stays open in `signoff/pending`.
+
+| Commit | Cores | Unit tests | Sign-off `spec` | Sign-off `faults` | Result |
+|---|---|---|---|---|---|
+| a99ebb0 (KLU) | 2 (`taskset -c 0,1`) | not timed apart | 1,239 s, 4 of 12 items, 6 operating points lost at 125 C | stopped while it ran | red |
+| 38fdaec (Sparse) | 8 | 261 s | 727 s, 12 of 12 items | still running when this page was written | see the closing note of issue 15 |
+
+The unit tests took 89 s on 8 cores before `make netlist` ran the benches' nodesets, which it now does
+in every test that writes the views. `signoff` prints one line for each check when that check ends,
+with the time the check took, so `make test` is silent for most of the sign-off.
 
 ## Results
 
