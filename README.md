@@ -66,7 +66,7 @@ None of them is a green run on 2 cores, so the 2-core budget stays open in `sign
 | Commit | Cores | Unit tests | Sign-off `spec` | Sign-off `faults` | Result |
 |---|---|---|---|---|---|
 | a99ebb0 (KLU) | 2 (`taskset -c 0,1`) | not timed apart | 1,239 s, 4 of 12 items, 6 operating points lost at 125 C | stopped while it ran | red |
-| 38fdaec (Sparse) | 8 | 261 s | 727 s, 12 of 12 items | still running when this page was written | see the closing note of issue 15 |
+| 38fdaec (Sparse) | 8 | 261 s | 727 s, 12 of 12 items | 1,473 s, 10 of 10 items | green, SIGNOFF PASS, 43 min 1 s in all |
 
 The unit tests took 89 s on 8 cores before `make netlist` ran the benches' nodesets, which it now does
 in every test that writes the views. `signoff` prints one line for each check when that check ends,
