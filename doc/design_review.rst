@@ -226,7 +226,27 @@ Findings of the review of the signed-off amplifier
        point. Before this study, with Sparse, 1 of 658 tail operating points at 125 C over seven
        extractions had failed every method, and the clean-clone CI run of 85899f8 lost a step
        operating point at hbt_fast_res_high and 125 C in the ``follower_vce_over`` copy. The
-       counts are in Operating points at 125 C, section Counts.
+       counts are in Operating points at 125 C, section Counts. A third sign-off run on KLU, of
+       e8bce31 with ``.option klu pivrel=0.01`` added to every bench and the nodesets kept, on its
+       own extraction on 8 cores (``signoff run signoff/embedded_amp.toml --only pex,spec``), gave no
+       value in 2 runs at 125 C: tail sample 4 at typ, where Newton, both gmin steppings, source
+       stepping and the ramped transient failed, and one of the nine operating points of the trim
+       bench at typ. Sparse ran both decks. Under KLU the logs print ``singular matrix: check
+       node`` at inner nodes of the rppd resistors (the r3_cmc model) during gmin stepping, in 67
+       of the 75 runs at 125 C, 21 of 28 at 85 C and 8 of 178 at -40, 0 and 27 C. The Sparse
+       sign-off run of e8bce31 printed none, and needed gmin stepping in every run at 85 and 125 C
+       and in 15 of the 178 below. The three runs on KLU lost runs at 125 C only. KLU's default pivot
+       threshold of 0.001 also made the ac bench's sines at 69 and 107 MHz take 13.6 and 18.4 Newton
+       iterations a time point (typ, 27 C), against 2.0 under Sparse and under KLU at 0.01, 0.1, 0.5
+       or 1, so those two sines took three quarters of the ac bench's time. At 0.01 the full swing
+       of the step bench in the ``follower_vce_over`` copy took 17,656 Newton iterations at typ and
+       27 C, against 2,475 at 0.1, 0.5 and 1 and under Sparse (341,989 at 0.001); 0.1 was the
+       fastest of those. From this change on, every bench selects KLU with a pivot threshold of 0.1
+       in ``.control`` below 65 C, where a lone npn13G2 still converges by Newton, and keeps Sparse at
+       85 C, where every run needs gmin stepping, and at 125 C. There the benches leave Newton out
+       of the operating point (``optran 0 1 1``), because it failed in every run at 85 and 125 C,
+       and at typ and 125 C the failed attempt took 0.38 s of the 0.82 s of an operating point under
+       Sparse.
    * - 15
      - The amplifier was compared at typ and 27 C with a second simulation. The kit's npn13G2
        heats itself, and the small-signal model that .ac uses does not follow that, so .ac read

@@ -12,7 +12,7 @@ from pathlib import Path
 import jinja2
 import pytest
 
-from piecewise_band_sizer import measure, netlist
+from piecewise_band_sizer import measure, netlist, ngspice
 from piecewise_band_sizer.benches import render_benches
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -49,13 +49,14 @@ def sample_context(**changes) -> dict:
         "trim_network_ohm": [124.8393, 123.3918, 121.9774, 120.5951, 119.2464, 117.925, 116.6325, 115.3681],
         "trim_step_ohm": 1.4649,
         "tail_pwl": netlist.tail_breakpoints(),
-        "tail_stop": "2.02e-05",
+        "tail_tran": netlist.tail_tran(long_form),
         "dc_step_v": 0.002,
         "sine_v": 0.001,
         "sines": netlist.sine_runs(SINE_FIGURES),
         **netlist.step_sources(long_form),
         "long_form": long_form,
         "nodesets": {},
+        "klu_below_c": netlist.KLU_BELOW_C,
     }
     context.update(changes)
     return context
@@ -109,11 +110,13 @@ def test_decks_ramp_the_last_resort_operating_point(tmp_path):
         control = lines.index(".control")
         first_analysis = min(index for index, line in enumerate(lines)
                              if line.split()[:1] and line.split()[0] in ("op", "dc", "ac", "tran"))
-        optran = [index for index, line in enumerate(lines) if line.startswith("optran ")]
+        optran = [index for index, line in enumerate(lines) if line.strip().startswith("optran ")]
         print(name, optran, first_analysis)
-        assert len(optran) == 1, name
+        # one line for each branch of the temperature choice; above 65 C without Newton
+        assert len(optran) == 2, name
         assert lines[optran[0]].split() == ["optran", "1", "1", "1", "100n", "100u", "2u"], name
-        assert control < optran[0] < first_analysis, name
+        assert lines[optran[1]].split() == ["optran", "0", "1", "1", "100n", "100u", "2u"], name
+        assert control < optran[0] < optran[1] < first_analysis, name
 
 
 def test_decks_carry_no_models_cells_or_supply_value(tmp_path):
@@ -338,6 +341,8 @@ def test_tail_windows_reach_10_us_at_the_density_bound(tmp_path):
     rise, fall = points[edges[0] - 1][0], points[edges[1] - 1][0]
     assert points[edges[0]][0] - rise <= 1.001e-12 and points[edges[1]][0] - fall <= 1.001e-12
     assert fall - rise > 10e-6 and spice_number(text.split("tran 10n ")[1].split()[0]) - fall > 10e-6
+    # the breakpoints bound the step in the windows; outside them a 1 us cap stands for ngspice's 10 ns
+    assert "tran 10n 2.02e-05 0 1u" in text.splitlines()
 
     # breakpoints through each window no coarser than the measurement accepts
     for edge in (rise, fall):
@@ -361,16 +366,43 @@ def test_long_form_tail_adds_the_small_step_on_the_same_source(tmp_path):
     print("\n".join(added))
     assert "alter esig gain = 0.004" in added
     assert "wrdata tail_small.dat v(sig) v(out)" in added
-    assert len([line for line in long if line.startswith("tran ")]) == 2
-    assert all(line in long for line in short)
+    assert [line for line in long if line.startswith("tran ")] == ["tran 10n 2.02e-05"] * 2
+    assert all(line in long or line == "tran 10n 2.02e-05 0 1u" for line in short)
 
 
-def test_decks_keep_sparse(tmp_path):
-    # KLU lost operating points at 125 C on the extraction in both sign-off runs that used it
+def test_decks_choose_klu_below_65_c_and_sparse_above(tmp_path):
+    # KLU lost operating points at 125 C on the extraction in the three sign-off runs that used it there
     for form in (False, True):
         for name, text in rendered(tmp_path / str(form), long_form=form).items():
-            options = [line.lower() for line in text.splitlines() if line.startswith(".option")]
+            lines = text.splitlines()
+            options = [line.lower() for line in lines if line.startswith(".option")]
             assert not any("klu" in line for line in options), name
+            start = lines.index(".control")
+            assert lines[start + 1:start + 7] == ["set num_threads=1", "* the temperature that .temp sets, or ngspice's "
+                                                  "default of 27 C", "set solver_temp = 27", "if $?temp",
+                                                  "  set solver_temp = $temp", "end"], name
+            choice = lines.index("if $solver_temp < 65")
+            assert lines[choice:choice + 6] == ["if $solver_temp < 65", "  option klu pivrel=0.1",
+                                                "  optran 1 1 1 100n 100u 2u", "else", "  optran 0 1 1 100n 100u 2u",
+                                                "end"], name
+            assert sum("klu" in line for line in lines[start:]) == 1, name
+
+
+def test_solver_choice_follows_the_temperature_in_ngspice(tmp_path):
+    # the same lines in a small deck: ngspice names KLU at 27 C and 64 C, Sparse at 65 C and 125 C,
+    # and KLU where the deck sets no temperature, as the tool's own runs of the benches do
+    deck = rendered(tmp_path / "decks")["op"].splitlines()
+    start = deck.index(".control")
+    choice = deck[start + 1:start + 7] + deck[deck.index("if $solver_temp < 65"):deck.index("if $solver_temp < 65") + 6]
+    for temp, solver in ((27, "KLU"), (64, "KLU"), (65, "SPARSE 1.3"), (125, "SPARSE 1.3"), (None, "KLU")):
+        folder = tmp_path / f"t{temp}"
+        folder.mkdir()
+        head = ["* solver choice"] + ([f".temp {temp}"] if temp is not None else [])
+        (folder / "run.sp").write_text("\n".join([*head, "v1 a 0 1", "r1 a b 1k",
+                                                   "r2 b 0 1k", ".control", *choice, "op", "print v(b)", ".endc",
+                                                   ".end", ""]))
+        log = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True).stdout
+        assert ngspice.linear_solvers(log) == [solver], (temp, log)
 
 
 def test_decks_carry_the_nodesets_of_their_own_bench(tmp_path):

@@ -348,10 +348,15 @@ def test_solver_decks():
     deck = "* title\n.option seed=1 reltol=1e-4\n.OPTIONS KLU\nr1 a 0 1\n.end\n"
     assert signoff_time.solver_deck(deck, "klu") == deck
     assert signoff_time.solver_deck(deck, "sparse") == "* title\n.option seed=1 reltol=1e-4\nr1 a 0 1\n.end\n"
-    with pytest.raises(SignoffTimeError, match="no '.option klu' line"):
+    with pytest.raises(SignoffTimeError, match="no '.option klu' or 'option klu' line"):
         signoff_time.solver_deck(deck.replace(".OPTIONS KLU\n", ".option klu_extra\n"), "sparse")
     with pytest.raises(SignoffTimeError, match="sets no seed"):
         signoff_time.solver_deck(deck.replace("seed=1 ", ""), "klu")
+
+    # the benches choose KLU in .control below 65 C; the Sparse run drops that line and keeps the rest
+    control = "* title\n.option seed=1\nr1 a 0 1\n.control\nif $temp < 65\n  option klu pivrel=0.01\nend\nop\n.endc\n.end\n"
+    assert signoff_time.solver_deck(control, "klu") == control
+    assert signoff_time.solver_deck(control, "sparse") == control.replace("  option klu pivrel=0.01\n", "")
 
 
 def solver_record(first: float, second: float) -> dict:
@@ -425,7 +430,7 @@ def test_deck_without_klu_fails(tmp_path):
     folder = write_case("divider", tmp_path)
     deck = folder / RUN / "spec/divider/typ_temp_27/run.sp"
     deck.write_text(deck.read_text().replace(".option klu\n", ""))
-    with pytest.raises(SignoffTimeError, match="run.sp: the deck has no '.option klu' line"):
+    with pytest.raises(SignoffTimeError, match="run.sp: the deck has no '.option klu' or 'option klu' line"):
         signoff_time.compare_solvers(folder / RUN, folder, CONFIG, KIT, 2, folder / "build/signoff_time",
                                      progress=print)
 

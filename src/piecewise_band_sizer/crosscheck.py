@@ -12,6 +12,9 @@ from .kit import Kit
 from .ngspice import SIGNOFF_OPTIONS, NgspiceError
 from .ngspice import run as ngspice_run
 
+# the second method keeps 150 points a period, the bench's number before it took 100
+SINE_POINTS_PER_PERIOD = 150
+
 TEMP_C = 27.0
 
 # second methods: a wide dc sweep, a sine sweep, and finer time steps
@@ -108,7 +111,7 @@ def sine_plan(hz: float) -> tuple[float, float, float]:
     else:
         settle, periods = HIGH_SINE_SETTLE_S, HIGH_SINE_PERIODS
     stop = (math.ceil(settle / period) + periods) * period
-    return period / netlist.SINE_POINTS_PER_PERIOD, stop, settle
+    return period / SINE_POINTS_PER_PERIOD, stop, settle
 
 
 def run_all(jobs: list[tuple[str, str]], folder: Path, kit: Kit, workers: int, progress) -> dict:
@@ -162,8 +165,8 @@ def check(spec, sizing: dict, kit: Kit, cell_path: Path, folder: Path, workers: 
     jobs.append(("fine_rise", own_deck(head, step_circuit, step_settings,
                                        [fine_small_step(step_rest, short["step_small_tran"])])))
     tail_circuit, tail_settings, tail_rest = bench_parts(decks["tail"])
-    fine = refined(tail_rest, f"tran 10n {context['tail_stop']}",
-                   f"tran {FINE_TAIL_STEP_S:g} {context['tail_stop']} 0 {FINE_TAIL_STEP_S:g}", "tail bench")
+    fine = refined(tail_rest, context["tail_tran"],
+                   f"tran {FINE_TAIL_STEP_S:g} {2 * netlist.TAIL_EDGE_SPACING_S:.12g} 0 {FINE_TAIL_STEP_S:g}", "tail bench")
     jobs.append(("fine_tail", own_deck(head, tail_circuit, tail_settings, [fine])))
 
     progress(f"crosscheck: {len(jobs)} runs at typ and {TEMP_C:g} C on {cell_path}, {workers} at a time")

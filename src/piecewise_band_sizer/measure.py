@@ -8,6 +8,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+# numpy's BLAS in the rational fit on one thread, because sign-off counts each post script as one core;
+# on its own threads the ac post script took 1.7 s of processor time in 0.67 s, on one 0.50 s in 0.58 s
+for _threads in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_threads, "1")
+
 GAIN_DC_HZ = 10.0
 DEVIATION_BAND_HZ = (10.0, 1e9)
 POINTS_PER_DECADE = 200

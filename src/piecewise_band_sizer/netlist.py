@@ -22,10 +22,17 @@ SMALL_STEP_V = 0.02
 DC_STEP_V = 0.002
 SINE_V = 0.001
 
+# the benches run on KLU below this temperature and on Sparse 1.3 above it (finding 14 of the design review)
+KLU_BELOW_C = 65
+
 # tail bench edges, 10.1 us apart from 1 ns
 TAIL_FIRST_EDGE_S = 1e-9
 TAIL_EDGE_SPACING_S = 10.1e-6
 TAIL_RAMP_S = 1e-12
+# The short form lets the breakpoints bound the tail bench's step (ngspice's own cap is 10 ns, tstep); the
+# long form keeps that cap, which spent half of its 3,627 points at typ and 27 C on the settled levels
+TAIL_TSTEP_S = 10e-9
+TAIL_MAX_STEP_S = {"short": 1e-6, "long": None}
 
 # step bench edges: the full swing holds each level 200 ns, the small step 1.5 ns
 STEP_FIRST_EDGE_S = 1e-9
@@ -49,7 +56,10 @@ STEP_SMALL_TSTEP_S = {"short": 100e-12, "long": 1e-12}
 SINE_LOW_SHARE = 0.1
 SINE_HIGH_FACTOR = 3.5
 SINES_PER_DECADE = 5
-SINE_POINTS_PER_PERIOD = 150
+# 100 points a period, the fewest that measure.py accepts: at typ and 27 C the deviation came to 0.12147,
+# 0.124706, 0.122682 and 0.12152 dB at 100, 150, 300 and 600 points a period, so the sines move by
+# about 0.003 dB with their step whatever it is, and 100 came nearest to 600
+SINE_POINTS_PER_PERIOD = 100
 SINE_SHORTEST_PERIODS = 2
 SINE_SHORTEST_WINDOW_S = 20e-9
 # settling before the fitted window, in the slowest time constant; the fit takes out what drift is left
@@ -250,6 +260,7 @@ def bench_context(spec, sizing: dict, device_list: list[dict], long_form: bool =
     return {
         "long_form": long_form,
         "nodesets": {},
+        "klu_below_c": KLU_BELOW_C,
         "cell": CELL,
         "ports": PORTS,
         "source_resistance_ohm": spec.source_resistance_ohm,
@@ -257,7 +268,7 @@ def bench_context(spec, sizing: dict, device_list: list[dict], long_form: bool =
         "step_v": full_step_v(spec),
         "small_step_v": SMALL_STEP_V,
         "tail_pwl": tail_breakpoints(),
-        "tail_stop": f"{2 * TAIL_EDGE_SPACING_S:.12g}",
+        "tail_tran": tail_tran(long_form),
         **step_sources(long_form),
         "dc_step_v": DC_STEP_V,
         "sine_v": SINE_V,
@@ -331,6 +342,13 @@ def tail_breakpoints() -> list[tuple[float, int]]:
                      measure.TAIL_POINTS_PER_DECADE)
 
 
+def tail_tran(long_form: bool) -> str:
+    """The tail bench's tran line: the short form with a 1 us cap on the step, the long form with ngspice's own."""
+    line = f"tran {spice_time(TAIL_TSTEP_S)} {2 * TAIL_EDGE_SPACING_S:.12g}"
+    cap = TAIL_MAX_STEP_S["long" if long_form else "short"]
+    return line if cap is None else f"{line} 0 {spice_time(cap)}"
+
+
 def step_sources(long_form: bool) -> dict:
     """Unit steps and tran lines of the step bench's full swing and small step.
 
@@ -351,9 +369,16 @@ def step_sources(long_form: bool) -> dict:
 def spice_time(seconds: float) -> str:
     """A time with its SI prefix, as in tran 100p 401n."""
     for prefix, scale in (("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6)):
-        if abs(seconds) < 1000 * scale:
+        if round(abs(seconds) / scale, 6) < 1000:
             return f"{seconds / scale:.6g}{prefix}"
     return f"{seconds:.6g}"
+
+
+def sine_step(period: float, per_period: int = SINE_POINTS_PER_PERIOD) -> str:
+    """The sine's largest time step to 4 digits, rounded down so that a period holds at least per_period steps."""
+    step = period / per_period
+    unit = 10 ** (math.floor(math.log10(step)) - 3)
+    return f"{math.floor(step / unit + 1e-9) * unit:.4g}"
 
 
 def sine_runs(figures: dict) -> list[dict]:
@@ -371,5 +396,5 @@ def sine_runs(figures: dict) -> list[dict]:
         period = 1 / hz
         periods = max(SINE_SHORTEST_PERIODS, math.ceil(SINE_SHORTEST_WINDOW_S / period))
         stop = (math.ceil(measure.SINE_SETTLE_S / period) + periods) * period
-        runs.append({"hz": f"{hz:.4g}", "step": f"{period / SINE_POINTS_PER_PERIOD:.4g}", "stop": f"{stop:.6g}"})
+        runs.append({"hz": f"{hz:.4g}", "step": sine_step(period), "stop": f"{stop:.6g}"})
     return runs

@@ -38,8 +38,8 @@ STATUS_WORD = re.compile(r"^(PASS|FAIL|ERROR|OPEN|N/A)\b")
 HEADER_LINE = re.compile(r"^signoff \S+: (\S+) \(([^)]*)\); logs in (\S+)$")
 VERDICT_LINE = re.compile(r"^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\b")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)$")
-# the whole line goes, because its pivot threshold is KLU's own
-KLU_LINE = re.compile(r"(?im)^[ \t]*\.options?[ \t]+klu\b[^\n]*\n")
+# the whole line goes, because its pivot threshold is KLU's own; the benches set it in .control below 65 C
+KLU_LINE = re.compile(r"(?im)^[ \t]*\.?options?[ \t]+klu\b[^\n]*\n")
 SAMPLE_FOLDER = re.compile(r"_sample_(\d+)$")
 TIMED_OUT = re.compile(r"had not finished after ([\d.]+) minutes.*?; see (\S+?\.log)\b")
 
@@ -566,9 +566,9 @@ def collect(run: Path, printed_path: Path, root: Path, config: Path, progress=pr
 
 # KLU against Sparse
 def solver_deck(text: str, solver: str) -> str:
-    """The deck as sign-off ran it (KLU), or with its .option klu line taken out (ngspice's default Sparse)."""
+    """The deck as sign-off ran it (KLU), or with its option klu line taken out (ngspice's default Sparse)."""
     if not KLU_LINE.search(text):
-        raise SignoffTimeError("the deck has no '.option klu' line, so sign-off did not run it on KLU")
+        raise SignoffTimeError("the deck has no '.option klu' or 'option klu' line, so sign-off did not run it on KLU")
     if not re.search(r"(?im)^\s*\.options?\b.*\bseed\s*=\s*\d+", text):
         raise SignoffTimeError("the deck sets no seed")
     return text if solver == "klu" else KLU_LINE.sub("", text)

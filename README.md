@@ -90,17 +90,20 @@ with the time the check took, so `make test` is silent for most of the sign-off.
 | Gain cell's transfer function, the candidate forms against ngspice, and the self-heating | `doc/derivation.md` | `make derivation` |
 | The paper's worked example, by the equations and by one ngspice run | `doc/worked_example.md` | `make worked-example` |
 
-The sign-off benches run on ngspice's default Sparse 1.3 solver. KLU ran them two to three times as
-fast with the same figures to 5e-5 (`doc/signoff_time.md`), but it lost 7 operating points at 125 C in
-the sign-off run of b0acedc and 6 in that of a99ebb0, and with its default pivot threshold it stalled
-the step bench of the `follower_vce_over` copy, while Sparse found every one of those points (design
-review, finding 14). The tool's own runs (sizing, the nodesets, `qcheck`, `crosscheck`, the study)
-select KLU through the runner, which refuses a log that names another solver. `make netlist` runs each
-bench's starting point on the schematic at typ and 125 C and writes the labelled nets' voltages into the
-bench as `.nodeset` lines (`doc/op_study.md`). The benches are short forms that compute what a row
-reads. The tail bench's long form adds the 20 mVpp tail, which `tail-budget` and `crosscheck` run, and
-the step bench's long form keeps its fixed fine time steps in place of breakpoints
-(`doc/short_forms.md` compares both forms).
+The sign-off benches choose their linear solver by temperature. Below 65 C they select KLU with a
+pivot threshold of 0.1, which ran the ac bench at typ two to four times as fast as ngspice's default
+Sparse 1.3 with the same figures. At 85 and 125 C they keep Sparse and leave Newton out of the
+operating point, because there every run needs gmin stepping, KLU reported singular matrices at the
+rppd resistors' inner nodes, and 7, 6 and 2 runs at 125 C gave no value in three sign-off runs on KLU
+(design review, finding 14). So not every sign-off log says "Using KLU"; `signoff/pending` keeps that
+open. The tool's own runs (sizing, the nodesets, `qcheck`, `crosscheck`, the study) select KLU through
+the runner, which refuses a log that names another solver. `make netlist` runs each bench's starting
+point on the schematic at typ and 125 C and writes the labelled nets' voltages into the bench as
+`.nodeset` lines (`doc/op_study.md`). The benches are short forms that compute what a row reads. The
+tail bench's long form adds the 20 mVpp tail, which `tail-budget` and `crosscheck` run, and keeps
+ngspice's own 10 ns cap on the time step; the step bench's long form keeps its fixed fine time steps in
+place of breakpoints; the ac bench's sines take a hundredth of their period as their step
+(`doc/short_forms.md` compares the forms).
 
 Sign-off empties `build/signoff/embedded_amp/` at the start of every run, so the report and the
 table there always come from the same run. The datasheet is written from that run. It names the

@@ -1,4 +1,4 @@
-<!-- Not generated. The step figures come from two runs of `taskset -c 2,3 signoff sim signoff/embedded_amp.toml step --samples 0` on 755f93c with the step bench's short form not yet committed (git describe 755f93c-dirty). -->
+<!-- Not generated. The step figures come from two runs of `taskset -c 2,3 signoff sim signoff/embedded_amp.toml step --samples 0` on 755f93c with the step bench's short form not yet committed (git describe 755f93c-dirty). The tail bench's step cap and the ac bench's sines were compared on the run folders of `signoff run signoff/embedded_amp.toml --only pex,spec` on e8bce31 with `.option klu pivrel=0.01` added to every bench, each deck run again outside signoff as the sections say. -->
 # Short-form benches
 
 A short-form bench bounds ngspice's time step by breakpoints in its input source instead of by a fixed
@@ -120,3 +120,59 @@ the figures differ in the sixth digit.
 
 Over all 35 points of the short-form run, the worst step_tail is 1.30139 % and the smallest full_swing
 0.406857 Vpp, both at hbt_slow_res_low and 125 C. The long form was not run at the other six corners.
+
+### The cap on the time step
+
+`tran 10n 2.02e-05` lets ngspice take steps of at most 10 ns (tstep), so the long form spends 1,074
+points between 1 and 10 us after the rising edge, where the breakpoints allow steps of up to 560 ns.
+The short form writes `tran 10n 2.02e-05 0 1u`: the breakpoints bound the step in both tail windows,
+and the 1 us cap only where no window is open. At typ and 27 C the run fell from 3,627 to 1,882 points.
+
+Both forms were run at all 155 points of the tail rows (7 corners at 5 temperatures, and the 120
+mismatch samples), on the decks and extraction of the sign-off run named in the first line of this
+page. In each deck the `.option klu pivrel=0.01` line was replaced by the lines of this change that
+select KLU below 65 C with that threshold, and Sparse 1.3 above it; the forms differ in their `tran`
+line alone. Each deck ran once with ngspice, four at a time on cores 4 to 7, and `measure.py tail`
+read its output.
+
+| Row | Points | Long form, worst | Short form, worst | Where, in both forms |
+|---|---|---|---|---|
+| step_tail | 35 | 1.30139 % | 1.30139 % | hbt_slow_res_low, 125 C |
+| step_tail_mc | 120 | 1.41153 % | 1.41153 % | typ, 125 C, sample 35 |
+| full_swing | 35 | 0.406857 Vpp | 0.406857 Vpp | hbt_slow_res_low, 125 C |
+
+Point by point the largest difference was 1e-6 % in `tail_pct` (the sixth printed digit, at
+res_low_cap_high and 27 C); `swing_vpp` agreed to every printed digit at every point. Every run of
+both forms gave its figures. The ngspice runs took 474 core-seconds in the long form and 306 in the
+short form below 65 C (101 runs), and 634 and 400 at 85 and 125 C (54 runs).
+
+## Ac bench: points a period of the sines
+
+The ac bench's sines were run with a step of a 150th of their period; they now run with a 100th,
+the coarsest that `measure.py` accepts, rounded down to four digits. At typ and 27 C the same deck
+gave these gain deviations with the sines at four step sizes (ngspice on KLU, one run each):
+
+| Points a period | 100 | 150 | 300 | 600 |
+|---|---|---|---|---|
+| gain_dev_db | 0.12147 | 0.124706 | 0.122682 | 0.12152 |
+
+The sines' gains move by about 0.003 dB with the step, with no trend towards the finer steps, and
+100 points came nearest to 600. Both forms were then run at all 35 points of the ac rows on the
+decks of the sign-off run named above, with the `.control` lines of this change as they stood then
+(KLU with a pivot threshold of 0.01 below 65 C, Sparse 1.3 and no Newton above), the long form with
+the 150-point steps. Each deck ran once with ngspice, four at a time on cores 4 to 7, and
+`measure.py ac` was run from the project's root on each.
+
+| Row | Points | Long form (150), worst | Short form (100), worst | Where, in both forms |
+|---|---|---|---|---|
+| gain_dc, lowest | 35 | 7.15969 dB | 7.15969 dB | hbt_slow_res_low, 125 C |
+| gain_dc, highest | 35 | 7.95204 dB | 7.95204 dB | hbt_fast_res_high, -40 C |
+| gain_deviation | 35 | 0.224661 dB | 0.222214 dB | slow, 125 C |
+| bandwidth | 35 | 4.64409 GHz | 4.64409 GHz | slow, 125 C |
+| q_factor (stretch, -40, 27 and 125 C) | 21 | 0.491898 | 0.491898 | fast, -40 C |
+
+Only the gain deviation reads the sines. Its worst figure moved by 0.0024 dB, and point by point by
+0.0038 dB at most (res_low_cap_high, -40 C), within the step's own 0.003 dB above and against a
+limit of 1.5 dB. The other figures come from the dc slope and the `.ac` sweep, which the forms share,
+and agreed to every printed digit. The ngspice runs took 202 and 144 core-seconds below 65 C (21 runs)
+and 303 and 232 at 85 and 125 C (14 runs) in the long and the short form.
