@@ -517,3 +517,20 @@ def test_bench_runs_on_the_committed_cell(tmp_path, bench):
     print(measured.stdout + measured.stderr)
     assert measured.returncode == 0, measured.stderr
     assert measured.stdout.strip()
+
+
+@pytest.mark.parametrize("period", [1 / 1.068e8, 1 / 6.924e7, 1 / 1.402e6, 1e-9, 7.13267e-07, 1 / 3.335e6])
+def test_sine_step_is_a_hundredth_of_the_period_rounded_down(period):
+    # measure.py refuses a window with a step wider than a hundredth of the period, so the
+    # four printed digits must never round the step up past it
+    step = float(netlist.sine_step(period))
+    assert step <= period / measure.SINE_POINTS_PER_PERIOD * (1 + 1e-6)
+    assert step >= period / 100 * (1 - 1e-3)
+    assert len(netlist.sine_step(period).split("e")[0].replace(".", "").lstrip("0")) <= 4
+
+
+def test_sine_step_rounds_down_where_four_digits_would_round_up():
+    # 9.36329588e-11 s printed to four digits would be 9.363e-11, below; 7.13267e-09 would be
+    # 7.133e-09, above a hundredth of 7.13267e-07 s, so it must come out as 7.132e-09
+    assert netlist.sine_step(7.13267e-07) == "7.132e-09"
+    assert f"{7.13267e-07 / 100:.4g}" == "7.133e-09"

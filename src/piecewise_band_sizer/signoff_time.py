@@ -855,8 +855,9 @@ def render_solvers(solvers: dict) -> list[str]:
     lines = [
         f"Each bench's deck of the sign-off run at typ and 27 C (`spec/BENCH/{SOLVER_POINT}/run.sp` with its "
         f"`cells.spice`) was run twice under `{SOLVER_RUNS}/BENCH/`, one run at a time on core {solvers['core']} with "
-        "one ngspice thread: as sign-off ran it, with its `.option klu` line (klu), and with that line taken out, which leaves "
-        "ngspice's default Sparse 1.3 (sparse). Each log was checked to name only the solver meant. The bench's post "
+        "one ngspice thread: as sign-off ran it, with its line that selects KLU (`.option klu`, or `option klu` in "
+        "`.control`, which the benches read below 65 C) (klu), and with that line taken out, which leaves ngspice's "
+        "default Sparse 1.3 (sparse). Each log was checked to name only the solver meant. The bench's post "
         "script was run on each from the project's root with `SIGNOFF_DIR` set to the run folder, as signoff runs "
         "it. The times are wall and processor seconds of ngspice, and wall seconds of the post script. The first "
         "column is the same deck's ngspice time in the sign-off run, from its log, while other runs shared the "

@@ -61,16 +61,19 @@ registry when `.venv` was made, so none was replaced by a similar package.
 ## Run times
 
 These are the clean-clone runs of `.ci/run` with an empty `HOME` made for the solver and bench changes.
-None of them is a green run on 2 cores, so the 2-core budget stays open in `signoff/pending`.
+CI must end within 30 minutes on 2 cores, and the amplifier's sign-off within 20 of them.
 
-| Commit | Cores | Unit tests | Sign-off `spec` | Sign-off `faults` | Result |
-|---|---|---|---|---|---|
-| a99ebb0 (KLU) | 2 (`taskset -c 0,1`) | not timed apart | 1,239 s, 4 of 12 items, 6 operating points lost at 125 C | stopped while it ran | red |
-| 38fdaec (Sparse) | 8 | 261 s | 727 s, 12 of 12 items | 1,473 s, 10 of 10 items | green, SIGNOFF PASS, 43 min 1 s in all |
+| Commit | Cores | Unit tests | Sign-off `spec` | Sign-off `faults` | Sign-off in all | `.ci/run` | Result |
+|---|---|---|---|---|---|---|---|
+| a99ebb0 (KLU everywhere) | 2 (`taskset -c 0,1`) | not timed apart | 1,239 s, 4 of 12 items, 6 runs at 125 C without a value | stopped while it ran | | | red |
+| 38fdaec (Sparse everywhere) | 8 | 261 s | 727 s, 12 of 12 items | 1,473 s, 10 of 10 items | | 43 min 1 s | green, SIGNOFF PASS |
+| 5d49163 (KLU below 65 C, Sparse above) | 2 (`taskset -c 0,1`) | 121 s | 666 s, 12 of 12 items | 492 s, 10 of 10 items | 1,158 s (19 min 18 s) | 22 min 40 s | green, SIGNOFF PASS |
 
-The unit tests took 89 s on 8 cores before `make netlist` ran the benches' nodesets, which it now does
-in every test that writes the views. `signoff` prints one line for each check when that check ends,
-with the time the check took, so `make test` is silent for most of the sign-off.
+"Sign-off in all" is the span from the run's first file to its `report.json`, as `doc/signoff_time.md`
+gives it for the run of 5d49163; that page also splits it by bench and fault. Its
+bench and fault runs held 2,244 core-seconds, so on 2 cores they need at least 18.7 minutes: the
+margin to the 20 minutes is small. `signoff` prints one line for each check when that check ends, with
+the time the check took, so `make test` is silent for most of the sign-off.
 
 ## Results
 
@@ -84,7 +87,7 @@ with the time the check took, so `make test` is silent for most of the sign-off.
 | Datasheet | `doc/embedded_amp_datasheet.md` | `make datasheet`, last step of `make` |
 | Step tail budget | `doc/tail_budget.md` | `piecewise-band-sizer tail-budget` |
 | Second-method check of the bench figures | `doc/crosscheck.md` | `make crosscheck` |
-| Cost of the last sign-off run, by bench, fault and check, and each bench on KLU against Sparse | `doc/signoff_time.md` | `make signoff-time` |
+| Cost of the last sign-off run, by bench, fault and check, and each bench on KLU against Sparse | `doc/signoff_time.md` | `make signoff-time`; the solvers' comparison with `piecewise-band-sizer signoff-time SPEC --cores N --solvers` |
 | Operating points at 125 C counted by method on reorderings of the extraction | `doc/op_study.md` | `make op-study` |
 | Short-form benches against their long forms | `doc/short_forms.md` | not generated; names its runs |
 | Gain cell's transfer function, the candidate forms against ngspice, and the self-heating | `doc/derivation.md` | `make derivation` |
