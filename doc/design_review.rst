@@ -246,7 +246,14 @@ Findings of the review of the signed-off amplifier
        85 C, where every run needs gmin stepping, and at 125 C. There the benches leave Newton out
        of the operating point (``optran 0 1 1``), because it failed in every run at 85 and 125 C,
        and at typ and 125 C the failed attempt took 0.38 s of the 0.82 s of an operating point under
-       Sparse.
+       Sparse. After the change, the clean-clone CI runs of 5d49163 and 7b46c36 on 2 cores and three
+       runs of ``signoff run signoff/embedded_amp.toml --only pex,spec`` on 7b46c36 on 8 cores, each on
+       its own extraction, gave a value in each of their 281 bench runs, and the CI runs in each
+       fault run as well. In each of the five, 14 or 15 of the 178 runs below 65 C needed gmin
+       stepping under KLU and 8 or 9 of them printed a singular matrix, and Sparse printed one in 1
+       to 7 of the 103 runs at 85 and 125 C; every one of them went on to its operating point. No run
+       below 65 C has been lost on KLU in the ten sign-off runs that used it there, but such a
+       loss is not ruled out.
    * - 15
      - The amplifier was compared at typ and 27 C with a second simulation. The kit's npn13G2
        heats itself, and the small-signal model that .ac uses does not follow that, so .ac read
