@@ -56,10 +56,10 @@ STEP_SMALL_TSTEP_S = {"short": 100e-12, "long": 1e-12}
 SINE_LOW_SHARE = 0.1
 SINE_HIGH_FACTOR = 3.5
 SINES_PER_DECADE = 5
-# 100 points a period, the fewest that measure.py accepts: at typ and 27 C the deviation came to 0.12147,
+# the fewest points a period that measure.py accepts (100): at typ and 27 C the deviation came to 0.12147,
 # 0.124706, 0.122682 and 0.12152 dB at 100, 150, 300 and 600 points a period, so the sines move by
 # about 0.003 dB with their step whatever it is, and 100 came nearest to 600
-SINE_POINTS_PER_PERIOD = 100
+SINE_POINTS_PER_PERIOD = measure.SINE_POINTS_PER_PERIOD
 SINE_SHORTEST_PERIODS = 2
 SINE_SHORTEST_WINDOW_S = 20e-9
 # settling before the fitted window, in the slowest time constant; the fit takes out what drift is left
