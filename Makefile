@@ -71,6 +71,16 @@ parasitics-check: $(STAMP)
 	@echo "== comparing the committed parasitics with a fresh extraction"
 	$(TOOL) parasitics $(SPEC) --check
 
+# Corner table: every corner, temperature and supply, and a spot check of it against fresh runs
+.PHONY: corners corners-check
+corners: $(STAMP)
+	@echo "== writing specs/embedded_amp_corners.csv from the committed sizing"
+	$(TOOL) corners $(SPEC)
+
+corners-check: $(STAMP)
+	@echo "== comparing specs/embedded_amp_corners.csv with fresh runs at typ 27 C and slow and fast at -40 and 125 C"
+	$(TOOL) corners $(SPEC) --check
+
 # Sign-off
 signoff:
 	@echo "== signoff run signoff/embedded_amp.toml"
@@ -100,6 +110,12 @@ op-study: $(STAMP)
 	@echo "== counting the operating points at 125 C that each method finds, doc/op_study.md"
 	$(TOOL) op-study $(SPEC)
 
+# One sizing beside a brute-force grid over the same corners, doc/sizing_benchmark.md; not part of test
+.PHONY: benchmark
+benchmark: $(STAMP)
+	@echo "== sizing once and searching a brute-force grid, doc/sizing_benchmark.md"
+	$(TOOL) benchmark $(SPEC)
+
 # Study
 qcheck: $(STAMP)
 	@echo "== comparing the poles and Q predicted from the specification with the fit of the sized circuit"
@@ -118,7 +134,7 @@ unit: $(STAMP)
 	@echo "== unit tests"
 	$(VENV)/bin/python -m pytest -q tests
 
-test: unit rebuilt layout guard-ring stubs parasitics-check qcheck signoff
+test: unit rebuilt layout guard-ring stubs parasitics-check corners-check qcheck signoff
 
 clean:
 	@echo "== removing build output"

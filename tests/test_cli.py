@@ -1,6 +1,8 @@
 """Command line tests"""
 
+import contextlib
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -8,13 +10,13 @@ from pathlib import Path
 import pytest
 import yaml
 
-from piecewise_band_sizer import cli, files, netlist, parasitics, solver
+from piecewise_band_sizer import cli, corners, files, netlist, parasitics, secondpass, solver
 from piecewise_band_sizer.spec import load_spec
-from test_solver import TYPICAL_DEVICES, TYPICAL_DRAW
+from test_solver import SECOND_PASS, SPREAD, TYPICAL_DEVICES
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-COPIED = ("specs/embedded_amp.yaml", "specs/embedded_amp_parasitics.yaml")
+COPIED = ("specs/embedded_amp.yaml", "specs/embedded_amp_parasitics.yaml", "specs/embedded_amp_corners.csv")
 VIEW = Path("sizing/embedded_amp.yaml")
 
 
@@ -27,12 +29,20 @@ def project(tmp_path, monkeypatch):
         shutil.copy(ROOT / name, root / name)
     monkeypatch.chdir(root)
 
-    # Size the copy's view from the typical devices, so that it holds what this netlister reads
+    # Size the copy's view from the typical devices, so that it holds what this netlister reads, with the
+    # keys that a whole solve adds
     spec = load_spec(COPIED[0])
-    sizing = solver.size(spec, solver.Devices(dict(TYPICAL_DEVICES)), parasitics.load(Path(COPIED[1])))
-    solver.write(sizing, VIEW, COPIED[0], COPIED[1])
+    sizing = solver.size(spec, solver.Devices(dict(TYPICAL_DEVICES)), parasitics.load(Path(COPIED[1])), SPREAD)
+    sizing.update(second_pass=dict(SECOND_PASS), runs=0)
+    solver.write(sizing, VIEW, *COPIED)
     print(f"project copy in {root}")
     return root
+
+
+@contextlib.contextmanager
+def in_process(*arguments):
+    # the runs of a test's stand-in functions stay in this process, because they cannot be pickled
+    yield None
 
 
 @pytest.fixture
@@ -199,8 +209,13 @@ def typical_devices(monkeypatch):
     calls = []
 
     def typical(*arguments, **keywords):
+        # the input follower's gm follows the current it is characterised at, so that R_s can settle
         calls.append(arguments)
-        return solver.Devices(dict(TYPICAL_DEVICES))
+        values = dict(TYPICAL_DEVICES)
+        follower = arguments[5]
+        values["q1_gm"] *= follower / values["q1_ic"]
+        values["q1_ic"] = follower
+        return solver.Devices(values)
 
     monkeypatch.setattr(solver, "characterise", typical)
     return calls
@@ -233,31 +248,33 @@ def test_gain_the_ladder_cannot_draw_is_refused(project, typical_devices, capsys
 @pytest.mark.parametrize("case, refused", [("spec_supply_current_5_0_ma.yaml", True),
                                            ("spec_supply_current_5_1_ma.yaml", False)])
 def test_supply_limit_against_the_settled_draw(project, typical_devices, monkeypatch, capsys, case, refused):
-    # the typical devices draw between the two cases' limits
-    assert 5.0e-3 < TYPICAL_DRAW < 5.1e-3
+    # the typical devices, with the follower settled on the corner table's R_E1, draw between the two limits
     tails = []
 
-    def step_tail(spec, kit, trial, folder):
+    def step_tail(spec, kit, trial, corner, temp_c, folder):
         tails.append(trial["figures"]["rc1_ohm"])
-        return 0.4 + abs(trial["figures"]["rc1_ohm"] - 345.0) / 100
+        return 0.4 + abs(trial["figures"]["rc1_ohm"] - 350.0) / 100
 
     monkeypatch.setattr(solver, "step_tail", step_tail)
+    monkeypatch.setattr(secondpass, "second_pass", lambda *arguments: dict(SECOND_PASS))
+    monkeypatch.setattr(corners, "make_executor", in_process)
     before = VIEW.read_bytes()
     status, output, lines = run(capsys, "size", CASES / case)
-    assert f"size: static supply current {TYPICAL_DRAW * 1e3:.3f} mA" in output
+    draw = float(re.search(r"size: static supply current ([0-9.]+) mA against", output).group(1))
+    assert 5.0 < draw < 5.1
     if not refused:
         assert status == 0 and lines == [] and len(tails) > 1
         assert VIEW.read_bytes() != before
         return
-    one_error(status, lines, f"error: supply.current_max_a: the sizing draws {TYPICAL_DRAW * 1e3:.4f} mA",
-              "above the limit of 5 mA")
+    one_error(status, lines, f"error: supply.current_max_a: the sizing draws {draw:.3f}", "above the limit of 5 mA")
     assert tails == []
     assert VIEW.read_bytes() == before
 
 
 def test_load_the_centring_cannot_settle_is_refused(project, monkeypatch, capsys):
-    # real characterisation and tail runs of the schematic, about 20 s
+    # real characterisation and tail runs of the schematic at the typical corner alone, about 20 s
     monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    monkeypatch.setattr(secondpass, "CORNERS", tuple(corner for corner in secondpass.CORNERS if corner.name == "typ"))
     before = VIEW.read_bytes()
     status, output, lines = run(capsys, "size", CASES / "spec_load_10_pf.yaml")
 

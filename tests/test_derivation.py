@@ -286,9 +286,13 @@ def test_crossover_doublet_of_the_sizing(figures):
     assert listed[1][1] == pytest.approx(-(rc1 + rc2) / (rc1 * tau_c) * to_hz, rel=1e-9)
     assert listed[2][1] == pytest.approx(-1 / tau_c * to_hz, rel=1e-9)
     assert listed[3][1] == pytest.approx(-1 / tau_e * to_hz, rel=1e-9)
-    assert -listed[0][1].real == pytest.approx(22.6e6, rel=0.01)
-    assert -listed[1][1].real == pytest.approx(22.9e6, rel=0.01)
-    assert -listed[2][1].real == pytest.approx(14.5e6, rel=0.01)
+
+    # 211.18/138.66 and 550.84/358.11 over 2 pi 12.34 ns
+    print(f"pole {-listed[0][1].real / 1e6:.3f} MHz against 19.65, zero {-listed[1][1].real / 1e6:.3f} MHz "
+          f"against 19.84, pole {-listed[2][1].real / 1e6:.3f} MHz against 12.90")
+    assert -listed[0][1].real == pytest.approx(19.65e6, rel=0.01)
+    assert -listed[1][1].real == pytest.approx(19.84e6, rel=0.01)
+    assert -listed[2][1].real == pytest.approx(12.90e6, rel=0.01)
 
 
 @pytest.mark.parametrize("tau_e, tau_c", [(10e-9, 40e-9), (40e-9, 10e-9)])

@@ -20,6 +20,12 @@ ENVIRONMENT = {**os.environ, "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"),
 DEVICES = {"q1_gm": 0.0104628, "q1_re": 28.52, "q1_rbx": 25.8637, "q1_gx": 0.0159008, "q1_beta": 766.943,
            "q2_rbx": 3.58719, "q2_gx": 0.11727, "q2_gm": 0.0989092, "q2_re": 3.565, "q2_beta": 747.477}
 
+# A corner table whose crossover time constant falls to 1/1.1 of typical at its least
+SPREAD = solver.Spreads(current_low=0.9, current_low_at="slow -40 C 3.3 V", vce_below_v=0.05,
+                        vce_below_at="fast 125 C 3.3 V", vce_above_v=0.05, vce_above_at="slow -40 C 3.3 V",
+                        tau_low=1 / 1.1, tau_low_at="fast 27 C 3.3 V", tau_high=1.1,
+                        tau_high_at="slow 27 C 3.3 V", trim_points=())
+
 
 @pytest.fixture(scope="module")
 def spec():
@@ -50,9 +56,9 @@ def test_source_resistance_by_hand(spec):
 
 
 def test_crossover_prediction_by_hand(spec):
-    # R_E1 = R_s = 136.39 ohm, R_E2 = 76.684 ohm, tau = 1.1 x 10 ns
+    # R_E1 = R_s = 136.39 ohm, R_E2 = 76.684 ohm, tau = 10 ns over a table whose least is 1/1.1 of typical
     devices = solver.Devices(dict(DEVICES))
-    found = qcheck.predicted_crossover(spec, devices, {"re2_ohm": 76.684, "rc2_ohm": 204.79})
+    found = qcheck.predicted_crossover(spec, devices, {"re2_ohm": 76.684, "rc2_ohm": 204.79}, SPREAD)
     re1 = qcheck.source_resistance(spec, devices)
     tau = 11e-9
     assert abs(found["emitter zero"]) == pytest.approx(1 / (2 * math.pi * tau), rel=1e-9)
@@ -68,7 +74,7 @@ def test_crossover_prediction_by_hand(spec):
 def test_crossover_prediction_agrees_with_the_derivation(spec):
     # the full crossover of the derivation has the same singularities when the two sides agree
     devices = solver.Devices(dict(DEVICES))
-    sides = qcheck.predicted_crossover(spec, devices, {"re2_ohm": 76.684, "rc2_ohm": 204.79})
+    sides = qcheck.predicted_crossover(spec, devices, {"re2_ohm": 76.684, "rc2_ohm": 204.79}, SPREAD)
     re1 = qcheck.source_resistance(spec, devices)
     found = derivation.crossover(re1, 76.684, re1 * 204.79 / 76.684, 204.79, 11e-9, 11e-9)
     frequencies = sorted(abs(value) for _, value in found)
@@ -192,7 +198,10 @@ def test_qcheck_fails_on_a_sizing_with_re1_twice_rs(tmp_path):
     print(result.stdout + result.stderr)
     assert result.returncode == 1
     assert result.stdout.rstrip().endswith("qcheck: FAIL")
-    assert "R_s 68." in result.stdout
+
+    # half of the sized whole R_E1 of 138.66 ohm
+    print(f"R_s expected near {138.6581 / 2:.2f} ohm")
+    assert "qcheck: R_s 69." in result.stdout
     failed = [line for line in result.stdout.splitlines() if line.rstrip().endswith("FAIL")
               and line.startswith("gain cell")]
     assert failed, "the gain cell's poles did not move off the prediction"

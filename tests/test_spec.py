@@ -75,6 +75,9 @@ def test_real_spec_values():
         vce_limit_v=1.5,
         crossover=Crossover(tau_min_s=10.0e-9, tau_max_s=50.0e-9),
         trim=Trim(bits=3),
+        signoff_margin={"gain_dc": 0.05, "gain_deviation": 0.1, "bandwidth": 1.6, "supply_current": 0.2,
+                        "vce_max": 0.02, "step_tail": 0.3, "gain_vce_static": 0.01, "trim_network": 0.05,
+                        "full_swing": 0.002, "full_swing_step": 0.002},
     )
     assert isinstance(spec.gain_transistor.nx_min, int)
     assert isinstance(spec.supply.min_v, float)

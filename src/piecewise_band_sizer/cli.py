@@ -19,6 +19,7 @@ from .spec import SpecError, load_spec
 
 SIZING = Path("sizing/embedded_amp.yaml")
 PARASITICS = Path("specs/embedded_amp_parasitics.yaml")
+CORNER_TABLE = Path("specs/embedded_amp_corners.csv")
 DEVICES = Path("build/layout/embedded_amp_devices.json")
 GDS = Path("build/gds/embedded_amp.gds")
 EXTRACTED = Path("build/extracted/embedded_amp.spice")
@@ -29,6 +30,7 @@ CROSSCHECK = Path("doc/crosscheck.md")
 SIGNED_NETLIST = Path("build/signoff/embedded_amp/netlists/embedded_amp.spice")
 DERIVATION = Path("doc/derivation.md")
 WORKED_EXAMPLE = Path("doc/worked_example.md")
+BENCHMARK = Path("doc/sizing_benchmark.md")
 
 
 def progress(text: str) -> None:
@@ -64,6 +66,8 @@ def outputs(arguments) -> list[tuple[Path, bool]]:
         return made if arguments.check else made + [(PARASITICS, False)]
     if command == "report":
         return [(DATASHEET, False)]
+    if command == "benchmark":
+        return [(BENCHMARK, False), (Path("build/benchmark"), True)]
     if command == "tail-budget":
         return [(TAIL_BUDGET, False), (Path("build/budget"), True)]
     if command == "crosscheck":
@@ -119,18 +123,25 @@ def one_line(error: OSError) -> str:
 
 
 def command_size(arguments) -> int:
+    from . import corners
     spec = load_spec(arguments.spec)
     kit = Kit(name=spec.kit)
     values = parasitics.load(PARASITICS)
-    progress(f"size: {arguments.spec}, parasitics from {PARASITICS} ({values['source']})")
+    table = corners.load_table(CORNER_TABLE, spec)
+    progress(f"size: {arguments.spec}, parasitics from {PARASITICS} ({values['source']}), corner table "
+             f"{CORNER_TABLE} ({len(table.rows)} points)")
     start = time.monotonic()
     out = getattr(arguments, "out", None) or SIZING
-    sizing = solver.solve(spec, kit, values, Path("build/size"), progress)
-    solver.write(sizing, out, str(arguments.spec), str(PARASITICS))
+    jobs = getattr(arguments, "jobs", None) or len(os.sched_getaffinity(0))
+    with corners.make_executor(jobs, getattr(arguments, "scheduler", None)) as executor:
+        sizing = solver.solve(spec, kit, values, table, Path("build/size"), executor, progress)
+    solver.write(sizing, out, str(arguments.spec), str(PARASITICS), str(CORNER_TABLE))
     figures = sizing["figures"]
-    progress(f"size: wrote {out} in {time.monotonic() - start:.1f} s: R_E1 {figures['whole_re1_ohm']:.2f} ohm, "
-             f"R_C1 {figures['rc1_ohm']:.2f} ohm, tau {figures['tau_c_s'] * 1e9:.2f} ns, "
-             f"VCE {sizing['bias']['vce_gain_v']:.3f} V")
+    progress(f"size: wrote {out} in {time.monotonic() - start:.1f} s and {sizing['runs']} ngspice runs: "
+             f"R_E1 {figures['whole_re1_ohm']:.2f} ohm, R_C1 {figures['rc1_ohm']:.2f} ohm, kappa "
+             f"{figures['kappa']:.4f}, tau {figures['tau_c_s'] * 1e9:.2f} ns, VCE {sizing['bias']['vce_gain_v']:.3f} V")
+    for row, result in sizing["second_pass"]["rows"].items():
+        progress(f"size: second pass {row}: worst {result['worst']:.5g} at {result['corner']} {result['temp_c']:g} C")
     return 0
 
 
@@ -263,6 +274,28 @@ def command_op_study(arguments) -> int:
         return 1
 
 
+def command_benchmark(arguments) -> int:
+    from . import benchmark, corners
+    spec = load_spec(arguments.spec)
+    kit = Kit(name=spec.kit)
+    values = parasitics.load(PARASITICS)
+    table = corners.load_table(CORNER_TABLE, spec)
+    commit = benchmark.commit()
+    cores = len(os.sched_getaffinity(0))
+    progress(f"benchmark: {arguments.spec} on {commit}, {arguments.jobs} runs at a time on {cores} cores")
+    with corners.make_executor(arguments.jobs, arguments.scheduler) as executor:
+        sized, brute = benchmark.run(spec, kit, values, table, Path("build/benchmark"), executor, arguments.jobs,
+                                     arguments.rc1_step, progress)
+    benchmark.write(BENCHMARK, benchmark.document(sized, brute, arguments.jobs, cores, arguments.rc1_step, commit))
+    progress(f"benchmark: wrote {BENCHMARK}: the grid took {brute.runs / sized.runs:.1f} times the runs and "
+             f"{brute.seconds / sized.seconds:.1f} times the wall time")
+    if not benchmark.reached(sized, brute):
+        print(f"error: the grid's least worst tail {brute.tail_pct:.4f} % is not within {benchmark.REACH_PCT:g} % "
+              f"of the sizing's {sized.tail_pct:.4f} %; give a finer --rc1-step", file=sys.stderr)
+        return 1
+    return 0
+
+
 def command_all(arguments) -> int:
     for step in (command_size, command_netlist, command_layout):
         step(arguments)
@@ -275,8 +308,9 @@ def command_unbuilt(arguments) -> int:
 
 
 COMMANDS = {
-    "size": (command_size, "solve the sizing at the typical corner and write it; without --out this "
-                           "rewrites the committed view sizing/embedded_amp.yaml"),
+    "size": (command_size, "solve the sizing over the corner table, centre it over the locked corners, check "
+                           "every binding row there and write it; without --out this rewrites the committed view "
+                           "sizing/embedded_amp.yaml"),
     "netlist": (command_netlist, "write cells/embedded_amp.spice, the device list and benches/*.sp from a "
                                  "sizing view"),
     "layout": (command_layout, "lay out build/gds/embedded_amp.gds from the device list"),
@@ -296,16 +330,64 @@ COMMANDS = {
                                        "on the last sign-off run's extracted netlist, and write doc/crosscheck.md"),
     "op-study": (command_op_study, "count the operating points at 125 C that each method finds on reorderings of "
                                    "an extracted netlist, and write doc/op_study.md"),
+    "benchmark": (command_benchmark, "size once and search a brute-force grid over the same corners, and write "
+                                     "the runs and wall time of both to doc/sizing_benchmark.md"),
     "signoff-time": (command_signoff_time, "write doc/signoff_time.md, the runs and core-seconds of the last "
                                            "sign-off run from its folders, and with --solvers its benches on KLU "
                                            "and on Sparse"),
 }
 
 
+# Corner table
+def command_corners(arguments) -> int:
+    from . import corners
+    from .files import CommitError, commit_name
+    spec = load_spec(arguments.spec)
+    kit = Kit(name=spec.kit)
+    sizing_path = arguments.sizing or SIZING
+    out = arguments.out or corners.TABLE
+    jobs = arguments.jobs or len(os.sched_getaffinity(0))
+    start = time.monotonic()
+    try:
+        sizing = netlist.load_sizing(sizing_path)
+        with corners.make_executor(jobs, arguments.scheduler) as executor:
+            if arguments.check:
+                table = corners.load_table(out, spec)
+                progress(f"corners-check: {out} against fresh runs of {sizing_path}")
+                passed = corners.run_check(spec, kit, sizing, table, executor, corners.RUNS, progress)
+                return 0 if passed else 1
+            points = corners.points()
+            progress(f"corners: {len(points)} runs of {sizing_path}, {jobs if not arguments.scheduler else 'dask'} "
+                     f"at a time")
+            rows = corners.build_table(spec, kit, sizing, points, executor, corners.RUNS, progress)
+        corners.write_table(out, rows, str(sizing_path), commit_name())
+    except (corners.CornerError, NgspiceError, netlist.NetlistError, CommitError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        if arguments.check:
+            progress("corners-check: FAIL")
+        return 1
+    progress(f"corners: {len(points)} runs in {time.monotonic() - start:.1f} s, wrote {out}")
+    return 0
+
+
+def corners_arguments(sub) -> None:
+    sub.add_argument("--sizing", type=Path, help=f"sizing view to simulate (default {SIZING})")
+    sub.add_argument("--out", type=Path, help="corner table to write or check (default "
+                                              "specs/embedded_amp_corners.csv)")
+    sub.add_argument("--jobs", type=int, help="ngspice runs at a time in the local pool (default the CPU affinity)")
+    sub.add_argument("--scheduler", help="address of a dask.distributed scheduler to run on instead")
+    sub.add_argument("--check", action="store_true", help="compare the table with fresh runs at the extremes; "
+                                                          "ends corners-check: PASS or corners-check: FAIL")
+
+
+COMMANDS["corners"] = (command_corners, "write the device parameters of every corner, temperature and supply to "
+                                        "specs/embedded_amp_corners.csv, or check it with --check")
+
 def study_errors() -> tuple[type, ...]:
-    from . import cellbench, derivation, fit, study, worked_example
+    from . import benchmark, cellbench, corners, derivation, fit, secondpass, study, worked_example
     return (study.StudyError, worked_example.WorkedExampleError, cellbench.CellBenchError,
-            derivation.DerivationError, fit.FitError)
+            derivation.DerivationError, fit.FitError, corners.CornerError, secondpass.SecondPassError,
+            benchmark.BenchmarkError)
 
 
 def main(argv=None) -> int:
@@ -320,6 +402,15 @@ def main(argv=None) -> int:
         if name == "size":
             sub.add_argument("--out", type=Path, help=f"sizing view to write (default {SIZING}, the committed "
                                                       f"view, which is rewritten)")
+            sub.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                             help="ngspice runs at a time in the local process pool (default: the usable cores)")
+            sub.add_argument("--scheduler", help="address of a dask.distributed scheduler to run on instead")
+        if name == "benchmark":
+            sub.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                             help="ngspice runs at a time in the local process pool (default: the usable cores)")
+            sub.add_argument("--scheduler", help="address of a dask.distributed scheduler to run on instead")
+            sub.add_argument("--rc1-step", type=float, default=0.002,
+                             help="the grid's step of R_C1 as a share of its relation (default 0.002)")
         if name == "parasitics":
             sub.add_argument("--check", action="store_true",
                              help="only compare the committed file with a fresh extraction")
@@ -335,6 +426,8 @@ def main(argv=None) -> int:
         if name == "signoff-time":
             from .signoff_time import add_arguments
             add_arguments(sub)
+        if name == "corners":
+            corners_arguments(sub)
     arguments = parser.parse_args(argv)
     try:
         for path, folder in outputs(arguments):

@@ -22,15 +22,17 @@ def _relative(a: float, b: float) -> float:
     return abs(a - b) / b
 
 
-def gain_equality(rc1: float, re1: float, rc2: float, re2: float, tolerance: float = TOLERANCE) -> float:
-    """R_C1/R_E1 = R_C2/R_E2, with R_E1 the whole emitter resistance of the fast path."""
+def gain_equality(rc1: float, re1: float, rc2: float, re2: float, kappa: float,
+                  tolerance: float = TOLERANCE) -> float:
+    """R_C1/R_E1 = kappa R_C2/R_E2 on the built R_C1, with R_E1 the whole emitter resistance of the fast path."""
     rc1, re1 = _positive("R_C1", rc1), _positive("R_E1", re1)
     rc2, re2 = _positive("R_C2", rc2), _positive("R_E2", re2)
-    error = _relative(rc1 / re1, rc2 / re2)
+    kappa = _positive("kappa", kappa)
+    error = _relative(rc1 / re1, kappa * rc2 / re2)
     if error > tolerance:
         raise InvariantError(
             f"gain equality: R_C1/R_E1 = {rc1:.4g}/{re1:.4g} = {rc1 / re1:.5g} but "
-            f"R_C2/R_E2 = {rc2:.4g}/{re2:.4g} = {rc2 / re2:.5g} ({100 * error:.3f} % apart)")
+            f"kappa R_C2/R_E2 = {kappa:.5g} x {rc2:.4g}/{re2:.4g} = {kappa * rc2 / re2:.5g} ({100 * error:.3f} % apart)")
     return error
 
 

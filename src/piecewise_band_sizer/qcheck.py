@@ -13,6 +13,7 @@ from .kit import Kit
 from .ngspice import NgspiceError
 from .ngspice import run as ngspice_run
 
+CORNER_TABLE = Path("specs/embedded_amp_corners.csv")
 POLE_TOLERANCE = 0.15
 Q_TOLERANCE = 0.08
 DOUBLET_TOLERANCE = 0.15
@@ -73,16 +74,16 @@ def source_resistance(spec, devices: solver.Devices) -> float:
     return drive_resistance(spec, devices) + devices["q2_rbx"] + 1.0 / devices["q2_gx"]
 
 
-def crossover_tau(spec) -> float:
-    return solver.TAU_MARGIN * spec.crossover.tau_min_s
+def crossover_tau(spec, spread: solver.Spreads) -> float:
+    return solver.crossover_tau(spec, spread)
 
 
-def predicted_crossover(spec, devices: solver.Devices, figures: dict) -> dict[str, complex]:
+def predicted_crossover(spec, devices: solver.Devices, figures: dict, spread: solver.Spreads) -> dict[str, complex]:
     """Each side's lead and lag with R_E1 = R_s, the gain equality and the specification's tau, in Hz."""
     re1 = source_resistance(spec, devices)
     re2, rc2 = figures["re2_ohm"], figures["rc2_ohm"]
     rc1 = re1 * rc2 / re2
-    tau = crossover_tau(spec)
+    tau = crossover_tau(spec, spread)
     turn = 2 * math.pi
     return {"emitter pole": complex(-(re1 + re2) / (turn * re1 * tau), 0),
             "emitter zero": complex(-1 / (turn * tau), 0),
@@ -101,13 +102,13 @@ def routed_values(sizing: dict) -> "amplifier.Values":
         re2_ohm=values.re2_ohm + route["r_e_dc_ohm"] - route["r_e_hf_ohm"])
 
 
-def predicted_values(spec, devices: solver.Devices, sizing: dict) -> "amplifier.Values":
+def predicted_values(spec, devices: solver.Devices, sizing: dict, spread: solver.Spreads) -> "amplifier.Values":
     """Routed values with R_E1 = R_s, R_C1 from the gain equality and C_E, C_C from the specification's tau."""
     values = routed_values(sizing)
     figures = sizing["figures"]
     re1 = source_resistance(spec, devices)
     rc1 = re1 * figures["rc2_ohm"] / figures["re2_ohm"]
-    tau = crossover_tau(spec)
+    tau = crossover_tau(spec, spread)
 
     # whole R_E1 holds V_T/I_C, the ohmic r_E and the reflected base as the solver counts them
     fixed = 1.0 / devices["q2_gm"] + devices["q2_re"] + re1 / (devices["q2_beta"] + 1)
@@ -195,7 +196,9 @@ def check(spec, spec_path: Path, kit: Kit, parasitics: dict, folder: Path, progr
 
     # size past the invariant gate
     progress("qcheck: sizing from the specification, past the invariant gate")
-    devices, sizing = solver.settle(spec, kit, parasitics, folder / "size", progress)
+    from . import corners
+    spread = solver.spreads(corners.load_table(CORNER_TABLE, spec), spec)
+    devices, sizing = solver.settle(spec, kit, parasitics, spread, folder / "size", progress)
     figures = sizing["figures"]
     rs = source_resistance(spec, devices)
     progress(f"qcheck: R_s {rs:.3f} ohm from the device table, whole R_E1 {figures['whole_re1_ohm']:.3f} ohm "
@@ -223,7 +226,7 @@ def check(spec, spec_path: Path, kit: Kit, parasitics: dict, folder: Path, progr
     # amplifier: the routed netlist of this sizing against the nodal model with the predicted values
     root = folder / "views"
     sizing_path = root / "sizing" / "embedded_amp.yaml"
-    solver.write(sizing, sizing_path, str(spec_path), "specs/embedded_amp_parasitics.yaml")
+    solver.write(sizing, sizing_path, str(spec_path), "specs/embedded_amp_parasitics.yaml", str(CORNER_TABLE))
     netlist.write_all(sizing_path, spec, root)
     sized_view = netlist.load_sizing(sizing_path)
     cell_path = folder / "routed.spice"
@@ -235,7 +238,7 @@ def check(spec, spec_path: Path, kit: Kit, parasitics: dict, folder: Path, progr
     sized_fit = fit.fit_sweep(frequency, response)
     sized = fit.dominant_pair(sized_fit, crossover, fit.sweep_bandwidth(frequency, response, band))
 
-    model = amplifier.response(predicted_values(spec, devices, sized_view), table, frequency)
+    model = amplifier.response(predicted_values(spec, devices, sized_view, spread), table, frequency)
     model_fit = fit.fit_sweep(frequency, model)
     predicted = fit.dominant_pair(model_fit, crossover, fit.sweep_bandwidth(frequency, model, band))
     rows += pair_rows("amplifier", predicted, sized)
@@ -244,7 +247,7 @@ def check(spec, spec_path: Path, kit: Kit, parasitics: dict, folder: Path, progr
 
     # crossover: each side of the isothermal routed circuit against its lead and lag
     emitter, collector = crossover_sweeps(kit, root, cell_path.read_text(), folder / "crossover")
-    predicted_side = predicted_crossover(spec, devices, figures)
+    predicted_side = predicted_crossover(spec, devices, figures, spread)
     for side, response_side in (("emitter", emitter), ("collector", collector)):
         side_fit = fit.fit_sweep(response_side[0], response_side[1], rtols=CROSSOVER_RTOLS)
 

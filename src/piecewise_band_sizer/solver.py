@@ -17,7 +17,7 @@ from .kit import Kit
 from .ngspice import SIGNOFF_OPTIONS
 from .ngspice import run as ngspice_run
 from .parasitics import ROUTES
-from .spec import LOCKED_ROWS, STEP_TAIL_MAX_PCT, STEP_TAIL_ROW
+from .spec import CHARACTERISED_C, LOCKED_ROWS, STEP_TAIL_MAX_PCT, STEP_TAIL_ROW
 
 GRID_UM = 0.005
 NOMINAL_TEMP_C = 27.0
@@ -42,28 +42,55 @@ BYPASS_SIDE_UM = 26.0
 MIRROR = {"w_um": 100.0, "l_um": 0.6, "ng": 20}
 SWITCH = {"w_um": 8.0, "l_um": 0.45, "ng": 4}
 
-# share of the 2 % step tail given to the fast path's compression on the worse edge
-COMPRESSION_BUDGET = 0.006
+# share of the 2 % step tail given to the fast path's compression on the worse edge, at the corner
+# table's least cell current. 0.6 % there asks for R_E1 = 153 ohm, which leaves R_E2 at 58 ohm and
+# 196,150 um2 of MIM, above the kit's 174,800 um2 a chip (MIM.gR); 0.75 % gives 139 ohm and 157,300 um2.
+COMPRESSION_BUDGET = 0.0075
+# the kit's largest recommended MIM area a chip (MIM.gR)
+MIM_TOTAL_MAX_UM2 = 174800.0
 # estimates made before R_E2 and the output level are known: the input follower's loss into the
 # cell, the output's dc level as a share of the supply, and R_E1 + R_E2 as a multiple of R_E1
 INPUT_FOLLOWER_LOSS = 0.97
 OUTPUT_LEVEL_SHARE = 0.25
 DC_EMITTER_SHARE = 1.6
 
-# crossover set 10 % above the specification's lowest, because the MIM area grows with it
-TAU_MARGIN = 1.10
-# spread of the part of R_E1 that rppd does not scale: V_T/I_C over temperature, the ohmic
-# emitter resistance with the HBT corner, and the resistor corner against both
-OHMIC_SPREAD = 0.27
-RESISTOR_SPREAD = 0.10
 PASSES = 8
 CENTRING_BOUNDS = (0.94, 1.06)
 CENTRING_XATOL = 5e-4
 CENTRING_RUNS = 16
+# the trim network's resistance steps are not equal, so a step that the spread's ends just fill is
+# widened by this factor until every point of the corner table has a code within half a step
+TRIM_WIDENING = 1.02
+TRIM_WIDENINGS = 40
 
 
 class SolverError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class TrimPoint:
+    """One point of the corner table, as the trim sees it, against the table's typical point."""
+    name: str
+    rppd_scale: float
+    fixed_delta_ohm: float
+    ron_delta_ohm: float
+
+
+@dataclass(frozen=True)
+class Spreads:
+    """What the corner table gives the sizing: each figure's extreme and the point where it occurs."""
+    current_low: float
+    current_low_at: str
+    vce_below_v: float
+    vce_below_at: str
+    vce_above_v: float
+    vce_above_at: str
+    tau_low: float
+    tau_low_at: str
+    tau_high: float
+    tau_high_at: str
+    trim_points: tuple
 
 
 @dataclass
@@ -164,6 +191,62 @@ def characterise(kit: Kit, folder: Path, supply_v: float, i_gain: float, nx_gain
     return Devices(values)
 
 
+# Spreads over the corner table
+
+def point_name(row: dict) -> str:
+    return f"{row['corner']} {row['temp_c']:g} C {row['vdd_v']:g} V"
+
+
+def fixed_emitter(row: dict, source_ohm: float) -> float:
+    """The part of R_E1 that rppd does not scale: the gain transistor's 1/gm and ohmic r_E, and its
+    base drive reflected through beta + 1."""
+    drive = 1.0 / row["q1_gm_s"] + row["q1_re_ohm"] + (source_ohm + row["q1_rb_ohm"]) / (row["q1_beta"] + 1.0)
+    return 1.0 / row["q2_gm_s"] + row["q2_re_ohm"] + (drive + row["q2_rb_ohm"]) / (row["q2_beta"] + 1.0)
+
+
+def extreme(rows: list, value, pick) -> tuple[float, str]:
+    """The least or greatest value over the rows and the first point that gives it."""
+    best = None
+    for row in rows:
+        figure = value(row)
+        if not math.isfinite(figure):
+            raise SolverError(f"the corner table gives a non-finite figure at {point_name(row)}")
+        if best is None or pick(figure, best[0]):
+            best = (figure, point_name(row))
+    if best is None:
+        raise SolverError("the corner table has no point at the nominal supply")
+    return best
+
+
+def spreads(table, spec) -> Spreads:
+    """Each choice's extreme over the corner table, against its typical point (typ, 27 C, nominal supply)."""
+    typical = table.typical
+    nominal = [row for row in table.rows if row["vdd_v"] == typical["vdd_v"]]
+    lower = lambda a, b: a < b
+    higher = lambda a, b: a > b
+
+    # cell current and the gain transistor's static VCE, at the supply the rows are signed off at
+    current, current_at = extreme(nominal, lambda row: row["q2_ic_a"] / typical["q2_ic_a"], lower)
+    vce_low, vce_low_at = extreme(nominal, lambda row: row["q2_vce_v"], lower)
+    vce_high, vce_high_at = extreme(nominal, lambda row: row["q2_vce_v"], higher)
+
+    # crossover time constant: an rppd resistor times a cmim capacitor
+    def tau(row):
+        return row["rppd_scale"] * row["cmim_scale"] / (typical["rppd_scale"] * typical["cmim_scale"])
+
+    tau_low, tau_low_at = extreme(nominal, tau, lower)
+    tau_high, tau_high_at = extreme(nominal, tau, higher)
+
+    # the trim sees every point, the supply's ends too
+    fixed_typical = fixed_emitter(typical, spec.source_resistance_ohm)
+    points = tuple(TrimPoint(point_name(row), row["rppd_scale"] / typical["rppd_scale"],
+                             fixed_emitter(row, spec.source_resistance_ohm) - fixed_typical,
+                             row["ron_ohm"] - typical["ron_ohm"])
+                   for row in table.rows)
+    return Spreads(current, current_at, typical["q2_vce_v"] - vce_low, vce_low_at, vce_high - typical["q2_vce_v"],
+                   vce_high_at, tau_low, tau_low_at, tau_high, tau_high_at, points)
+
+
 # Rounding to the layout grid
 
 def snap(value_um: float) -> float:
@@ -222,12 +305,103 @@ def trim_network(main: float, lsb_branch: float, code: int, bits: int) -> float:
     return 1.0 / conductance
 
 
-def size(spec, devices: Devices, parasitics: dict) -> dict:
-    """One pass from the specification and measured device parameters to component values."""
+def vce_target(spec, spread: Spreads) -> float:
+    """Typical VCE of the gain transistor that centres its lowest and highest over the table in the window."""
+    low, high = spec.gain_transistor.vce_min_v, spec.gain_transistor.vce_max_v
+    if spread.vce_below_v < 0 or spread.vce_above_v < 0:
+        raise SolverError("gain_transistor: the corner table's typical VCE lies outside its own least and greatest")
+    if spread.vce_below_v + spread.vce_above_v > high - low:
+        raise SolverError(f"gain_transistor: the static VCE spreads over {spread.vce_below_v + spread.vce_above_v:.3f} V "
+                          f"across the corner table (least at {spread.vce_below_at}, greatest at "
+                          f"{spread.vce_above_at}), wider than {low:g} to {high:g} V")
+    return 0.5 * (low + high) + 0.5 * (spread.vce_below_v - spread.vce_above_v)
+
+
+def crossover_tau(spec, spread: Spreads) -> float:
+    """Typical crossover time constant that keeps the table's least at the specification's lowest."""
+    tau = spec.crossover.tau_min_s / spread.tau_low
+    if tau * spread.tau_high > spec.crossover.tau_max_s:
+        raise SolverError(f"crossover: tau moves by {spread.tau_low:.3f} ({spread.tau_low_at}) to "
+                          f"{spread.tau_high:.3f} ({spread.tau_high_at}) over the corner table, wider than "
+                          f"{spec.crossover.tau_min_s * 1e9:g} to {spec.crossover.tau_max_s * 1e9:g} ns")
+    return tau
+
+
+def parallel_network(main: float, branches: list, code: int) -> float:
+    conductance = 1.0 / main
+    for bit, branch in enumerate(branches):
+        if code >> bit & 1:
+            conductance += 1.0 / branch
+    return 1.0 / conductance
+
+
+def relation_scale(point: TrimPoint, rc1_drawn: float, slow: tuple) -> float:
+    """R_C1 R_E2 / R_C2 at a point against the typical one: the drawn parts scale with rppd, the routes do not."""
+    collector_fast, rc2_drawn, collector_slow, re2_drawn, emitter_slow = slow
+
+    def relation(scale: float) -> float:
+        return ((scale * rc1_drawn + collector_fast) * (scale * re2_drawn + emitter_slow)
+                / (scale * rc2_drawn + collector_slow))
+
+    return relation(point.rppd_scale) / relation(1.0)
+
+
+def trim_step(spread: Spreads, whole_re1: float, network: float, fixed: float, rc1_drawn: float, slow: tuple,
+              code: int, bits: int) -> float:
+    """Step whose codes reach every point's gain equality: 2^(bits-1) steps up from the middle code and
+    one fewer down, each with half a step beyond."""
+    shifts = []
+    for point in spread.trim_points:
+        wanted = whole_re1 * relation_scale(point, rc1_drawn, slow) - fixed - point.fixed_delta_ohm
+        shifts.append(wanted / point.rppd_scale - network)
+    up = code + 0.5
+    down = 2 ** bits - 1 - code + 0.5
+    step = max(max(shifts) / up, -min(shifts) / down)
+    if not step > 0:
+        raise SolverError("trim: the corner table shows no spread of R_E1's fixed part, so no step can be sized")
+    return step
+
+
+def trim_resistors(network: float, step_ohm: float, ron: float, code: int, bits: int) -> dict:
+    def network_error(main: float) -> float:
+        return trim_network(main, main ** 2 / step_ohm, code, bits) - network
+
+    main = brentq(network_error, network, 4 * network, xtol=1e-9)
+    lsb = main ** 2 / step_ohm
+    resistors = {"re1": rppd(main, WIDE_UM)}
+    for bit in range(bits):
+        branch = lsb / 2 ** bit - ron
+        if branch <= 0:
+            raise SolverError(f"trim branch {bit} needs {lsb / 2 ** bit:.0f} ohm, below the switch's {ron:.0f} ohm")
+        resistors[f"rt{bit}"] = rppd(branch, TRIM_UM)
+    return resistors
+
+
+def trim_coverage(spread: Spreads, resistors: dict, ron: float, step_ohm: float, code: int, fixed: float,
+                  rc1_drawn: float, slow: tuple, bits: int) -> tuple[float, str]:
+    """The largest distance, in steps, from any point's gain equality to its nearest code, and that point."""
+    typical = [drawn(resistors[f"rt{bit}"]) + ron for bit in range(bits)]
+    whole = parallel_network(drawn(resistors["re1"]), typical, code) + fixed
+    worst = None
+    for point in spread.trim_points:
+        scale = point.rppd_scale
+        branches = [scale * drawn(resistors[f"rt{bit}"]) + ron + point.ron_delta_ohm for bit in range(bits)]
+        wanted = whole * relation_scale(point, rc1_drawn, slow)
+        miss = min(abs(parallel_network(scale * drawn(resistors["re1"]), branches, trim_code) + fixed
+                       + point.fixed_delta_ohm - wanted) for trim_code in range(2 ** bits)) / (scale * step_ohm)
+        if worst is None or miss > worst[0]:
+            worst = (miss, point.name)
+    return worst
+
+
+def size(spec, devices: Devices, parasitics: dict, spread: Spreads, whole_re1: float | None = None) -> dict:
+    """One pass from the specification, measured device parameters and the corner table to component values.
+    A whole R_E1 given here replaces the compression budget's, for the benchmark's grid."""
+    chosen_re1 = whole_re1
     vcc = spec.supply.nominal_v
     i2 = devices["q2_ic"]
     nx2 = spec.gain_transistor.nx_min
-    vce2 = 0.5 * (spec.gain_transistor.vce_min_v + spec.gain_transistor.vce_max_v)
+    vce2 = vce_target(spec, spread)
     bits = spec.trim.bits
     code = 2 ** (bits - 1)
 
@@ -253,16 +427,22 @@ def size(spec, devices: Devices, parasitics: dict) -> dict:
     ratio = collector_units / emitter_units
     require_gain_window(spec, ratio * loss, "the nearest unit ratio")
 
-    # whole R_E1 from the compression budget on the worse edge
+    # whole R_E1 from the compression budget on the worse edge, at the table's least cell current
     step_v = spec.output_swing_vpp / (ratio * loss)
+    i_low = i2 * spread.current_low
 
     def compression(whole: float) -> float:
-        if step_v / 2 / (DC_EMITTER_SHARE * whole) >= i2:
+        if step_v / 2 / (DC_EMITTER_SHARE * whole) >= i_low:
             raise SolverError(f"the bias cannot carry {spec.output_swing_vpp:g} Vpp: the cell current of "
-                              f"{i2 * 1e3:.2f} mA would be cut off with R_E1 = {whole:.1f} ohm")
-        return max(map(abs, eq.compression_error(whole, i2, step_v, DC_EMITTER_SHARE * whole))) - COMPRESSION_BUDGET
+                              f"{i_low * 1e3:.2f} mA at {spread.current_low_at} would be cut off with "
+                              f"R_E1 = {whole:.1f} ohm")
+        return max(map(abs, eq.compression_error(whole, i_low, step_v, DC_EMITTER_SHARE * whole))) \
+            - COMPRESSION_BUDGET
 
-    whole_re1 = brentq(compression, 20.0, 2000.0, xtol=1e-6)
+    # start the search just above the R_E1 at which the swing would cut the cell current off
+    cut_off = step_v / 2 / (DC_EMITTER_SHARE * i_low)
+    whole_re1 = chosen_re1 if chosen_re1 is not None else \
+        brentq(compression, max(20.0, 1.001 * cut_off), 2000.0, xtol=1e-6)
 
     # route resistances of the layout: the fast path's and the slow path's share of each side
     fixed = re_dyn2 + re_ohm2 + reflected
@@ -296,35 +476,29 @@ def size(spec, devices: Devices, parasitics: dict) -> dict:
     re2 = re2_drawn + emitter_slow
     rc2 = rc2_drawn + collector_slow
 
-    # trim of R_E1: binary branches across the main resistor, nominal code in the middle
-    spread = (abs(re_dyn2 * (spec.temperature_c.max - spec.temperature_c.min) / (NOMINAL_TEMP_C + 273.15))
-              / 2 + OHMIC_SPREAD * re_ohm2 + RESISTOR_SPREAD * fixed)
-    step_ohm = spread / (2 ** (bits - 1) - 0.5)
+    # trim of R_E1: binary branches across the main resistor, the middle code at the typical point
     network = whole_re1 - fixed - emitter_fast
     if network <= 0:
         raise SolverError(f"R_E1 = {whole_re1:.1f} ohm leaves no drawn resistance beside {fixed:.1f} ohm of the "
                           f"transistor and {emitter_fast:.1f} ohm of routes")
-
-    def network_error(main: float) -> float:
-        return trim_network(main, main ** 2 / step_ohm, code, bits) - network
-
-    main = brentq(network_error, network, 4 * network, xtol=1e-9)
-    lsb = main ** 2 / step_ohm
-    resistors = {"re1": rppd(main, WIDE_UM)}
     ron = devices["ron"]
-    for bit in range(bits):
-        branch = lsb / 2 ** bit - ron
-        if branch <= 0:
-            raise SolverError(f"trim branch {bit} needs {lsb / 2 ** bit:.0f} ohm, below the switch's {ron:.0f} ohm")
-        resistors[f"rt{bit}"] = rppd(branch, TRIM_UM)
+    slow = (collector_fast, rc2_drawn, collector_slow, re2_drawn, emitter_slow)
+    step_ohm = trim_step(spread, whole_re1, network, fixed + emitter_fast, rc2 / re2 * whole_re1 - collector_fast,
+                         slow, code, bits)
+    for _ in range(TRIM_WIDENINGS):
+        resistors = trim_resistors(network, step_ohm, ron, code, bits)
+        worst = trim_coverage(spread, resistors, ron, step_ohm, code, fixed + emitter_fast,
+                              rc2 / re2 * whole_re1 - collector_fast, slow, bits)
+        if worst[0] <= 0.5:
+            break
+        step_ohm *= TRIM_WIDENING
+    else:
+        raise SolverError(f"trim: {worst[1]} has no code within half a step of the gain equality "
+                          f"({worst[0]:.3f} steps) after {TRIM_WIDENINGS} widenings of the step")
     branches = [drawn(resistors[f"rt{bit}"]) + ron for bit in range(bits)]
 
     def network_at(trim_code: int) -> float:
-        conductance = 1.0 / drawn(resistors["re1"])
-        for bit in range(bits):
-            if trim_code >> bit & 1:
-                conductance += 1.0 / branches[bit]
-        return 1.0 / conductance
+        return parallel_network(drawn(resistors["re1"]), branches, trim_code)
 
     whole_re1 = network_at(code) + fixed + emitter_fast
 
@@ -354,7 +528,7 @@ def size(spec, devices: Devices, parasitics: dict) -> dict:
     resistors["re2_units"] = emitter_units
 
     # crossover: C_E units square, C_C units sized so that both time constants agree
-    tau = TAU_MARGIN * spec.crossover.tau_min_s
+    tau = crossover_tau(spec, spread)
     cd, ca = parasitics["c_d_f"], parasitics["c_a_f"]
     ce_total = tau / re2 - ca
     area = min(CMIM_UNIT_SIDE_UM ** 2, CMIM_MAX_AREA_UM2)
@@ -371,6 +545,8 @@ def size(spec, devices: Devices, parasitics: dict) -> dict:
     for name, (w, l) in {"CE": (side, side), "CC": (side, cc_length)}.items():
         if w * l > CMIM_MAX_AREA_UM2:
             raise SolverError(f"{name} unit of {w:g} x {l:g} um exceeds the MIM area limit")
+    require_mim_area(ce_units * side * side + cc_units * side * cc_length + 2 * BYPASS_SIDE_UM ** 2,
+                     tau, re2, rc2)
 
     return {
         "npn": {"q1": {"nx": FOLLOWER_NX}, "q2": {"nx": nx2}, "q3": {"nx": OUTPUT_NX},
@@ -381,6 +557,14 @@ def size(spec, devices: Devices, parasitics: dict) -> dict:
                        "cd1": {"w_um": BYPASS_SIDE_UM, "l_um": BYPASS_SIDE_UM},
                        "cd3": {"w_um": BYPASS_SIDE_UM, "l_um": BYPASS_SIDE_UM}},
         "mos": {"mirror": dict(MIRROR), "switch": dict(SWITCH)},
+        "corners": {
+            "cell_current_low_a": round(i_low, 9), "cell_current_low_at": spread.current_low_at,
+            "vce_gain_low_v": round(vce2 - spread.vce_below_v, 5), "vce_gain_low_at": spread.vce_below_at,
+            "vce_gain_high_v": round(vce2 + spread.vce_above_v, 5), "vce_gain_high_at": spread.vce_above_at,
+            "tau_low_s": round(tau * spread.tau_low, 13), "tau_low_at": spread.tau_low_at,
+            "tau_high_s": round(tau * spread.tau_high, 13), "tau_high_at": spread.tau_high_at,
+            "trim_worst_steps": round(worst[0], 4), "trim_worst_at": worst[1],
+        },
         "trim": {"code": code, "bits": bits, "step_ohm": round(step_ohm, 4),
                  "whole_re1_ohm": [round(network_at(c) + fixed + emitter_fast, 4) for c in range(2 ** bits)]},
         "bias": {"i_gain_a": i2, "i_follower_a": i1, "i_reference_a": i_reference,
@@ -389,6 +573,8 @@ def size(spec, devices: Devices, parasitics: dict) -> dict:
                  "vce_gain_v": round(v_c2 - v_e2, 5), "vce_follower_v": FOLLOWER_VCE_V},
         "figures": {
             "gain_dc": round((rc1 + collector_fast + rc2) / (whole_re1 + re2) * loss, 5),
+            # the relation's target until the centring measures kappa
+            "kappa": 1.0,
             "whole_re1_ohm": round(whole_re1, 4), "rs_ohm": round(rs, 4),
             "fixed_re1_ohm": round(fixed, 4), "rc1_ohm": round(rc1, 4),
             "whole_rc1_ohm": round(rc1 + collector_fast, 4),
@@ -432,6 +618,13 @@ def follower_current_for(devices: Devices, whole_re1: float, source_ohm: float) 
     return devices["q1_ic"] * (1.0 / devices["q1_gm"]) / rest
 
 
+def require_mim_area(area_um2: float, tau: float, re2: float, rc2: float) -> None:
+    if area_um2 > MIM_TOTAL_MAX_UM2:
+        raise SolverError(f"crossover: C_E, C_C and the bypass capacitors take {area_um2:,.0f} um2 of MIM for "
+                          f"tau = {tau * 1e9:.2f} ns with R_E2 = {re2:.1f} ohm and R_C2 = {rc2:.1f} ohm, above the "
+                          f"kit's {MIM_TOTAL_MAX_UM2:,.0f} um2 a chip (MIM.gR)")
+
+
 def require_gain_window(spec, gain: float, source: str) -> None:
     if isinstance(gain, bool) or not isinstance(gain, (int, float)) or not math.isfinite(gain) or gain <= 0:
         raise SolverError(f"gain_dc_db: {source} gives no positive gain at dc, got {gain!r}")
@@ -445,12 +638,11 @@ def require_gain_window(spec, gain: float, source: str) -> None:
 def check(spec, sizing: dict) -> None:
     figures = sizing["figures"]
     require_gain_window(spec, figures.get("gain_dc"), "the sizing")
-    collector_fast = figures["r_c2_ohm"] + figures["r_c_hf_ohm"]
 
     # refuse with the invariant's own message, which begins with its name
     try:
-        invariants.gain_equality(figures.get("rc1_relation_ohm", figures["rc1_ohm"]) + collector_fast,
-                                 figures["whole_re1_ohm"], figures["rc2_ohm"], figures["re2_ohm"])
+        invariants.gain_equality(figures["whole_rc1_ohm"], figures["whole_re1_ohm"], figures["rc2_ohm"],
+                                 figures["re2_ohm"], figures.get("kappa"))
         invariants.flat_crossover(figures["cc_f"], figures["cd_f"], figures["rc2_ohm"], figures["ce_f"],
                                   figures["ca_f"], figures["re2_ohm"])
         invariants.butterworth(figures["whole_re1_ohm"], figures["rs_ohm"])
@@ -501,7 +693,8 @@ def require_step_tail(tail_pct: float, rc1_ohm: float) -> None:
                           f"R_C1 of {rc1_ohm:.1f} ohm, above the row's {STEP_TAIL_MAX_PCT:g} % in {LOCKED_ROWS}")
 
 
-def settle(spec, kit: Kit, parasitics: dict, folder: Path, progress=print) -> tuple[Devices, dict]:
+def settle(spec, kit: Kit, parasitics: dict, spread: Spreads, folder: Path, progress=print,
+           runs=None) -> tuple[Devices, dict]:
     """Characterise and size until the follower current settles."""
     i2 = spec.gain_transistor.current_a
     nx2 = spec.gain_transistor.nx_min
@@ -510,7 +703,9 @@ def settle(spec, kit: Kit, parasitics: dict, folder: Path, progress=print) -> tu
     for attempt in range(PASSES):
         devices = characterise(kit, Path(folder) / f"pass{attempt}", spec.supply.nominal_v, i2, nx2, follower,
                                i2 / nx2 * REPLICA_NX, v_in, v_nce)
-        sizing = size(spec, devices, parasitics)
+        if runs is not None:
+            runs.append(f"characterisation pass {attempt}")
+        sizing = size(spec, devices, parasitics, spread)
         whole = sizing["figures"]["whole_re1_ohm"]
         wanted = follower_current_for(devices, whole, spec.source_resistance_ohm)
         progress(f"size: pass {attempt}: R_E1 {whole:.3f} ohm, R_s {sizing['figures']['rs_ohm']:.3f} ohm, "
@@ -523,37 +718,116 @@ def settle(spec, kit: Kit, parasitics: dict, folder: Path, progress=print) -> tu
     raise SolverError(f"follower current did not settle in {PASSES} passes")
 
 
-def solve(spec, kit: Kit, parasitics: dict, folder: Path, progress=print) -> dict:
-    """Settle the bias, then centre the step tail on the schematic."""
-    devices, sizing = settle(spec, kit, parasitics, folder, progress)
+def solve(spec, kit: Kit, parasitics: dict, table, folder: Path, executor=None, progress=print) -> dict:
+    """Settle the bias on the corner table's spreads, centre the step tail over the locked corners at the
+    temperature extremes, and simulate every binding row at every locked corner."""
+    from . import secondpass
+    folder = Path(folder)
+    runs = []
+    spread = spreads(table, spec)
+    progress(f"size: from the corner table, cell current down to {spread.current_low:.4f} of typical "
+             f"({spread.current_low_at}), gain VCE {spread.vce_below_v * 1e3:.1f} mV below typical "
+             f"({spread.vce_below_at}) and {spread.vce_above_v * 1e3:.1f} mV above ({spread.vce_above_at})")
+    devices, sizing = settle(spec, kit, parasitics, spread, folder, progress, runs)
 
     # refuse a supply limit below the settled bias before the centring runs
     draw = supply_current(sizing["bias"], devices["mirror_ratio"])
     progress(f"size: static supply current {draw * 1e3:.3f} mA against {spec.supply.current_max_a * 1e3:g} mA")
     require_supply_current(spec, draw)
 
-    # centre the measured step tail by moving R_C1 from the relation
+    # centre the worst step tail over the locked corners by moving R_C1 from the relation
     relation = sizing["figures"]["rc1_ohm"]
-    runs = []
+    points = [(corner.name, temp) for corner in secondpass.CORNERS for temp in CHARACTERISED_C]
+    tried = []
 
     def worse_tail(scale: float) -> float:
         trial = with_rc1(sizing, relation * scale)
-        tail = step_tail(spec, kit, trial, Path(folder) / f"centre{len(runs)}")
-        runs.append((scale, tail))
-        progress(f"size: centring {len(runs)}: R_C1 {relation * scale:.2f} ohm, worse edge tail {tail:.4f} %")
+        index = len(tried)
+        folders = [folder / f"centre{index}" / f"{corner}_{temp:g}" for corner, temp in points]
+        tails = map_runs(executor, step_tail, [spec] * len(points), [kit] * len(points), [trial] * len(points),
+                         [corner for corner, _ in points], [temp for _, temp in points], folders)
+        runs.extend(f"centring {index} {corner} {temp:g} C" for corner, temp in points)
+        tail, where = worst_tail(tails, [f"{corner} {temp:g} C" for corner, temp in points])
+        tried.append((scale, tail, where))
+        progress(f"size: centring {index + 1}: R_C1 {relation * scale:.2f} ohm, worst tail {tail:.4f} % at "
+                 f"{where} (run {len(runs)})")
         return tail
 
     best = minimize_scalar(worse_tail, bounds=CENTRING_BOUNDS, method="bounded",
                            options={"xatol": CENTRING_XATOL, "maxiter": CENTRING_RUNS})
-    scale = min(runs, key=lambda run: run[1])[0]
+    scale, least, where = least_tail(tried)
     if not best.success:
         raise SolverError(f"the step tail centring did not converge: {best.message}")
     sizing = with_rc1(sizing, relation * scale)
-    sizing["figures"]["rc1_relation_ohm"] = relation
-    sizing["figures"]["centred_tail_pct"] = round(min(run[1] for run in runs), 4)
-    require_step_tail(min(run[1] for run in runs), sizing["figures"]["rc1_ohm"])
+    figures = sizing["figures"]
+    figures["rc1_relation_ohm"] = relation
+    figures["kappa"] = round(figures["whole_rc1_ohm"] / figures["whole_re1_ohm"]
+                             / (figures["rc2_ohm"] / figures["re2_ohm"]), 6)
+    figures["centred_tail_pct"] = round(least, 4)
+    figures["centred_tail_at"] = where
+    require_step_tail(least, figures["rc1_ohm"])
+
+    # the trim's reach again, with the centred R_C1
+    worst = trim_reach(spread, sizing, devices["ron"])
+    sizing["corners"]["trim_worst_steps"], sizing["corners"]["trim_worst_at"] = round(worst[0], 4), worst[1]
+    if worst[0] > 0.5:
+        raise SolverError(f"trim: {worst[1]} has no code within half a step of kappa = {figures['kappa']:.4f} "
+                          f"({worst[0]:.3f} steps) with the centred R_C1")
     check(spec, sizing)
+
+    # second pass: every binding row at every locked corner and temperature of the row
+    try:
+        result = secondpass.second_pass(spec, kit, sizing, folder / "second", executor, progress)
+    except secondpass.SecondPassError as error:
+        raise SolverError(f"second pass: {error}") from None
+    # keep six digits of each measured figure in the view, so that a rebuild compares equal
+    for row in result["rows"].values():
+        row["worst"], row["left"] = float(f"{row['worst']:.6g}"), float(f"{row['left']:.6g}")
+    sizing["second_pass"] = result
+    runs.extend(["second pass"] * result["runs"])
+    progress(f"size: {len(runs)} ngspice runs")
+    sizing["runs"] = len(runs)
     return sizing
+
+
+def worst_tail(tails: list, places: list) -> tuple[float, str]:
+    """The greatest tail and its place; the first of equals."""
+    if not tails or len(tails) != len(places):
+        raise SolverError(f"the centring has {len(tails)} tails for {len(places)} corners")
+    best = (tails[0], places[0])
+    for tail, place in zip(tails[1:], places[1:]):
+        if tail > best[0]:
+            best = (tail, place)
+    return best
+
+
+def least_tail(tried: list) -> tuple:
+    """The centring run with the least worst tail; the first of equals."""
+    if not tried:
+        raise SolverError("the step tail centring made no run")
+    best = tried[0]
+    for run in tried[1:]:
+        if run[1] < best[1]:
+            best = run
+    return best
+
+
+def map_runs(executor, function, *columns) -> list:
+    if executor is None:
+        return list(map(function, *columns))
+    return list(executor.map(function, *columns))
+
+
+def trim_reach(spread: Spreads, sizing: dict, ron: float) -> tuple[float, str]:
+    """trim_coverage on a finished sizing, from its view."""
+    figures, resistors, trim = sizing["figures"], sizing["resistors"], sizing["trim"]
+    bits, code = trim["bits"], trim["code"]
+    branches = [drawn(resistors[f"rt{bit}"]) + ron for bit in range(bits)]
+    fixed = figures["whole_re1_ohm"] - parallel_network(drawn(resistors["re1"]), branches, code)
+    slow = (figures["r_c2_ohm"] + figures["r_c_hf_ohm"], figures["rc2_drawn_ohm"],
+            figures["r_c_dc_ohm"] - figures["r_c_hf_ohm"], figures["re2_drawn_ohm"],
+            figures["r_e_dc_ohm"] - figures["r_e_hf_ohm"])
+    return trim_coverage(spread, resistors, ron, trim["step_ohm"], code, fixed, drawn(resistors["rc1"]), slow, bits)
 
 
 def with_rc1(sizing: dict, ohm: float) -> dict:
@@ -609,27 +883,18 @@ def with_routes(cell: str, figures: dict) -> str:
     return "\n".join(lines[:end] + extra + lines[end:]) + "\n"
 
 
-def step_tail(spec, kit: Kit, sizing: dict, folder: Path) -> float:
-    """Worse-edge full-swing tail of the schematic at the typical corner, from the sign-off bench."""
-    from . import benches, measure, netlist
-    device_list = netlist.devices(sizing)
-    folder = Path(folder)
-    context = netlist.bench_context(spec, sizing, device_list)
-    deck = benches.render_benches(context, folder / "decks")[2].read_text()
-    title, rest = deck.split("\n", 1)
-    cell = with_routes(netlist.render_cell(device_list, "the solver's working values"), sizing["figures"])
-    text = "\n".join([title] + kit.lib_lines() + [f".option {SIGNOFF_OPTIONS}", cell,
-                                                   rest.replace("{vdd}", f"{spec.supply.nominal_v:g}")])
-    ngspice_run(text, folder, [], kit.root)
+def step_tail(spec, kit: Kit, sizing: dict, corner, temp_c: float, folder: Path) -> float:
+    """Worse-edge full-swing tail of the schematic at one corner and temperature, from the sign-off bench."""
+    from . import secondpass
     try:
-        return measure.measure_tail(folder)["tail_pct"]
-    except measure.MeasureError as error:
-        raise SolverError(f"step tail in {folder}: {error}") from None
+        return secondpass.run_bench(spec, kit, sizing, "tail", corner, temp_c, Path(folder))["tail_pct"]
+    except secondpass.SecondPassError as error:
+        raise SolverError(f"step tail: {error}") from None
 
 
-def write(sizing: dict, path: Path, spec_path: str, parasitics_path: str) -> None:
-    header = (f"# generated by piecewise-band-sizer size (src/piecewise_band_sizer/solver.py) from {spec_path} "
-              f"and {parasitics_path}\n")
+def write(sizing: dict, path: Path, spec_path: str, parasitics_path: str, table_path: str) -> None:
+    header = (f"# generated by piecewise-band-sizer size (src/piecewise_band_sizer/solver.py) from {spec_path}, "
+              f"{parasitics_path} and {table_path}\n")
     body = {"block": "embedded_amp", "grid_um": GRID_UM, **sizing}
     with replaced(path) as temporary:
         temporary.write_text(header + yaml.safe_dump(body, sort_keys=False, width=100))

@@ -22,6 +22,20 @@ CHARACTERISED_C = (-40.0, 125.0)
 STEP_TAIL_ROW = "step_tail"
 STEP_TAIL_MAX_PCT = 2.0
 
+# Binding rows of the sign-off that the second pass judges, each of which takes a margin
+MARGIN_ROWS = (
+    "gain_dc",
+    "gain_deviation",
+    "bandwidth",
+    "supply_current",
+    "vce_max",
+    "step_tail",
+    "gain_vce_static",
+    "trim_network",
+    "full_swing",
+    "full_swing_step",
+)
+
 # A resistively loaded gain cell gives less than its collector drop over V_T, about 42 dB on
 # 3.3 V before any degeneration, and its follower only loses, so 40 dB bounds the field
 GAIN_DC_MAX_DB = 40.0
@@ -86,6 +100,7 @@ class Spec:
     vce_limit_v: float
     crossover: Crossover
     trim: Trim
+    signoff_margin: dict[str, float]
 
 
 # YAML loader
@@ -146,6 +161,13 @@ def _convert(value, kind, path: str):
         if not isinstance(value, str):
             raise SpecError(path, f"expected a string, got {type(value).__name__} {value!r}")
         return value
+
+    if typing.get_origin(kind) is dict:
+        key_kind, value_kind = typing.get_args(kind)
+        if not isinstance(value, dict):
+            raise SpecError(path, f"must be a mapping, got {type(value).__name__}")
+        return {_convert(key, key_kind, path): _convert(item, value_kind, _join(path, str(key)))
+                for key, item in value.items()}
 
     raise TypeError(f"no conversion for {kind!r}")
 
@@ -310,6 +332,14 @@ def _check(spec: Spec) -> None:
     )
 
     require(spec.trim.bits >= 1, "trim.bits", f"must be at least 1, got {spec.trim.bits}")
+
+    for row, margin in spec.signoff_margin.items():
+        require(
+            row in MARGIN_ROWS,
+            f"signoff_margin.{row}",
+            f"is not a binding row of {LOCKED_ROWS} or its project file, expected one of {', '.join(MARGIN_ROWS)}",
+        )
+        require(margin >= 0, f"signoff_margin.{row}", f"must not be negative, got {margin:g}")
 
 
 def _holds_nothing(text: str) -> bool:

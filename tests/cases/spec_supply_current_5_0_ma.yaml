@@ -34,3 +34,15 @@ crossover:
 
 trim:
   bits: 3
+
+signoff_margin:
+  gain_dc: 0.05
+  gain_deviation: 0.1
+  bandwidth: 1.6
+  supply_current: 0.2
+  vce_max: 0.02
+  step_tail: 0.3
+  gain_vce_static: 0.01
+  trim_network: 0.05
+  full_swing: 0.002
+  full_swing_step: 0.002

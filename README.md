@@ -9,16 +9,25 @@ specification asks for an npn13G2 gain transistor with Nx of at least 8 at 3 mA.
 committed at 33604f8 (written by `piecewise-band-sizer size`) uses Nx = 8 and gives a crossover time
 constant of 11.0 ns.
 
-This tool sizes the amplifier from `specs/embedded_amp.yaml` at the typical corner, from operating
-points that ngspice gives for the kit's devices. It writes the netlists and the layout, and sign-off
-extracts the layout and checks it at every locked corner and temperature. The sensor that picks the
-trim code is not built yet, so every testbench sets code 4, except the trim testbench, which steps
-all 8 codes and holds each code's R_E1 network within half a step of the sizing view (row
-`trim_network`).
+This tool sizes the amplifier for its worst corner. `piecewise-band-sizer corners` runs the sized
+amplifier's operating point and a short ac at every combination of the kit's HBT, resistor and
+capacitor corners (with the MOS corner of the bias devices and trim switches), at -40, 0, 27, 85 and
+125 C and at 3.135, 3.3 and 3.465 V, and commits the device parameters to
+`specs/embedded_amp_corners.csv`. `size` reads that table. It takes the whole R_E1 from the compression
+budget at the table's least cell current, centres the gain transistor's static VCE between its least
+and greatest over the table, sizes the trim step and range from the measured spread of R_E1's fixed
+part, and centres R_C1 on the worst full-swing step tail over the seven locked corners at -40 and
+125 C. The ratio that this centring leaves, kappa = (R_C1/R_E1)/(R_C2/R_E2), is the gain-equality
+target of the invariant, which holds the R_C1 that is built. A second pass then simulates the sized
+schematic with the sign-off testbenches at every locked corner and temperature of each binding row,
+and refuses the sizing where a row is not met with the margin of `signoff_margin` in the
+specification. The sensor that picks the trim code is not built yet, so every testbench sets code 4,
+except the trim testbench, which steps all 8 codes and holds each code's R_E1 network within half a
+step of the sizing view (row `trim_network`).
 
 The trim of R_E1 is three binary-weighted rppd branches in parallel with its main resistor. Each
 branch is switched by an sg13_hv_nmos from t0, t1 or t2 at the C_E end. The trim step in the same
-sizing view is 1.46 ohm of R_E1. A series segment that small would be smaller than the contact
+sizing view is 2.00 ohm of R_E1. A series segment that small would be smaller than the contact
 resistance at the two heads of an rppd, and the switch that shorts it would add far more on-resistance
 than the step. The branches are therefore shunts, and each switch's resistance is counted as part of
 its branch.
@@ -86,7 +95,9 @@ the time the check took, so `make test` is silent for most of the sign-off.
 | Sign-off output as printed | `build/signoff.txt` | `make signoff` |
 | Layout | `build/gds/embedded_amp.gds` | `make layout` |
 | Datasheet | `doc/embedded_amp_datasheet.md` | `make datasheet`, last step of `make` |
-| Step tail budget | `doc/tail_budget.md` | `piecewise-band-sizer tail-budget` |
+| Step tail budget, and kappa term by term | `doc/tail_budget.md` | `piecewise-band-sizer tail-budget` |
+| Device parameters at every corner, temperature and supply | `specs/embedded_amp_corners.csv` | `make corners` |
+| Runs and wall time of one sizing against a brute-force grid | `doc/sizing_benchmark.md` | `make benchmark` |
 | Second-method check of the bench figures | `doc/crosscheck.md` | `make crosscheck` |
 | Cost of the last sign-off run, by bench, fault and check, and each bench on KLU against Sparse | `doc/signoff_time.md` | `make signoff-time`; the solvers' comparison with `piecewise-band-sizer signoff-time SPEC --cores N --solvers` |
 | Operating points at 125 C counted by method on reorderings of the extraction | `doc/op_study.md` | `make op-study` |
@@ -170,6 +181,15 @@ the project's root, because it reads and writes its files by paths relative to t
 .venv/bin/piecewise-band-sizer report specs/embedded_amp.yaml
 ```
 
+`size`, `corners` and `benchmark` run their ngspice runs through a local process pool, one run folder
+a worker under `build/runs/` (`corners`) or under the command's own work folder, and one ngspice thread
+a run. `--jobs N` sets the pool's size (by default the cores that the process may use). With
+`--scheduler ADDRESS` the same runs go to a dask.distributed cluster through its client, for example
+one that `dask scheduler` and `dask worker ADDRESS --nthreads 1` started on other machines that see
+the same project folder. `size` prints one line a run while it works and ends with the run count and
+its time. It takes about 325 runs: five characterisation passes, 14 tail runs for each step of the
+centring, and 166 runs of the second pass.
+
 Note that `.venv/bin/piecewise-band-sizer` runs the code of the checkout that `.venv` was installed
 from. The Makefile runs the package from `src/` instead, so a patched copy of the project runs its
 own code.
@@ -186,6 +206,9 @@ own code.
 | `make stubs` | Checks the HBT terminal wires |
 | `make parasitics` | Refreshes the crossover capacitances and route resistances in `specs/embedded_amp_parasitics.yaml` from `signoff extract` |
 | `make parasitics-check` | Fails when that file is stale |
+| `make corners` | Refreshes the corner table `specs/embedded_amp_corners.csv` from the committed sizing (145 runs) |
+| `make corners-check` | Compares the corner table with fresh runs at typ 27 C and at slow and fast, -40 and 125 C; part of `make test` |
+| `make benchmark` | Sizes once and searches a brute-force grid over the same corners, and writes `doc/sizing_benchmark.md` |
 | `make signoff` | Runs sign-off and keeps its output in `build/signoff.txt` |
 | `make datasheet` | Writes the datasheet from the last sign-off run |
 | `make crosscheck` | Runs the benches and a second method for each figure on the last sign-off run's extracted netlist, at the typical corner and 27 C, and writes `doc/crosscheck.md` |
@@ -206,7 +229,10 @@ own code.
 | `src/piecewise_band_sizer/kit.py` | SG13G2 paths, corner library sections and device names |
 | `src/piecewise_band_sizer/equations.py` | The paper's relations, one function a quantity |
 | `src/piecewise_band_sizer/invariants.py` | Gain equality, flat crossover and Butterworth checks |
-| `src/piecewise_band_sizer/solver.py` | Component values and bias from a specification and device parameters |
+| `src/piecewise_band_sizer/solver.py` | Component values and bias from a specification, device parameters and the corner table |
+| `src/piecewise_band_sizer/corners.py` | The corner and temperature table, run through a local process pool or a dask.distributed cluster |
+| `src/piecewise_band_sizer/secondpass.py` | The sign-off testbenches on a sized schematic at every locked corner, against the margins |
+| `src/piecewise_band_sizer/benchmark.py` | One sizing beside a brute-force grid over the same corners |
 | `src/piecewise_band_sizer/ngspice.py` | One ngspice run in its own folder |
 | `src/piecewise_band_sizer/netlist.py`, `src/piecewise_band_sizer/benches.py`, `src/piecewise_band_sizer/templates/` | Jinja2 cells and testbenches |
 | `src/piecewise_band_sizer/measure.py` | Figures read from ngspice output |
