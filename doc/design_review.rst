@@ -296,9 +296,9 @@ Findings of the review of the signed-off amplifier
 Findings of the review of the study, corner and sensor parts
 ------------------------------------------------------------
 
-Findings 10 and 12 of that review concern the corner-first sizing and the trim table, which are not
-built (``amplifier:corners:loop``, ``tsensor:trim_table``). Findings 21 to 24 came up while the study
-was built.
+Finding 12 of that review concerns the trim table, which is not built (``tsensor:trim_table``); the
+corner-first sizing of 366c12e already sizes the trim range from 1/gm and the supply ends, as finding
+10 below says. Findings 21 to 24 came up while the study was built.
 
 .. list-table::
    :header-rows: 1
@@ -307,6 +307,30 @@ was built.
    * - #
      - Case
      - Status
+   * - 10
+     - The centring placed R_C1 3.3 % below the gain-equality relation (351.55 against 363.51 ohm in
+       the first sizing), while the 0.1 % gate and the trim's target still used the relation. The gate
+       compared the relation with itself, so it passed a cell that far off, and equality on the built
+       R_C1 asked for a whole R_E1 of 131.8 ohm, below the trim range of 132.4 to 141.9 ohm. At the
+       code where equality pointed the tail was about three times the centred one (1.47 % against
+       0.51 % at typ and 27 C), and 2.15 % at hbt_fast_res_high, -40 C.
+     - Mended on 366c12e for the sizing; the trim table's part waits for ``tsensor:trim_table``. The
+       solver centres R_C1 on the worst full-swing tail over the locked corners at -40 and 125 C and
+       records the built ratio kappa = (R_C1/R_E1)/(R_C2/R_E2), 0.971946 in the sizing view of
+       366c12e (R_C1 352.98 ohm against the relation's 363.38 ohm). ``invariants.gain_equality`` holds
+       the built R_C1 to kappa and nothing else: ``tests/test_invariants.py`` moves R_C1 just inside
+       and just past 0.1 % on either side at kappa 1, 0.967 and 1.02, and refuses the first sizing's
+       cell against kappa 1 with 3.290 % apart. The trim range is centred on kappa at code 4 and sized
+       from the corner table's spread of 1/gm, ohmic r_E and R_on at 3.135, 3.3 and 3.465 V
+       (``tests/test_solver.py::test_trim_step_by_hand`` and ``test_trim_coverage_by_hand``); every
+       one of the table's 435 points lies within 0.4624 steps of a code, worst at
+       hbt_wcs_res_bcs_cap_typ, 125 C, 3.135 V. ``doc/tail_budget.md`` ("Why kappa is below 1") gives
+       kappa - 1 term by term: self-heating -0.03279, large signal +0.00212, the output follower
+       -0.00086, the input drive -0.00003 and a residual of -0.00036, with 1/gm against V_T/I_C
+       counted inside the relation. In ``signoff run signoff/embedded_amp.toml`` on 366c12e the
+       extracted ``step_tail`` row is at most {TAIL} % at code 4. The trim table's residual per
+       corner against kappa and the tail row with the table applied are not built
+       (``tsensor:trim_table``, ``amplifier:trim:fixed_code``).
    * - 11
      - The Q rule of the plan took the two poles nearest the origin, which were a crossover pole
        and the slower of the high-frequency poles. That gave Q = 0.055, far below any bound, whatever

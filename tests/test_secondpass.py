@@ -208,14 +208,14 @@ def op_folder(tmp_path, case):
 
 
 def test_op_figures_are_read_from_the_log(tmp_path):
-    figures = secondpass.measured("op", op_folder(tmp_path, "secondpass_op_good.log"))
-    assert figures["vce_xq2_v"] == 1.022424
+    figures = secondpass.measured("op", op_folder(tmp_path, "secondpass_op_good.txt"))
+    assert figures["vce_xq2_v"] == 1.047837
 
 
 @pytest.mark.parametrize("case, message", [
-    ("secondpass_op_missing.log", "vce_xq2_v was not printed"),
-    ("secondpass_op_garbled.log", "vce_xq2_v is not a number"),
-    ("secondpass_op_nan.log", "vce_xq2_v is not"),
+    ("secondpass_op_missing.txt", "vce_xq2_v was not printed"),
+    ("secondpass_op_garbled.txt", "vce_xq2_v is not a number"),
+    ("secondpass_op_nan.txt", "vce_xq2_v is not"),
 ])
 def test_missing_or_garbled_op_figure_fails(tmp_path, case, message):
     with pytest.raises(measure.MeasureError, match=message) as caught:

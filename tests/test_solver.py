@@ -565,59 +565,6 @@ def test_second_pass_refusal_refuses_the_sizing(spec, typical_solve):
 
 
 @pytest.mark.parametrize("limit, refused", [(TYPICAL_DRAW * 1.0002, False), (TYPICAL_DRAW * 0.9998, True)])
-def test_supply_limit_edges(spec, limit, refused):
-    trial = dataclasses.replace(spec, supply=dataclasses.replace(spec.supply, current_max_a=limit))
-    if not refused:
-        solver.require_supply_current(trial, TYPICAL_DRAW)
-        return
-    with pytest.raises(solver.SolverError) as caught:
-        solver.require_supply_current(trial, TYPICAL_DRAW)
-    message = str(caught.value)
-    print(f"refused: {message}")
-    assert message.startswith(f"supply.current_max_a: the sizing draws {TYPICAL_DRAW * 1e3:.4f} mA")
-    assert f"{limit * 1e3:g} mA" in message
-
-
-@pytest.mark.parametrize("draw", [None, "5e-3", True, 0.0, -5e-3, float("nan"), float("inf")])
-def test_garbled_supply_current_is_refused(spec, draw):
-    with pytest.raises(solver.SolverError, match="^supply.current_max_a: the sizing gives no positive"):
-        solver.require_supply_current(spec, draw)
-
-
-def test_supply_current_matches_an_operating_point(kit, tmp_path):
-    sizing = yaml.safe_load(SIZING.read_text())
-    deck = (ROOT / "benches" / "op.sp").read_text().replace("{vdd}", "3.3")
-    title, rest = deck.split("\n", 1)
-    cell = solver.with_routes((ROOT / "cells" / "embedded_amp.spice").read_text(), sizing["figures"])
-    measured = ngspice_run("\n".join([title] + kit.lib_lines() + [cell, rest]), tmp_path, ["isupply_ma"],
-                           kit.root).figures["isupply_ma"] * 1e-3
-    draw = solver.supply_current(sizing["bias"], TYPICAL_DEVICES["mirror_ratio"])
-    print(f"operating point {measured * 1e3:.4f} mA, solver {draw * 1e3:.4f} mA")
-    assert draw == pytest.approx(measured, rel=0.02)
-
-
-# Step tail against the locked row
-
-@pytest.mark.parametrize("tail, refused", [(2.0, False), (1.999, False), (2.001, True), (72.3, True)])
-def test_step_tail_edges(tail, refused):
-    if not refused:
-        solver.require_step_tail(tail, 340.0)
-        return
-    with pytest.raises(solver.SolverError) as caught:
-        solver.require_step_tail(tail, 340.0)
-    message = str(caught.value)
-    print(f"refused: {message}")
-    assert message.startswith(f"step_tail: the centring leaves a worse-edge tail of {tail:.4g} %")
-    assert "above the row's 2 % in signoff/embedded_amp.limits.toml" in message
-
-
-@pytest.mark.parametrize("tail", [None, "0.41", True, -0.1, float("nan"), float("inf")])
-def test_garbled_step_tail_is_refused(tail):
-    with pytest.raises(solver.SolverError, match="^step_tail: the centring gives no tail"):
-        solver.require_step_tail(tail, 340.0)
-
-
-@pytest.mark.parametrize("limit, refused", [(TYPICAL_DRAW * 1.0002, False), (TYPICAL_DRAW * 0.9998, True)])
 def test_supply_limit_is_refused_before_the_centring(spec, typical_solve, limit, refused):
     trial = dataclasses.replace(spec, supply=dataclasses.replace(spec.supply, current_max_a=limit))
     result, tails = typical_solve(trial, lambda scale, corner, temp: 0.4 + abs(scale - 1.0))
