@@ -327,10 +327,10 @@ corner-first sizing of 366c12e already sizes the trim range from 1/gm and the su
        hbt_wcs_res_bcs_cap_typ, 125 C, 3.135 V. ``doc/tail_budget.md`` ("Why kappa is below 1") gives
        kappa - 1 term by term: self-heating -0.03279, large signal +0.00212, the output follower
        -0.00086, the input drive -0.00003 and a residual of -0.00036, with 1/gm against V_T/I_C
-       counted inside the relation. In ``signoff run signoff/embedded_amp.toml`` on 366c12e the
-       extracted ``step_tail`` row is at most {TAIL} % at code 4. The trim table's residual per
-       corner against kappa and the tail row with the table applied are not built
-       (``tsensor:trim_table``, ``amplifier:trim:fixed_code``).
+       counted inside the relation. In ``signoff run signoff/embedded_amp.toml`` on b49a170 the
+       extracted ``step_tail`` row is at most 1.2463 % at code 4 (hbt_slow_res_low, 125 C). The trim
+       table's residual per corner against kappa and the tail row with the table applied are not
+       built (``tsensor:trim_table``, ``amplifier:trim:fixed_code``).
    * - 11
      - The Q rule of the plan took the two poles nearest the origin, which were a crossover pole
        and the slower of the high-frequency poles. That gave Q = 0.055, far below any bound, whatever

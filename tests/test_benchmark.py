@@ -41,6 +41,21 @@ def test_document_gives_the_ratios_by_hand():
     assert "The grid took 23.7 times the runs and 12.0 times the wall time" in text
     assert "comes within 0.05 % of the step" in text
     assert "| brute-force grid | 7,689 | 600.0 s | 0.8100 % | fast -40 C | a point |" in text
+    assert "below the sizing's" not in text
+
+
+@pytest.mark.parametrize("tail, below", [(0.7499, True), (0.7501, False)])
+def test_document_names_a_grid_point_below_the_sizing(tail, below):
+    slices = ((1.0, 1.0, 0.79, "slow 125 C", 350.0), (1.03, 1.03, tail, "fast -40 C", 360.0))
+    grid = benchmark.Method("brute-force grid", 7689, 600.0, tail, "fast -40 C", "a point", slices)
+    text = benchmark.document(SIZED, grid, 6, 8, 0.002, "abc1234")
+    print(text)
+    assert "is at or below the sizing's, so the grid is fine enough to reach it" in text
+    # the sizing's own slice: 0.80 - 0.79 = +0.01
+    assert ("At the sizing's own follower current and whole R_E1 the grid's least worst tail is 0.7900 % "
+            "(slow 125 C) at R_C1 350.00 ohm, against the sizing's 0.8000 %, a difference of +0.0100 %") in text
+    assert ("that the sizing does not search" in text) == below
+    assert f"| 1.03 | 1.03 | {tail:.4f} % | fast -40 C | 360.00 ohm |" in text
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -70,3 +85,43 @@ def test_grid_keeps_the_least_worst_tail_in_both_orders(monkeypatch, tmp_path, o
     assert found.where == "slow 125 C"
     assert found.tail_pct == least[1]
     assert f"R_C1 {least[0]:.2f} ohm" in found.choice
+    # one least a follower current, both at the same R_C1 here because the tail does not see the follower
+    assert [entry[:2] for entry in found.slices] == [(1.0, 1.0), (1.03, 1.0)]
+    assert all(entry[2] == least[1] and entry[3] == "slow 125 C" for entry in found.slices)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_grid_slices_keep_each_least_in_both_orders(monkeypatch, tmp_path, order):
+    # the follower shares have unequal least tails, given in both orders
+    spec = load_spec(SPEC)
+    sizing = solver.size(spec, solver.Devices(dict(TYPICAL_DEVICES)), PARASITICS, SPREAD)
+    monkeypatch.setattr(benchmark, "GRID_RE1", (1.0,))
+    monkeypatch.setattr(benchmark, "GRID_FOLLOWER", (1.0, 1.03)[::order])
+    shares = {}
+
+    def characterise(kit, folder, vdd, i2, nx2, follower, *rest):
+        devices = solver.Devices(dict(TYPICAL_DEVICES))
+        shares[id(devices)] = round(follower / sizing["bias"]["i_follower_a"], 6)
+        return devices
+
+    real_size = solver.size
+
+    def size(spec, devices, *arguments, **keywords):
+        sized = real_size(spec, devices, *arguments, **keywords)
+        sized["test_follower_share"] = shares[id(devices)]
+        return sized
+
+    monkeypatch.setattr(solver, "characterise", characterise)
+    monkeypatch.setattr(solver, "size", size)
+
+    def tail(spec, kit, trial, corner, temp_c, folder):
+        floor = 0.9 if trial["test_follower_share"] > 1.01 else 0.6
+        return floor + abs(trial["figures"]["rc1_ohm"] / sizing["figures"]["rc1_ohm"] - 1.0)
+
+    monkeypatch.setattr(benchmark, "grid_run", tail)
+    found = benchmark.grid(spec, None, PARASITICS, SPREAD, sizing, tmp_path, None, 0.01)
+    print(found.slices)
+    assert [entry[:2] for entry in found.slices] == [(1.0, 1.0), (1.03, 1.0)]
+    assert found.slices[0][2] == pytest.approx(0.6, abs=0.011)
+    assert found.slices[1][2] == pytest.approx(0.9, abs=0.011)
+    assert found.tail_pct == found.slices[0][2]
