@@ -86,11 +86,21 @@ Findings of the plan's review
    * - 7
      - Brute-force sizing in CI does not fit the time budget.
      - Serious
-     - One sizing is 5 operating-point runs and 11 transient runs at the typical corner, and its
-       output ``sizing/embedded_amp.yaml`` is committed. ``make rebuilt`` sizes again under
-       ``build/rebuilt`` and the ``rebuilt`` check compares both.
-     - ``make rebuilt`` took 17 s on this machine (16 ngspice runs). The corner loop is not built
-       (``amplifier:corners:loop``), so no comparison with the brute-force sweep has been run.
+     - The corner table (``specs/embedded_amp_corners.csv``, 145 runs over 29 corners and 5
+       temperatures, 3 supplies in each) is a committed input that ``make corners`` refreshes and
+       ``make corners-check`` spot-checks at 5 points in CI. One sizing reads it, centres R_C1 on the
+       worst tail over the locked corners at -40 and 125 C and runs a second pass of the sign-off
+       benches on the schematic, with a run counter. Its output ``sizing/embedded_amp.yaml`` is
+       committed; ``make rebuilt`` sizes again under ``build/rebuilt`` and the ``rebuilt`` check
+       compares both.
+     - ``make rebuilt`` on 366c12e took 1 min 49 s under ``taskset -c 0,1`` (325 ngspice runs) and
+       gave the committed view byte for byte. In ``make benchmark`` on ee42c81 (``doc/sizing_benchmark.md``, 8 runs at a time on 8
+       cores) one sizing took 325 runs and 50.3 s; a brute-force grid over the follower current,
+       the whole R_E1 and R_C1 at the same 14 corner points took 7,689 runs and 624.5 s, 23.7 times
+       the runs and 12.4 times the wall time. At the sizing's own follower current and R_E1 the
+       grid's best worst tail is 1.1035 % against the centring's 1.0807 %. With R_E1 3 % above the
+       compression budget's the grid reaches 0.9587 %, a point the sizing does not search and whose
+       other rows were not run.
    * - 8
      - The planned Q check rested on a misprint of the paper.
      - Serious
@@ -290,8 +300,10 @@ Findings of the review of the signed-off amplifier
        the solver does not count. About 1.2 ohm of route at e2 and 0.6 ohm at nce also lie
        between the probe points.
      - Held, with 0.13 steps of margin to the half-step bound, in the covering run of finding 15.
-       The trim branches' routes are not yet part of the sizing; the corner-first sizing, which
-       sizes the trim step and range from measured spreads, is where they belong.
+       The corner-first sizing of 366c12e sizes the trim step (2.0019 ohm) and range from the corner
+       table's spreads but still leaves the branches' routes out, and in ``signoff run
+       signoff/embedded_amp.toml`` on b49a170 the row reads 0.45645 steps at hbt_slow_res_low,
+       125 C: held, with 0.044 steps of margin.
 
 Findings of the review of the study, corner and sensor parts
 ------------------------------------------------------------
