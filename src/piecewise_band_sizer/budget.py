@@ -196,8 +196,9 @@ def render(results: dict[str, dict[str, float]], sizing: dict, source: str, kapp
         "constant away from the collector side's and leaves a slow doublet in the step response. The crossover "
         "mismatch term is the larger of the two changes, each divided by the share of C_E that moved.",
         "",
-        f"The centring of R_C1 in the sizing view left {sizing['figures']['centred_tail_pct']:.3f} % at the "
-        "typical corner. The sensor's trim table is meant to bring the temperature and HBT terms down toward "
+        f"The centring of R_C1 in the sizing view left a worst full-swing tail of "
+        f"{sizing['figures']['centred_tail_pct']:.3f} % over the locked corners at -40 and 125 C on the schematic, "
+        f"at {sizing['figures']['centred_tail_at']}. The sensor's trim table is meant to bring the temperature and HBT terms down toward "
         "half a trim step; the sensor is not built, so no run shows that yet.",
         "",
     ]
