@@ -44,9 +44,10 @@ Findings of the plan's review
      - The trim holds gain equality only. Butterworth holds on the nominal solve.
      - Not built yet: the trim test at 234 and 286 ohm/sq belongs to the trim table
        (``tsensor:trim_table``). The tail row runs at ``res_high_cap_low`` and
-       ``res_low_cap_high`` with the fixed code in every ``signoff run``. On the extracted netlist it
-       is met at every corner and temperature with 1.34 % at worst (``hbt_slow_res_low``, 125 C), and
-       under mismatch with 1.61 % (typ, 125 C).
+       ``res_low_cap_high`` with the fixed code in every ``signoff run``. On the extracted netlist of
+       ``signoff run signoff/embedded_amp.toml`` on b49a170 it is met at every corner and temperature
+       with 1.2463 % at worst (``hbt_slow_res_low``, 125 C), and under mismatch with 1.3892 % (typ,
+       125 C, sample 27).
    * - 3
      - The first sensor could not see the HBT's ohmic emitter resistance.
      - Serious
@@ -55,13 +56,15 @@ Findings of the plan's review
    * - 4
      - Self-heating leaves a thermal tail near 5 ns.
      - Serious
-     - Nx = 8. The solver centres the full-swing tail on the schematic at the typical corner by
-       moving R_C1 from the relation (from 363.5 ohm to 351.6 ohm in the committed sizing view), which
-       absorbs the self-heating and the followers' terms that the relations leave out.
-     - ``doc/tail_budget.md`` (``piecewise-band-sizer tail-budget``) runs the tail testbench at the
-       typical corner with the kit's self-heating and with selft = 0 in every npn13G2. Self-heating
-       moves the tail by 1.29 % of the step there, and the centred R_C1 takes it up: the signed-off tail
-       is 0.51 % with self-heating and 1.54 % without it.
+     - Nx = 8. Since 366c12e the solver centres the worst full-swing tail over the locked corners
+       at -40 and 125 C on the schematic by moving R_C1 from the relation (from 363.38 ohm to
+       352.98 ohm in the sizing view), which absorbs the self-heating and the followers' terms that
+       the relations leave out (finding 10 of the review of the study, corner and sensor parts).
+     - ``doc/tail_budget.md`` (``piecewise-band-sizer tail-budget``, run on c629bb9) runs the tail
+       testbench at the typical corner and 27 C with the kit's self-heating and with selft = 0 in
+       every npn13G2. Self-heating moves the tail by 1.048 % of the step there, and the centred R_C1
+       takes it up: the tail is 0.511 % with self-heating and 1.314 % without it. The first sizing,
+       centred at typ alone, gave 0.51 % and 1.54 % (1.29 % of the step).
    * - 5
      - The planted faults were not reachable as planned.
      - Serious
@@ -77,12 +80,14 @@ Findings of the plan's review
      - Serious
      - The specification gives 0.4 Vpp at the output. The ``step`` and ``tail`` benches step by
        that swing on both edges. The tail of a 20 mVpp step, which no row reads, is printed by the
-       tail bench's long form, which ``tail-budget`` and ``crosscheck`` run. The solver sets the
-       whole R_E1 from the compression of the worse edge (0.6 % of the step), which gives
-       136.34 ohm.
+       tail bench's long form, which ``tail-budget`` and ``crosscheck`` run. Since 366c12e the solver
+       sets the whole R_E1 from the compression of the worse edge (0.75 % of the step) at the corner
+       table's least cell current (hbt_wcs_res_wcs_cap_typ, -40 C), which gives 138.66 ohm; 0.6 %
+       gave 153 ohm and more MIM than the kit's rule MIM.gR allows.
      - ``tests/test_solver.py::test_swing_the_bias_cannot_carry_is_refused`` (1.6 Vpp is refused)
-       passes. On the schematic at the typical corner the centred full-swing tail is 0.51 % on
-       the worse edge (``piecewise-band-sizer size``).
+       passes. On the schematic the centred full-swing tail is 0.511 % on the worse edge at typ and
+       27 C (``doc/tail_budget.md``, run on c629bb9) and 1.0807 % at worst over the locked corners at
+       -40 and 125 C, at fast -40 C (``piecewise-band-sizer size`` on 366c12e).
    * - 7
      - Brute-force sizing in CI does not fit the time budget.
      - Serious
@@ -145,9 +150,9 @@ Cases of the second review
        on one edge hides it.
      - Held. The ``tail`` bench measures both edges and reports the worse as ``tail_pct``, with
        each edge beside it. The whole R_E1 is set by the compression of the worse edge and is
-       136.34 ohm, well above the 50 ohm source. In the amplifier the follower drives the cell, so
-       the resistance that drives the gain transistor's base is 136.46 ohm and the Butterworth
-       relation holds there too. A gain-cell testbench from 50 ohm, where R_E1 = R_s, is not built.
+       138.66 ohm in the sizing view of 366c12e, well above the 50 ohm source. In the amplifier the
+       follower drives the cell, so the resistance that drives the gain transistor's base is
+       138.78 ohm and the Butterworth relation holds there too. A gain-cell testbench from 50 ohm, where R_E1 = R_s, is not built.
    * - 2
      - A spread monitor that reads VBE cannot tell process spread of the emitter resistance.
      - Held for the plan. The sensor is not built; the rule is in ``tsensor:spread_monitor``.
