@@ -80,6 +80,7 @@ amplifier's sign-off 20.
 | 38fdaec (Sparse everywhere) | 8 | 261 s | 727 s, 12 of 12 items | 1,473 s, 10 of 10 items | | 43 min 1 s | green, SIGNOFF PASS |
 | 5d49163 (KLU below 65 C, Sparse above) | 2 (`taskset -c 0,1`) | 121 s | 666 s, 12 of 12 items | 492 s, 10 of 10 items | 1,158 s (19 min 18 s) | 22 min 40 s | green, SIGNOFF PASS |
 | 7b46c36 (the same benches) | 2 (`taskset -c 0,1`) | 103 s | 659 s, 12 of 12 items | 507 s, 10 of 10 items | 1,166 s (19 min 26 s) | 22 min 17 s | green, SIGNOFF PASS |
+| ed9aa4a (corner-first sizing: `make rebuilt`'s sizing 325 runs in 119.3 s) | 2 (`taskset -c 0,1`) | 129 s | 626 s, 12 of 12 items | 509 s, 10 of 10 items | 1,136 s (18 min 56 s) | 24 min 23 s | green, SIGNOFF PASS |
 
 "Sign-off in all" is the span from the run's first file to its `report.json`, as `doc/signoff_time.md`
 gives it for the run of 5d49163; that page also splits it by bench and fault. Its
