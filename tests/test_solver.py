@@ -552,6 +552,22 @@ def test_centring_keeps_the_least_tail_in_both_orders(spec, typical_solve, centr
     assert 1 <= result["runs"] - len(tails) - SECOND_PASS["runs"] <= solver.PASSES
 
 
+@pytest.mark.parametrize("centre, refused", [(0.945, False), (0.9395, True), (1.0605, True), (1.055, False)])
+def test_centring_at_a_bound_is_refused(spec, typical_solve, centre, refused):
+    result, tails = typical_solve(spec, corner_tail(0.4, centre))
+    if refused:
+        print(f"refused: {result}")
+        assert isinstance(result, solver.SolverError)
+        assert str(result).startswith("the step tail centring: the least tail")
+        assert "at the bound" in str(result)
+        return
+    assert isinstance(result, dict)
+    print(f"centre {centre}: R_C1 {result['figures']['rc1_ohm']:.2f} ohm against the relation's "
+          f"{result['figures']['rc1_relation_ohm']:.2f} ohm")
+    assert result["figures"]["rc1_ohm"] == pytest.approx(result["figures"]["rc1_relation_ohm"] * centre,
+                                                         rel=2 * solver.CENTRING_XATOL)
+
+
 def test_second_pass_refusal_refuses_the_sizing(spec, typical_solve):
     def refused(*arguments):
         raise secondpass.SecondPassError("the sizing misses its sign-off margin:\nstep_tail: 1.75 % at slow 125 C, "

@@ -6,7 +6,6 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from scipy.optimize import minimize_scalar
 
 from . import benches, measure, netlist, parasitics, report, solver
 from .kit import Kit
@@ -266,9 +265,8 @@ class KappaBudget:
 
 
 def kappa_of(figures: dict) -> float:
-    """(R_C1/R_E1)/(R_C2/R_E2) in whole resistances, as the solver writes it."""
     try:
-        return figures["whole_rc1_ohm"] / figures["whole_re1_ohm"] / (figures["rc2_ohm"] / figures["re2_ohm"])
+        return solver.kappa_of(figures)
     except (KeyError, TypeError, ZeroDivisionError) as error:
         raise BudgetError(f"sizing view: figures cannot give kappa ({error!r})") from None
 
@@ -285,43 +283,32 @@ def sized_kappa(sizing: dict) -> float:
 
 def least_run(tried: list) -> tuple:
     """The trial with the least tail; the first of equals."""
-    if not tried:
-        raise BudgetError("the centring made no run")
-    best = tried[0]
-    for trial in tried[1:]:
-        if trial[1] < best[1]:
-            best = trial
-    return best
+    try:
+        return solver.least_tail(tried)
+    except solver.SolverError:
+        raise BudgetError("the centring made no run") from None
 
 
 def centre(sizing: dict, figures_of, key: str, name: str, count: int = solver.CENTRING_RUNS) -> Centred:
-    """Move R_C1 from the relation to the least worse-edge tail, as solver.solve does over its corners."""
+    """Move R_C1 from the relation to the least worse-edge tail, by the search that solver.solve uses over its
+    corners."""
     relation = sizing["figures"].get("rc1_relation_ohm")
     if isinstance(relation, bool) or not isinstance(relation, (int, float)) or not relation > 0:
         raise BudgetError(f"sizing view: figures.rc1_relation_ohm must be a resistance, got {relation!r}")
-    low, high = solver.CENTRING_BOUNDS
-    tried = []
 
-    def tail(scale: float) -> float:
+    def tail(scale: float) -> tuple[float, dict]:
         trial = solver.with_rc1(sizing, relation * scale)
         figures = figures_of(trial)
         value = figures.get(key) if isinstance(figures, dict) else None
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise BudgetError(f"{name}: no {key} at R_C1 = {trial['figures']['rc1_ohm']:.2f} ohm, got {value!r}")
-        tried.append((scale, value, trial["figures"]))
-        return value
+        return value, trial["figures"]
 
-    result = minimize_scalar(tail, bounds=(low, high), method="bounded",
-                             options={"xatol": solver.CENTRING_XATOL, "maxiter": count})
-    if not result.success:
-        raise BudgetError(f"{name}: the centring did not converge in {count} runs: {result.message}")
-    scale, least, figures = least_run(tried)
-
-    # refuse a least tail at a bound, because the centre may lie past it
-    if min(scale - low, high - scale) < 2 * solver.CENTRING_XATOL:
-        raise BudgetError(f"{name}: the least tail ({least:.4f} %) lies at R_C1 = {relation * scale:.2f} ohm, at the "
-                          f"bound {scale:.4f} of the relation's {relation:.2f} ohm")
-    return Centred(kappa_of(figures), figures["rc1_ohm"], least, len(tried))
+    try:
+        (_, least, figures), evaluations = solver.centre_search(tail, relation, name, count)
+    except solver.SolverError as error:
+        raise BudgetError(str(error)) from None
+    return Centred(kappa_of(figures), figures["rc1_ohm"], least, evaluations)
 
 
 class TailRuns:

@@ -17,14 +17,15 @@ SIGNOFF_OPTIONS = "reltol=1e-4"
 # lines after a singular-matrix warning within which ngspice must report its retry completed
 RECOVERY_LINES = 4
 SOLVER = re.compile(r"^Using (.+?) as Direct Linear Solver", re.MULTILINE)
+# the linear solvers as ngspice names them in its log
 KLU = "KLU"
+SPARSE = "SPARSE 1.3"
 # the npn13G2's one-time notice, which ngspice may print between a warning and its retry
 NOTICE = re.compile(r"^(The temperature limiting function received NaN\.|Please check your power dissipation|"
                     r"This message will be shown only once\.)")
 # the start and end of ngspice's gmin and source stepping, by kind
 STEPPING = re.compile(r"^(?:Note|Warning): (?:Starting (.+? stepping)|(.+? stepping) (completed|failed))",
                       re.IGNORECASE)
-SPARSE = "SPARSE 1.3"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 
@@ -106,7 +107,7 @@ def linear_solvers(log: str) -> list[str]:
     return SOLVER.findall(log)
 
 
-def solver_fault(log: str, expected: str = "KLU") -> str | None:
+def solver_fault(log: str, expected: str = KLU) -> str | None:
     """What is wrong with the solvers a log names, where any analysis ran on another than the one expected."""
     solvers = linear_solvers(log)
     if not solvers:

@@ -10,6 +10,7 @@ from pathlib import Path
 import yaml
 
 from . import benches, measure, netlist, nodesets
+from .corners import LOCKED_CORNERS
 from .kit import Kit, KitError
 from .ngspice import KLU, SIGNOFF_OPTIONS, SPARSE, NgspiceError, parse_figures
 from .ngspice import run as ngspice_run
@@ -68,16 +69,8 @@ ROWS = (
 SKIPPED_ROWS = ("step_tail_mc",)
 NOTES = ("step_tail_mc was not simulated: it takes 40 mismatch samples a corner, which only sign-off runs",)
 
-# Locked corners, with the MOS corner of the bias devices and trim switches
-CORNERS = (
-    Corner("typ", "tt"),
-    Corner("slow", "ss", hbt="wcs", res="wcs", cap="wcs"),
-    Corner("fast", "ff", hbt="bcs", res="bcs", cap="bcs"),
-    Corner("res_low_cap_high", "tt", res="bcs", cap="wcs"),
-    Corner("res_high_cap_low", "tt", res="wcs", cap="bcs"),
-    Corner("hbt_slow_res_low", "sf", hbt="wcs", res="bcs"),
-    Corner("hbt_fast_res_high", "fs", hbt="bcs", res="wcs"),
-)
+# Locked corners, with the MOS corner of the bias devices and trim switches, as the corner table names them
+CORNERS = tuple(Corner(name, mos, hbt=hbt, res=res, cap=cap) for name, (hbt, res, cap, mos) in LOCKED_CORNERS.items())
 CORNER_BY_NAME = {corner.name: corner for corner in CORNERS}
 BENCH_ORDER = ("op", "ac", "step", "tail", "trim")
 

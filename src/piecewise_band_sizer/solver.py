@@ -738,31 +738,26 @@ def solve(spec, kit: Kit, parasitics: dict, table, folder: Path, executor=None, 
     # centre the worst step tail over the locked corners by moving R_C1 from the relation
     relation = sizing["figures"]["rc1_ohm"]
     points = [(corner.name, temp) for corner in secondpass.CORNERS for temp in CHARACTERISED_C]
-    tried = []
+    trials = []
 
-    def worse_tail(scale: float) -> float:
+    def worse_tail(scale: float) -> tuple[float, str]:
         trial = with_rc1(sizing, relation * scale)
-        index = len(tried)
+        index = len(trials)
+        trials.append(scale)
         folders = [folder / f"centre{index}" / f"{corner}_{temp:g}" for corner, temp in points]
         tails = map_runs(executor, step_tail, [spec] * len(points), [kit] * len(points), [trial] * len(points),
                          [corner for corner, _ in points], [temp for _, temp in points], folders)
         runs.extend(f"centring {index} {corner} {temp:g} C" for corner, temp in points)
         tail, where = worst_tail(tails, [f"{corner} {temp:g} C" for corner, temp in points])
-        tried.append((scale, tail, where))
         progress(f"size: centring {index + 1}: R_C1 {relation * scale:.2f} ohm, worst tail {tail:.4f} % at "
                  f"{where} (run {len(runs)})")
-        return tail
+        return tail, where
 
-    best = minimize_scalar(worse_tail, bounds=CENTRING_BOUNDS, method="bounded",
-                           options={"xatol": CENTRING_XATOL, "maxiter": CENTRING_RUNS})
-    scale, least, where = least_tail(tried)
-    if not best.success:
-        raise SolverError(f"the step tail centring did not converge: {best.message}")
+    (scale, least, where), _ = centre_search(worse_tail, relation, "the step tail centring")
     sizing = with_rc1(sizing, relation * scale)
     figures = sizing["figures"]
     figures["rc1_relation_ohm"] = relation
-    figures["kappa"] = round(figures["whole_rc1_ohm"] / figures["whole_re1_ohm"]
-                             / (figures["rc2_ohm"] / figures["re2_ohm"]), 6)
+    figures["kappa"] = round(kappa_of(figures), 6)
     figures["centred_tail_pct"] = round(least, 4)
     figures["centred_tail_at"] = where
     require_step_tail(least, figures["rc1_ohm"])
@@ -794,22 +789,43 @@ def worst_tail(tails: list, places: list) -> tuple[float, str]:
     """The greatest tail and its place; the first of equals."""
     if not tails or len(tails) != len(places):
         raise SolverError(f"the centring has {len(tails)} tails for {len(places)} corners")
-    best = (tails[0], places[0])
-    for tail, place in zip(tails[1:], places[1:]):
-        if tail > best[0]:
-            best = (tail, place)
-    return best
+    return max(zip(tails, places), key=lambda run: run[0])
 
 
 def least_tail(tried: list) -> tuple:
     """The centring run with the least worst tail; the first of equals."""
     if not tried:
         raise SolverError("the step tail centring made no run")
-    best = tried[0]
-    for run in tried[1:]:
-        if run[1] < best[1]:
-            best = run
-    return best
+    return min(tried, key=lambda run: run[1])
+
+
+def centre_search(tail_of_scale, relation: float, name: str, count: int = CENTRING_RUNS) -> tuple[tuple, int]:
+    """Move R_C1 between the centring's bounds of the relation to the least tail. tail_of_scale(scale) gives
+    (tail, what to keep of that run). Returns the least run (scale, tail, kept) and the number of runs. A least
+    tail at a bound is refused, because the centre may lie past it."""
+    tried = []
+
+    def tail(scale: float) -> float:
+        value, kept = tail_of_scale(scale)
+        tried.append((scale, value, kept))
+        return value
+
+    low, high = CENTRING_BOUNDS
+    result = minimize_scalar(tail, bounds=(low, high), method="bounded",
+                             options={"xatol": CENTRING_XATOL, "maxiter": count})
+    if not result.success:
+        raise SolverError(f"{name}: the centring did not converge in {count} runs: {result.message}")
+    best = least_tail(tried)
+    scale, least = best[0], best[1]
+    if min(scale - low, high - scale) < 2 * CENTRING_XATOL:
+        raise SolverError(f"{name}: the least tail ({least:.4f} %) lies at R_C1 = {relation * scale:.2f} ohm, at the "
+                          f"bound {scale:.4f} of the relation's {relation:.2f} ohm")
+    return best, len(tried)
+
+
+def kappa_of(figures: dict) -> float:
+    """kappa = (R_C1/R_E1)/(R_C2/R_E2) in whole resistances, the ratio that the centring leaves."""
+    return figures["whole_rc1_ohm"] / figures["whole_re1_ohm"] / (figures["rc2_ohm"] / figures["re2_ohm"])
 
 
 def map_runs(executor, function, *columns) -> list:
