@@ -309,6 +309,11 @@ Findings of the review of the signed-off amplifier
        table's spreads but still leaves the branches' routes out, and in ``signoff run
        signoff/embedded_amp.toml`` on b49a170 the row reads 0.45645 steps at hbt_slow_res_low,
        125 C: held, with 0.044 steps of margin.
+   * - 25
+     - The datasheet let the 50 ohm source return to the high-impedance ``vref_in`` pin and named
+       seven corners for the mismatch row, which is sampled at typ only.
+     - Mended in the datasheet. Samples at the other six corners are not run
+       (``amplifier:mismatch:corners``).
 
 Findings of the review of the study, corner and sensor parts
 ------------------------------------------------------------

@@ -14,7 +14,8 @@ TYPICAL = "typ temp=27"
 PORTS = [
     ("in", "input", "Signal input, biased at V(vref_in) by the driver through its source resistance"),
     ("out", "output", "Output of the emitter follower, about 0.82 V at dc"),
-    ("vref_in", "output", "Input reference: the dc level that the driver must hold at `in`"),
+    ("vref_in", "output", "Input reference, a high-impedance output. Copy it with a buffer to set the driver's dc "
+                          "level, and return no signal current to it."),
     ("vcc", "supply", "3.3 V"),
     ("vss", "ground", "Ground and substrate"),
     ("t0", "input", "Trim bit 0 (least significant), 0 V or 3.3 V"),
@@ -138,15 +139,18 @@ def render(sizing: dict, values: dict, table: list[str], source: str, crosscheck
         "|---|---|",
         "| Supply | 3.3 V |",
         "| Temperature | -40 C to 125 C |",
-        "| Source | 50 ohm, riding on V(vref_in) |",
+        "| Source | 50 ohm, with its dc level taken from a buffered copy of V(vref_in). A source returned to the "
+        "`vref_in` pin itself fails the bandwidth row at the slow corner. |",
         "| Load | 100 fF |",
         "| Output swing | 0.4 Vpp |",
         f"| Trim code | {sizing['trim']['code']} (fixed until the sensor's trim table exists) |",
         "",
         "## Specification",
         "",
-        "Every row is taken on the RC-extracted netlist (wire resistance and capacitance) at the seven locked "
-        f"corners and the temperatures of the row, from {source}.",
+        "Every row is taken on the RC-extracted netlist (wire resistance and capacitance) from "
+        f"{source}. Each row but step_tail_mc is taken at the seven locked corners and the temperatures of the "
+        "row. The step_tail_mc row is sampled at the typical corner only, at its temperatures. Its samples at "
+        "the other six corners are not run.",
         "",
     ]
     lines += table
