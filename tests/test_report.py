@@ -208,10 +208,12 @@ def section(text: str, start: str, end: str) -> str:
 
 
 def test_datasheet_asks_for_a_buffered_reference_and_narrows_the_mismatch_row(tmp_path):
+    committed = (ROOT / "doc" / "embedded_amp_datasheet.md").read_text()
+    source = committed.splitlines()[0].split(") from ", 1)[1].removesuffix(" -->")
     folder = write_values(tmp_path, "row,where,value,unit\ngain_dc,typ temp=27,7.84,dB\n")
     sizing = yaml.safe_load((ROOT / "sizing" / "embedded_amp.yaml").read_text())
     text = report.render(sizing, report.read_values(folder / "values.csv"), report.read_table(folder / "table.md"),
-                         "a test run", [])
+                         source, [])
     ports = section(text, "## Ports", "## Operating conditions")
     conditions = section(text, "## Operating conditions", "## Specification")
     specification = section(text, "## Specification", "| Row |")
@@ -220,10 +222,7 @@ def test_datasheet_asks_for_a_buffered_reference_and_narrows_the_mismatch_row(tm
     assert "step_tail_mc row is sampled at the typical corner only" in specification
     assert "other six corners are not run" in specification
 
-    # Check the committed datasheet against the generator's fixed text
-    committed = (ROOT / "doc" / "embedded_amp_datasheet.md").read_text()
-    for start, end in (("## Ports", "## Operating conditions"), ("## Operating conditions", "## Specification")):
+    # Hold the committed datasheet to the generator's fixed text
+    for start, end in (("## Ports", "## Operating conditions"), ("## Operating conditions", "## Specification"),
+                       ("## Specification", "| Row |")):
         assert section(committed, start, end) == section(text, start, end)
-    committed_specification = section(committed, "## Specification", "| Row |")
-    source = committed_specification.split(" from ", 1)[1].split(". Each row", 1)[0]
-    assert committed_specification == specification.replace("a test run", source)
