@@ -16,9 +16,9 @@ SHELL := /bin/bash
 # Targets run one after another in the order they are listed
 .NOTPARALLEL:
 
-.PHONY: all views size netlist rebuilt layout lef guard-ring stubs signoff datasheet crosscheck qcheck derivation worked-example unit test parasitics parasitics-check clean
+.PHONY: all views size netlist rebuilt layout lef guard-ring wide-space stubs signoff datasheet crosscheck qcheck derivation worked-example unit test parasitics parasitics-check clean
 
-all: views rebuilt guard-ring stubs parasitics-check signoff datasheet
+all: views rebuilt guard-ring wide-space stubs parasitics-check signoff datasheet
 
 # Python environment
 $(STAMP): pyproject.toml
@@ -51,6 +51,13 @@ lef: layout
 guard-ring: $(STAMP)
 	@echo "== checking the guard ring around the input pair"
 	PYTHONPATH=src $(VENV)/bin/python -m piecewise_band_sizer.layout.guard_ring build/gds/embedded_amp.gds build/layout/embedded_amp_devices.json
+
+# The kit's KLayout deck, which signoff's drc check runs, does not report two wide lines closer than
+# Mn.e allows, so this check of M1.e, M1.f, Mn.e and Mn.f on the flattened layout stands in for those rules
+KIT_RULES = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
+wide-space:
+	@echo "== checking the space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f)"
+	klayout -zz -rd gds=build/gds/embedded_amp.gds -rd rules=$(KIT_RULES) -r src/piecewise_band_sizer/layout/wide_space.py
 
 # Magic gives the wires to an npn13G2 no resistance, so this check bounds them from the geometry
 stubs: $(STAMP)
@@ -134,7 +141,7 @@ unit: $(STAMP)
 	@echo "== unit tests"
 	$(VENV)/bin/python -m pytest -q tests
 
-test: unit rebuilt layout guard-ring stubs parasitics-check corners-check qcheck signoff
+test: unit rebuilt layout guard-ring wide-space stubs parasitics-check corners-check qcheck signoff
 
 clean:
 	@echo "== removing build output"

@@ -10,6 +10,9 @@ STUB = 0.3
 # growth of HBT and resistor pads beyond the kit's terminal strips
 PAD_GROWTH = 1.0
 RESISTOR_GROWTH = 0.6
+# kit rule Mn.e: a Metal(n) line wider than 0.39 um keeps 0.24 um from its neighbour over a run of more
+# than 1.0 um
+WIDE_SPACE = 0.24
 
 
 def nm(value):
@@ -77,10 +80,12 @@ def pin_boxes(layout, cell, key):
     return found
 
 
-def pad_stack(builder, cell, x0, y0, x1, y1, top):
-    # stack Metal1 up to the given metal over one pad, with via arrays at the array pitch
+def pad_stack(builder, cell, x0, y0, x1, y1, top, upper_top=None):
+    # stack Metal1 up to the given metal over one pad, with via arrays at the array pitch; upper_top
+    # lowers the top edge of the vias and of the metals above Metal1
     metals, vias = (M1, M2, M3), (V1, V2)
     builder.rect(cell, M1, x0, y0, x1, y1)
+    y1 = y1 if upper_top is None else min(y1, upper_top)
     for level in range(1, metals.index(top) + 1):
         builder.vias(cell, vias[level - 1], x0, y0, x1, y1, 0.19, 0.29, 0.06)
         builder.rect(cell, metals[level], x0, y0, x1, y1)
@@ -99,27 +104,29 @@ def npn(builder, wrapper, device_cell, device):
     pad_stack(builder, wrapper, cx0, cy0, cx1, top, M3)
     access.append(("c", cx0, cx1, top, "top"))
 
-    # base pad over the lower strip, grown downwards
+    # base pad over the lower strip, grown downwards. The kit draws the emitter bar on Metal2 0.235 um
+    # above the base strip, so on Metal2 and Metal3 the pad stops WIDE_SPACE below the bar
     bx0, by0, bx1, by1 = base
+    ex0, ey0, ex1, ey1 = emitter
     bottom = by0 - PAD_GROWTH
+    pad_top = min(by1, ey0 - WIDE_SPACE)
     if device["group"] == "core":
         # the gain core draws its own base and emitter wiring
-        pad_stack(builder, wrapper, bx0, bottom, bx1, by1, M2)
+        pad_stack(builder, wrapper, bx0, bottom, bx1, by1, M2, pad_top)
         return access
     split = bx0 + 0.45 * (bx1 - bx0)
-    pad_stack(builder, wrapper, bx0, bottom, bx1, by1, M2)
+    pad_stack(builder, wrapper, bx0, bottom, bx1, by1, M2, pad_top)
     if nets["b"] == nets["c"]:
         # diode: join base and collector on Metal2 beside the strips, one access for both
-        builder.rect(wrapper, M2, bx0 - 1.2, bottom, bx0 + 0.1, by1)
+        builder.rect(wrapper, M2, bx0 - 1.2, bottom, bx0 + 0.1, pad_top)
         builder.rect(wrapper, M2, bx0 - 1.2, cy0, cx0 + 0.1, top)
         builder.rect(wrapper, M2, bx0 - 1.2, bottom, bx0 - 0.3, top)
     else:
-        builder.vias(wrapper, V2, bx0, bottom, split, by1, 0.19, 0.29, 0.06)
-        builder.rect(wrapper, M3, bx0, bottom, split, by1)
+        builder.vias(wrapper, V2, bx0, bottom, split, pad_top, 0.19, 0.29, 0.06)
+        builder.rect(wrapper, M3, bx0, bottom, split, pad_top)
         access.append(("b", bx0, split, bottom, "bottom"))
 
     # emitter through the whole bar, then down past the base pad on its right
-    ex0, ey0, ex1, ey1 = emitter
     builder.vias(wrapper, V2, ex0, ey0, ex1, ey1, 0.19, 0.29, 0.05)
     builder.rect(wrapper, M3, ex0, ey0, ex1, ey1)
     stub = (split + 0.3, max(ex1, bx1) + 0.8)
