@@ -163,6 +163,15 @@ from the gain-equality budget. The layout guide ("embedded_amp layout", section 
 gives the bounds. The extraction is also made at the typical metal corner only, so the spread of the
 route resistances is not simulated at the corners.
 
+The KLayout deck of the kit, which sign-off's `drc` check runs, checks the space beside a wide metal
+line (rules M1.e, M1.f, Mn.e and Mn.f) as a separation between the metal and its own wide part. Its
+metaln table, run on two 3 um runs of Metal2 0.235 um apart, reported a 1 um line beside a 0.3 um
+line and not a 1 um line beside another 1 um line. `make wide-space` stands in for those four rules: it
+runs `src/piecewise_band_sizer/layout/wide_space.py` in KLayout on the flattened layout, with the
+values of the kit's `sg13g2_tech_default.json`, and fails on any space under a rule's value where a
+line wider than the rule's width runs beside its neighbour for longer than the rule's run. `make test`
+runs it after `make layout`, and the planted fault `base_pad_wide_space` must make it fail.
+
 Rows and parts that are not met or not built yet are listed one a row in `signoff/pending`, which CI
 prints after every run.
 
@@ -220,6 +229,7 @@ own code.
 | `make lef` | Copies the abstract that `layout` writes into `lef/` |
 | `make rebuilt` | Sizes and netlists again under `build/rebuilt` for the `rebuilt` check |
 | `make guard-ring` | Checks the guard ring around the input pair |
+| `make wide-space` | Checks the space beside wide metal lines (kit rules M1.e, M1.f, Mn.e, Mn.f) on the layout; part of `make test` |
 | `make stubs` | Checks the HBT terminal wires |
 | `make parasitics` | Refreshes the crossover capacitances and route resistances in `specs/embedded_amp_parasitics.yaml` from `signoff extract` |
 | `make parasitics-check` | Fails when that file is stale |
@@ -254,7 +264,7 @@ own code.
 | `src/piecewise_band_sizer/netlist.py`, `src/piecewise_band_sizer/benches.py`, `src/piecewise_band_sizer/templates/` | Jinja2 cells and testbenches |
 | `src/piecewise_band_sizer/measure.py` | Figures read from ngspice output |
 | `src/piecewise_band_sizer/parasitics.py` | Crossover capacitances and route resistances from an extraction |
-| `src/piecewise_band_sizer/layout/` | PCells, placement and routing, LEF abstract, guard ring and terminal wire checks |
+| `src/piecewise_band_sizer/layout/` | PCells, placement and routing, LEF abstract, and the guard ring, wide-line space and terminal wire checks |
 | `src/piecewise_band_sizer/report.py`, `src/piecewise_band_sizer/budget.py` | The datasheet and the step tail budget, written from runs |
 | `src/piecewise_band_sizer/crosscheck.py` | The benches beside a second method for each figure, at the typical corner |
 | `src/piecewise_band_sizer/nodesets.py` | The benches' nodesets from the schematic at typ and 125 C |

@@ -19,7 +19,7 @@ The core holds Q1 and Q2 inside a closed ptap ring, R_E1 beside Q2's emitter out
 
 Inside each array the top plates (TopMetal1) and the bottom plates (Metal5) of neighbouring units are joined across the gaps. The bottom plates of C_E meet a Metal5 bar below the array, stacked up to TopMetal2, and those of C_C a bar above it. The straps on the top metals cross the device column freely, but the generator refuses a strap that crosses another or the TopMetal1 plate of a bypass capacitor (CD1, CD3), because that shorts the bypass capacitor to the strap.
 
-Each HBT terminal pad is grown 1 um beyond the kit's terminal strip, and each wide rppd terminal 0.6 um, so that the via arrays over them hold many cuts. A diode-connected HBT has its base joined to its collector on Metal2 beside the strips. Via arrays drawn over the same area keep 0.29 um from the cuts already placed, so overlapping arrays never merge.
+Each HBT terminal pad is grown 1 um beyond the kit's terminal strip, and each wide rppd terminal 0.6 um, so that the via arrays over them hold many cuts. The kit draws an HBT's emitter bar on Metal2 0.235 um above its base strip, so on Metal2 and Metal3 the base pad stops 0.24 um below the bar, the space that rule Mn.e asks beside a line wider than 0.39 um over a run of more than 1 um. A diode-connected HBT has its base joined to its collector on Metal2 beside the strips. Via arrays drawn over the same area keep 0.29 um from the cuts already placed, so overlapping arrays never merge.
 
 ## Routing
 
@@ -46,7 +46,7 @@ The figures below are from `python -m piecewise_band_sizer.parasitics routes bui
 
 The solver reads six route resistances from `specs/embedded_amp_parasitics.yaml`, written by `make parasitics` from the same extraction: 1.13 ohm from Q2's emitter to R_E1, 0.89 ohm from Q2's collector to R_C1, 2.04 ohm and 4.17 ohm from the far ends of R_E1 and R_C1 through the arrays to vss and vcc, and 17.7 ohm and 35.8 ohm of routes and rppd contacts in the dc paths through the R_E2 and R_C2 ladders. The ladder figures are dominated by the contacts of its 13 short units, about 1 ohm a terminal in Magic's extraction. The solver draws each ladder's units so that they make up what its routes do not, so the whole R_C2/R_E2 stays the unit ratio (8/3), and the R_C2 and R_E2 units differ slightly in width and length.
 
-The cell is 623.2 um x 448.8 um (279,690 um2), against 238,730 um2 for the first layout, which routed every net through the channels.
+On commit 1fd8996 `make layout` draws a cell of 667.4 um x 483.7 um, and the area figure of its `signoff run signoff/embedded_amp.toml` is 3.2285e+05 um2, against 238,730 um2 for the first layout, which routed every net through the channels.
 
 ## Running it
 
@@ -65,6 +65,8 @@ You build the GDS from the project root with `make layout`, or from Python with 
 
 A terminal whose label lies more than 160 um away, or has no metal path to it, fails. On this layout every terminal passes, and the largest is Q2R's base at 64 % of its bound.
 
+`make wide-space` checks the space beside wide metal lines, rules M1.e, M1.f, Mn.e and Mn.f, on the flattened layout with the values of the kit's `sg13g2_tech_default.json`. It runs `wide_space.py` in `klayout -zz`, prints a row a rule with the places under its space and the least space found, and ends `wide_space: PASS` or `wide_space: FAIL`. The kit's deck, which signoff's `drc` check runs, does not report two wide lines too close to each other, so this check stands in for those rules.
+
 DRC, LVS and extraction are run by `signoff run signoff/embedded_amp.toml --only drc,lvs,pex`.
 
 ## Planted faults
@@ -77,6 +79,7 @@ Each patch under `tests/faults/` applies with `patch -p1` to the project root an
 | `follower_bias_open.patch` | No stub to terminal 1 of RB1 (e1 open) | lvs |
 | `hbt_spacing_cut.patch` | Metal1 square 0.1 um right of the collector strip of Q2 | drc (M1.b) |
 | `guard_ring_removed.patch` | No ptap ring around Q1 and Q2 | guard ring check |
+| `base_pad_wide_space.patch` | Each HBT base pad on Metal2 and Metal3 up to the top of the base strip, 0.235 um from the emitter bar | wide-space check (M2.e, M3.e) |
 
 ## Limits
 
