@@ -128,10 +128,12 @@ def test_line_wider_than_10_um_keeps_0_6_um(tmp_path):
     failed = run(write_gds(tmp_path / "f_below.gds", pair(0.595, wide=10.005, run_length=10.005), layer="M3"))
     passed = run(write_gds(tmp_path / "f_at.gds", pair(0.6, wide=10.005, run_length=10.005), layer="M3"))
     short = run(write_gds(tmp_path / "f_short.gds", pair(0.595, wide=10.005, run_length=10.0), layer="M3"))
+    narrow = run(write_gds(tmp_path / "f_narrow.gds", pair(0.595, wide=10.0, run_length=10.005), layer="M3"))
     assert failed.returncode == 1 and table(failed.stdout)["M3.f"] == (1, 0.595)
     assert table(failed.stdout)["M3.e"] == (0, None)
     assert passed.returncode == 0
     assert short.returncode == 0
+    assert narrow.returncode == 0
 
 
 @pytest.mark.parametrize("layer", ["M3", "M4", "M5"])
