@@ -125,3 +125,10 @@ def test_klayout_gets_a_temporary_folder_of_its_own(tmp_path, monkeypatch):
         place.make_pcells(str(tmp_path / "devices.json"), str(tmp_path / "devices.gds"), str(tmp_path / "pins.json"))
     print(f"klayout temporary folders: {seen}")
     assert len(set(seen)) == 2 and not any(Path(folder).exists() for folder in seen)
+
+
+def test_core_refuses_pins_without_a_base_pad_top():
+    # the core draws its base pads up to the top that pcells.py reports, and has no top of its own
+    assert place.base_pad_top({"Q1": {"base_pad_top": -1.025}}, "Q1") == -1.025
+    with pytest.raises(SystemExit, match="no base pad top for Q2"):
+        place.base_pad_top({"Q2": {"pins": []}}, "Q2")

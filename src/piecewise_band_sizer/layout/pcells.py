@@ -92,6 +92,7 @@ def pad_stack(builder, cell, x0, y0, x1, y1, top, upper_top=None):
 
 
 def npn(builder, wrapper, device_cell, device):
+    """Pads and stubs of one HBT; returns its accesses and the top of its base pad above Metal1."""
     layout = builder.layout
     collector, base = sorted(pin_boxes(layout, device_cell, M1), key=lambda b: -b[1])
     emitter = pin_boxes(layout, device_cell, M2)[0]
@@ -111,9 +112,9 @@ def npn(builder, wrapper, device_cell, device):
     bottom = by0 - PAD_GROWTH
     pad_top = min(by1, ey0 - WIDE_SPACE)
     if device["group"] == "core":
-        # the gain core draws its own base and emitter wiring
+        # the gain core draws its own base and emitter wiring, up to the same top
         pad_stack(builder, wrapper, bx0, bottom, bx1, by1, M2, pad_top)
-        return access
+        return access, pad_top
     split = bx0 + 0.45 * (bx1 - bx0)
     pad_stack(builder, wrapper, bx0, bottom, bx1, by1, M2, pad_top)
     if nets["b"] == nets["c"]:
@@ -132,7 +133,7 @@ def npn(builder, wrapper, device_cell, device):
     stub = (split + 0.3, max(ex1, bx1) + 0.8)
     builder.rect(wrapper, M3, stub[0], bottom, stub[1], ey1)
     access.append(("e", stub[0], stub[1], bottom, "bottom"))
-    return access
+    return access, pad_top
 
 
 def rppd(builder, wrapper, device_cell):
@@ -282,8 +283,9 @@ def build(devices_path, gds_path, pins_path):
             raise SystemExit("pcells: SG13_dev gave no %s for %s" % (PCELL[kind], device["name"]))
         wrapper = layout.create_cell("dev_" + device["name"])
         wrapper.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
+        extra = {}
         if kind == "npn13G2":
-            access = npn(builder, wrapper, variant, device)
+            access, extra["base_pad_top"] = npn(builder, wrapper, variant, device)
         elif kind == "rppd":
             access = rppd(builder, wrapper, variant)
         elif kind == "cap_cmim" and device["group"] == "mim":
@@ -304,6 +306,7 @@ def build(devices_path, gds_path, pins_path):
             "pins": pins,
             "access": [{"terminal": t, "layer": list(M3), "x0": x0, "x1": x1, "y": y, "side": side}
                        for t, x0, x1, y, side in access],
+            **extra,
         }
 
     # substrate tap placed beside each HBT

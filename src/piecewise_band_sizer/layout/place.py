@@ -34,9 +34,6 @@ TAP_GAP = 1.5
 RING_GAP = 1.6
 RING_WIDTH = 0.6
 PAD_GROWTH = 1.0
-# kit rule Mn.e: a Metal(n) line wider than 0.39 um keeps 0.24 um from its neighbour over a run of more
-# than 1.0 um
-WIDE_SPACE = 0.24
 
 # channel tracks, by kind of net
 TRACK = {"signal": 0.5, "medium": 1.5, "wide": 3.0, "supply": 4.0}
@@ -264,6 +261,12 @@ def pin_box(pins, name, layer, which):
     return {"lower": boxes[0], "upper": boxes[-1], "only": boxes[0]}[which]
 
 
+def base_pad_top(pins, name):
+    if "base_pad_top" not in pins[name]:
+        raise SystemExit("place: pins.json gives no base pad top for %s" % name)
+    return pins[name]["base_pad_top"]
+
+
 def moved(box, origin):
     return (box[0] + origin[0], box[1] + origin[1], box[2] + origin[0], box[3] + origin[1])
 
@@ -288,6 +291,10 @@ def core_item(items, pins):
     c2 = moved(pin_box(pins, "Q2", M1, "upper"), q2.origin)
     b2 = moved(pin_box(pins, "Q2", M1, "lower"), q2.origin)
     e2 = moved(pin_box(pins, "Q2", M2, "only"), q2.origin)
+
+    # tops of the base pads above Metal1, which pcells.py keeps the Mn.e space below the emitter bars
+    top1 = base_pad_top(pins, "Q1") + q1.origin[1]
+    top2 = base_pad_top(pins, "Q2") + q2.origin[1]
 
     # the kit's emitter bar is drawn 0.18 um past its pin on Metal2
     bar1 = (e1[0] - 0.18, e1[1], e1[2] + 0.18, e1[3])
@@ -320,12 +327,12 @@ def core_item(items, pins):
     gap = (b1[2] + 0.25, b2[1] - PAD_GROWTH, bar2[0] - 0.25, bar1[3])
     rect(M2, (bar1[2] - 0.5, bar1[1], gap[2], bar1[3]))
     rect(M2, gap)
-    rect(M2, (bar2[0] - 0.6, b2[1] - PAD_GROWTH, b2[0] + 0.6, min(b2[3], e2[1] - WIDE_SPACE)))
+    rect(M2, (bar2[0] - 0.6, b2[1] - PAD_GROWTH, b2[0] + 0.6, top2))
     stack((gap[0] + 0.3, gap[1], gap[2] - 0.3, gap[3]), M2, M3)
     rect(M3, (gap[0] + 0.3, bottom, gap[2] - 0.3, gap[1] + 0.1))
 
     # in: Q1's base pad up to Metal3 and down to the edge
-    stack((b1[0], b1[1] - PAD_GROWTH, b1[2], min(b1[3], e1[1] - WIDE_SPACE)), M2, M3)
+    stack((b1[0], b1[1] - PAD_GROWTH, b1[2], top1), M2, M3)
     rect(M3, (b1[0], bottom, b1[2], b1[1] - PAD_GROWTH + 0.1))
 
     # c1: Q1's collector pad up to the edge
